@@ -108,3 +108,35 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["k"]) == pytest.approx(196 / 2.2, rel=1e-3)
     assert float(printed["esr_kohm"]) == pytest.approx(10, rel=2e-2)
     assert float(printed["plr_gohm"]) == pytest.approx(2, rel=1e-3)
+
+
+def test_fit_finds_the_coupling_corner():
+    freq = sweep()
+    ceq, clow, corner = 200e-12, 30e-12, 1.5
+    jw = 2j * np.pi * freq
+    z = 70e3 + 1.0 / (1 / 2e9 + jw * (clow + (ceq - clow) * jw / (jw + 2 * np.pi * corner)))
+    result = zfit.fit(freq, z)
+    assert result["corner_hz"] == pytest.approx(corner, rel=1e-2)
+    assert result["ceq"] == pytest.approx(ceq, rel=1e-3)
+    assert result["clow"] == pytest.approx(clow, rel=2e-2)
+    assert result["esr"] == pytest.approx(70e3, rel=2e-2)
+    # the plain model is kept where it describes the data
+    assert zfit.fit(freq, network(freq, ceq, 70e3, 2e9))["corner_hz"] is None
+
+
+@pytest.mark.parametrize("gpar", [-0.5e-9, 0.5e-9])
+def test_parallel_conductance_keeps_its_sign(gpar):
+    freq = sweep()
+    z = 20e3 + 1.0 / (gpar + 2j * np.pi * freq * 200e-12)
+    result = zfit.fit(freq, z)
+    assert result["gpar"] == pytest.approx(gpar, rel=1e-3)
+    assert result["plr"] == pytest.approx(1 / gpar, rel=1e-3)
+
+
+def test_fit_that_misses_its_bound_fails():
+    # series resonance at 300 Hz inside the band: no RC model describes it
+    freq = sweep()
+    jw = 2j * np.pi * freq
+    z = 10e3 + 1.0 / (jw * 200e-12) + jw / ((2 * np.pi * 300) ** 2 * 200e-12)
+    with pytest.raises(MeasError, match="does not describe"):
+        zfit.fit(freq, z)
