@@ -2,10 +2,16 @@
 .include ../circuits/cmult.sp
 
 vdd vdd 0 {vdd}
-iref vdd ibias dc 100n
 veni eni 0 {vdd}
 venb enb 0 0
 vwake wake 0 0
+
+* bench reference: a PMOS mirror from its own supply
+vddref vddref 0 {vdd}
+iref refd 0 100n
+xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
 xcmult vdd 0 outp outn vbp vbn wake eni enb cmult
 
@@ -24,19 +30,25 @@ iin outn outp dc 0 ac 1
 op
 let erra_v = v(xcmult.erra)
 let errb_v = v(xcmult.errb)
-let xa_v = v(xcmult.xa)
+let vg1a_v = v(xcmult.vg1a)
+let vg1b_v = v(xcmult.vg1b)
+let sna_mv = 1000*v(xcmult.sna)
+let snb_mv = 1000*v(xcmult.snb)
+let soa_mv = 1000*v(xcmult.soa)
+let sob_mv = 1000*v(xcmult.sob)
 echo "erra_v = $&erra_v"
 echo "errb_v = $&errb_v"
-echo "xa_v = $&xa_v"
+echo "vg1a_v = $&vg1a_v"
+echo "vg1b_v = $&vg1b_v"
+echo "sna_mv = $&sna_mv"
+echo "snb_mv = $&snb_mv"
+echo "soa_mv = $&soa_mv"
+echo "sob_mv = $&sob_mv"
 ac dec 20 0.1 100k
 let zre = real(v(outp)-v(outn))
 let zim = imag(v(outp)-v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata zin.txt zre zim
-let ceq = imag(1/(v(outp)-v(outn)))/(2*pi*frequency)
-meas ac ceq10 find ceq at=10
-let ceq_deck_pf = ceq10*1e12
-echo "ceq_deck_pf = $&ceq_deck_pf"
 .endc
 .end

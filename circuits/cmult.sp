@@ -2,17 +2,14 @@
 
 .subckt cmult VDD VSS OUTP OUTN VBP VBN WAKE ENI ENB
 
-* base capacitor, 2 pF
-xcb XA XB cap_cmim w=36.5u l=36.5u
+* real capacitance on the node, 40 pF, sets the node loop's gain with the ESR
+xcn OUTP OUTN cap_cmim w=163u l=163u
 
-* real capacitance on the node, 30 pF, holds the node loop gain down to where it is stable
-xcadd OUTP OUTN cap_cmim w=141u l=141u
-
-xinput VDD VSS OUTP OUTN XA XB VG1A VG1B SNA SNB VTR VCN VCP VCG VBP VBN ENB cmult_input
-xktune VDD VSS VKA VKB VCN VPR VCP VCG VTR VBP VBN ENI ENB cmult_ktune
-xoutput VDD VSS OUTP OUTN ERRA ERRB SOA SOB VTR VCN ENI ENB cmult_output
-xerramp VDD VSS SNA SNB SOA SOB ERRA ERRB VKA VKB VPR WAKE VBP ENB cmult_erramp
-* adaptive bias left out until its QFG nodes have a DC path
-*xadapt VDD VSS VG1A VG1B XA XB WAKE VBN ENI cmult_adapt
+xcore VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VFN
++ VBP VBN cmult_core
+xktune VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB cmult_ktune
+xoutput VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB cmult_output
+xerramp VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB cmult_erramp
+xadapt VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB cmult_adapt
 
 .ends cmult

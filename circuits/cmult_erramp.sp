@@ -1,36 +1,62 @@
-* Dual error amplifier of the capacitance multiplier
+* Dual error amplifier of the capacitance multiplier on quasi-floating gates
 
-.subckt cmult_erramp VDD VSS SNA SNB SOA SOB ERRA ERRB VKA VKB VPR WAKE VBP ENB
+.subckt cmult_erramp VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB
 
-* VKA, VKB, VPR and WAKE are unused while the inputs are DC-coupled to the samplers.
+
+* side A inputs: plus from SNA over VK, minus from SOA over ERRA
+xccpa SNA pa cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.5 s
+xccma SOA ma cap_cmim w=57.7u l=57.7u
+xmrpa0 VK VPR rpa_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 16 replica units long, about 100 Gohm
+xmrpa1 rpa_1 VPR rpa_2 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpa2 rpa_2 VPR rpa_3 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpa3 rpa_3 VPR pa VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrma0 ERRA VPR rma_1 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrma1 rma_1 VPR rma_2 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrma2 rma_2 VPR rma_3 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrma3 rma_3 VPR ma ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmspa pa WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ preset, matched pair on one edge, long for a low off conductance
+xmsma ma WAKE ERRA VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * side A first stage
-xmta ta VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA tail
-xmipa o1a SNA ta ta sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched pair, gates straight on the samplers
-xmima dna SOA ta ta sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the plus side
-xmlna dna dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 12.5 nA
+xmta ta VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA tail
+xmipa o1a pa ta ta sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5 um2 keeps the gate leakage small
+xmima dna ma ta ta sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlna dna dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlpa o1a dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * side A second stage
 xmsa ERRA o1a VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
-xmla ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA
-xcma ERRA o1a cap_cmim w=6.5u l=6.5u  $ Miller, 63 fF, a larger one lowers the error loop margin
+xmla ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xcma ERRA o1a cap_cmim w=16u l=16u  $ Miller, 380 fF
 xmo1offa o1a ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
-xmerroffa ERRA ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
+xmerroffa ERRA ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* side B inputs: plus from SNB over VK, minus from SOB over ERRB
+xccpb SNB pb cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.5 s
+xccmb SOB mb cap_cmim w=57.7u l=57.7u
+xmrpb0 VK VPR rpb_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 16 replica units long, about 100 Gohm
+xmrpb1 rpb_1 VPR rpb_2 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpb2 rpb_2 VPR rpb_3 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpb3 rpb_3 VPR pb VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrmb0 ERRB VPR rmb_1 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrmb1 rmb_1 VPR rmb_2 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrmb2 rmb_2 VPR rmb_3 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrmb3 rmb_3 VPR mb ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmspb pb WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ preset, matched pair on one edge, long for a low off conductance
+xmsmb mb WAKE ERRB VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * side B first stage
-xmtb tb VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA tail
-xmipb o1b SNB tb tb sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched pair, gates straight on the samplers
-xmimb dnb SOB tb tb sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the plus side
-xmlnb dnb dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 12.5 nA
+xmtb tb VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA tail
+xmipb o1b pb tb tb sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5 um2 keeps the gate leakage small
+xmimb dnb mb tb tb sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlnb dnb dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlpb o1b dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * side B second stage
 xmsb ERRB o1b VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
-xmlb ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA
-xcmb ERRB o1b cap_cmim w=6.5u l=6.5u  $ Miller, 63 fF, a larger one lowers the error loop margin
+xmlb ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xcmb ERRB o1b cap_cmim w=16u l=16u  $ Miller, 380 fF
 xmo1offb o1b ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
-xmerroffb ERRB ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
+xmerroffb ERRB ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends cmult_erramp

@@ -1,31 +1,68 @@
-* Sampler gate line and output gate bias of the capacitance multiplier
+* Gate lines of the capacitance multiplier: VK, VPR, VTR and the cascode lines
 
-.subckt cmult_ktune VDD VSS VKA VKB VCN VPR VCP VCG VTR VBP VBN ENI ENB
+.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB
 
-* cascode gate of the output sinks, stacked on VKA
-xmrsa VCN VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA
-xmcna VCN VCN VKA VSS sg13_lv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ low density, sinks keep 0.17 V under the cascodes
-xmka VKA VKA VSS VSS sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long diode under the VCN stack
-xmrsb VPR VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP copy, 25 nA, spent on the unused VPR line
-xmprb VPR VPR VKB VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ VPR line of the QFG error amplifier, unused while it is DC-coupled
-xmkb VKB VKB VSS VSS sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as side A
+* sampler gate line, three NMOS diodes
+* The samplers' gate leakage grows about tenfold from 0.6 V to VDD, so the line sits
+* a few Vt up rather than at VDD, and follows Vt across corners.
+xmts VTR VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xmtd1 VTR VTR vtr1 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtd2 vtr1 vtr1 vtr2 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
-* cascode gate of the follower feeds, one long VSG below VDD
-xmcps VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBN copy, 25 nA
-xmcpd VCP VCP VDD VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ low density, leaves the feed 0.27 V
+* VK, gate of a replica output branch at the idle
+* Five units at 5 nA each over five sampler branches, so the replica's units carry
+* what the 8 sink and 2 push-replica units carry over their 10 segments.
+xmks VK VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xmk0 VK VK sk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ output device unit
+xmk1 VK VK sk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmk2 VK VK sk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmk3 VK VK sk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmk4 VK VK sk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk0_0 sk VTR sk0_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ output sampler segment
+xmsk0_1 sk0_1 VTR sk0_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk0_2 sk0_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk1_0 sk VTR sk1_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk1_1 sk1_1 VTR sk1_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk1_2 sk1_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk2_0 sk VTR sk2_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk2_1 sk2_1 VTR sk2_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk2_2 sk2_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk3_0 sk VTR sk3_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk3_1 sk3_1 VTR sk3_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk3_2 sk3_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk4_0 sk VTR sk4_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk4_1 sk4_1 VTR sk4_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsk4_2 sk4_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* cascode line of the shunt devices and the output devices
+xmcs VCN VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xmcn1 VCN VCN vcn1 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ low density, two diodes leave M1 and M5 about 0.2 V
+xmcn2 vcn1 vcn1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcnoff VCN ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
+
+* cascode line of the follower feeds, one long VSG below VDD
+xmcps VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBN unit, 25 nA
+xmcpd VCP VCP VDD VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ low density, leaves the feed about 0.2 V
 xmcpoff VCP ENI VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
-* common-gate bias of the follower loops
-* VCG sets the drain of the VBN sinks under M3, and through their output
-* conductance the idle of M1 and so of M5 (about 60 times M1).
-xmcgs VCG VBP VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 5 nA, as the M3 current
-xmcgd VCG VCG VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ low density, about 0.18 V
-xmcgoff VCG ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
-
-* sampler gate line, at VDD while enabled
-xmtron VTR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmvproff VPR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmvcnoff VCN ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pseudo-resistor gate line
+* A bias of a few tens of pA through a replica of four pseudo-resistor units sets VPR, so
+* the pseudo-resistors' conductance follows the bias current and not the corner.
+xmpb10 VDD VBP pb1_1 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ four in series, about 0.25 nA
+xmpb11 pb1_1 VBP pb1_2 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb12 pb1_2 VBP pb1_3 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb13 pb1_3 VBP pb1 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb2 pb1 pb1 VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high density diode
+xmpb30 VPR pb1 pb3_1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ four in series, a few pA
+xmpb31 pb3_1 pb1 pb3_2 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb32 pb3_2 pb1 pb3_3 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb33 pb3_3 pb1 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr0 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor unit as a diode
+xmpr1 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr2 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr3 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpboff pb1 ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 .ends cmult_ktune
