@@ -2,7 +2,6 @@
 
 * supply, reference and controls
 vsup vdd 0 {vdd}
-iref vdd ibias 100n
 veni eni 0 {vdd}
 venb enb 0 0
 vwake wake 0 0
@@ -12,6 +11,12 @@ rlvla lvlasrc lvla 500
 vinp inpsrc 0 0.05
 rinp inpsrc inp 1k
 rinn inpsrc inn 1k
+
+* bench reference: a PMOS mirror from its own supply
+vddref vddref 0 {vdd}
+iref refd 0 100n
+xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
 
@@ -23,12 +28,12 @@ cwoutp outp 0 30f
 cwoutn outn 0 30f
 
 * multiplier leaves wired here so the loop breaks at the follower gates
-xcb xa xb cap_cmim w=36.5u l=36.5u
-xcadd outp outn cap_cmim w=141u l=141u
-xinput vdd 0 gp gn xa xb vg1a vg1b sna snb vtr vcn vcp vcg vbp vbn enb cmult_input
-xktune vdd 0 vka vkb vcn vpr vcp vcg vtr vbp vbn eni enb cmult_ktune
-xoutput vdd 0 outp outn erra errb soa sob vtr vcn eni enb cmult_output
-xerramp vdd 0 sna snb soa sob erra errb vka vkb vpr wake vbp enb cmult_erramp
+xcn outp outn cap_cmim w=163u l=163u
+xcore vdd 0 gp gn xa xb caa cab vg1a vg1b daa dab sna snb sc soa sob vtr vcn vcp vfn vbp vbn cmult_core
+xktune vdd 0 vk vpr vtr vcn vcp vbp vbn eni enb cmult_ktune
+xoutput vdd 0 outp outn erra errb soa sob vcn eni enb cmult_output
+xerramp vdd 0 sna snb soa sob erra errb vk vpr wake vbp enb cmult_erramp
+xadapt vdd 0 vg1a vg1b sc caa cab vfn vtr vbp vbn eni enb cmult_adapt
 
 * differential Tian probes, one a side, injected in antiphase
 vprobep gp outp dc 0 ac 1

@@ -57,7 +57,6 @@ xmsna12 sna_12 VTR sna_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsna13 sna_13 VTR sna_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna14 sna_14 VTR sna_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna15 sna_15 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcga VG1A VSS cap_cmim w=13u l=13u  $ 250 fF, dominant pole of the follower loop
 
 * common-gate device and its sinks
 xm3a m3a VSS DAA DAA sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAA 0.2 V over VG1A
@@ -140,7 +139,6 @@ xmsnb12 snb_12 VTR snb_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsnb13 snb_13 VTR snb_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb14 snb_14 VTR snb_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb15 snb_15 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcgb VG1B VSS cap_cmim w=13u l=13u  $ 250 fF, dominant pole of the follower loop
 
 * common-gate device and its sinks
 xm3b m3b VSS DAB DAB sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAB 0.2 V over VG1B

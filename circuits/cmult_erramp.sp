@@ -27,7 +27,7 @@ xmlpa o1a dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * side A second stage
 xmsa ERRA o1a VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
 xmla ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
-xcma ERRA o1a cap_cmim w=16u l=16u  $ Miller, 380 fF
+xcma ERRA o1a cap_cmim w=28u l=28u  $ Miller, 1.2 pF, sets the error loop below the follower loop
 xmo1offa o1a ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 xmerroffa ERRA ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -55,7 +55,7 @@ xmlpb o1b dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * side B second stage
 xmsb ERRB o1b VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
 xmlb ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
-xcmb ERRB o1b cap_cmim w=16u l=16u  $ Miller, 380 fF
+xcmb ERRB o1b cap_cmim w=28u l=28u  $ Miller, 1.2 pF, sets the error loop below the follower loop
 xmo1offb o1b ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 xmerroffb ERRB ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
