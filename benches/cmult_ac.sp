@@ -26,6 +26,10 @@ vcm vcm 0 0.45
 
 iin outn outp dc 0 ac 1
 
+
+* the QFG nodes sit behind about 100 Gohm, so the operating point needs finer gmin steps
+.option gminsteps=100
+
 .control
 op
 let erra_v = v(xcmult.erra)

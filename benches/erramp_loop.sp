@@ -41,6 +41,10 @@ iprobep 0 gp dc 0 ac 0
 vproben gn errb dc 0 ac 1 180
 iproben 0 gn dc 0 ac 0
 
+
+* the QFG nodes sit behind about 100 Gohm, so the operating point needs finer gmin steps
+.option gminsteps=100
+
 .control
 save v(gp) i(vprobep)
 op

@@ -1,7 +1,8 @@
 """Fit of the multiplier's input impedance to Ceq with series ESR and parallel PLR.
 
-The model is Z = ESR + 1/(1/PLR + j*w*Ceq). Ceq at a single frequency is taken from
-the data as Im(Y)/w, which is exact for the parallel part and needs no fit.
+The K path is AC-coupled, so the model carries the part of Ceq that falls away below
+the coupling corner (see model). Ceq at a single frequency is taken from the data as
+Im(Y)/w, which is exact for the parallel part and needs no fit.
 """
 
 import numpy as np
@@ -47,33 +48,63 @@ def phase_lag_min(freq, z, fmin, fmax):
     return float(min(np.min(lag[band], initial=np.inf), *ends))
 
 
+# worst relative error of a fit that still describes the sweep
+MAX_FIT_ERROR = 0.02
+
+
 def model(params, freq):
-    ceq, esr, plr = np.exp(params)
-    return esr + 1.0 / (1.0 / plr + 2j * np.pi * freq * ceq)
+    """Z = ESR + 1/Y, Y = G + jwC - jwC_ac*wc/(jw + wc).
+
+    C is the high-frequency capacitance. C_ac is the part carried by an AC-coupled
+    path, which falls away below its corner fc. G is signed, because an AC-coupled
+    path gives a negative parallel conductance around its corner.
+    """
+    cap, esr, conductance, cap_ac, log_fc = params
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * 10 ** log_fc
+    y = conductance * 1e-9 + s * cap * 1e-12 - s * cap_ac * 1e-12 * wc / (s + wc)
+    return esr * 1e3 + 1.0 / y
 
 
 def fit(freq, z, fmin=1.0, fmax=1e3):
-    """Least-squares fit of Ceq, ESR and PLR over fmin..fmax. Returns a dict in SI units."""
+    """Least-squares fit of C, ESR, G and the AC-coupled part over fmin..fmax.
+
+    Returns a dict in SI units: ceq (high-frequency capacitance), esr, g (signed
+    parallel conductance), plr (1/g, negative where g is), cap_ac, corner_hz and
+    worst_error. A fit worse than MAX_FIT_ERROR fails.
+    """
     freq, z = check_sweep(freq, z, fmin, fmax)
     band = (freq >= fmin * 0.9999) & (freq <= fmax * 1.0001)
     f, zb = freq[band], z[band]
 
     y = 1.0 / zb
-    ceq0 = np.median(np.imag(y) / (2 * np.pi * f))
+    ceq0 = np.max(np.imag(y) / (2 * np.pi * f))
     if not ceq0 > 0:
         raise MeasError("impedance is not capacitive in the fitted band")
-    plr0 = 1.0 / max(np.real(y[0]), 1e-3 * np.abs(y[0]))
-    esr0 = max(np.real(zb[-1]), 1e-3 * np.abs(zb[-1]))
+    esr0 = max(np.real(zb[-1]), 0.0)
 
     # relative complex error, so every frequency weighs alike
     def residual(params):
         error = (model(params, f) - zb) / np.abs(zb)
         return np.concatenate([error.real, error.imag])
 
-    start = np.log([ceq0, esr0, plr0])
-    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    cap_pf = ceq0 * 1e12
+    g_scale = 2 * np.pi * f[0] * cap_pf * 1e-3
+    start = [cap_pf, esr0 * 1e-3, 0.0, 0.1 * cap_pf, np.log10(f[0])]
+    lower = [0.1 * cap_pf, 0.0, -100 * g_scale, 0.0, np.log10(f[0]) - 3]
+    upper = [10 * cap_pf, np.inf, 100 * g_scale, 10 * cap_pf, np.log10(f[-1])]
+    result = least_squares(residual, start, bounds=(lower, upper), method="trf",
+                           x_scale=[cap_pf, max(esr0 * 1e-3, 1.0), g_scale, cap_pf, 1.0],
+                           xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
     if not result.success:
         raise MeasError(f"impedance fit did not converge: {result.message}")
-    ceq, esr, plr = np.exp(result.x)
+    cap, esr, conductance, cap_ac, log_fc = result.x
     worst = float(np.max(np.abs(residual(result.x))))
-    return {"ceq": float(ceq), "esr": float(esr), "plr": float(plr), "worst_error": worst}
+    if worst > MAX_FIT_ERROR:
+        raise MeasError(f"impedance fit misses the sweep by {worst * 100:.3g}% "
+                        f"(bound {MAX_FIT_ERROR * 100:g}%), so its ESR and PLR mean nothing")
+    g = conductance * 1e-9
+    return {"ceq": float(cap * 1e-12), "esr": float(esr * 1e3), "g": float(g),
+            "plr": float(1.0 / g) if g != 0 else float("inf"),
+            "cap_ac": float(cap_ac * 1e-12), "corner_hz": float(10 ** log_fc),
+            "worst_error": worst}

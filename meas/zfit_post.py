@@ -24,10 +24,14 @@ def main(argv):
         raise MeasError(f"unknown cap corner {cap!r}")
     cb = CB_NOMINAL * CAP_FACTOR[cap]
 
+    print(f"ceq_1hz_pf = {zfit.ceq_at(freq, z, 1.0) * 1e12:.4g}")
+    print(f"ceq_2p3hz_pf = {zfit.ceq_at(freq, z, 2.3) * 1e12:.4g}")
     print(f"ceq_10hz_pf = {zfit.ceq_at(freq, z, 10.0) * 1e12:.4g}")
     print(f"phase_lag_min_deg = {zfit.phase_lag_min(freq, z, 10.0, 1e3):.4g}")
     print(f"k = {result['ceq'] / cb:.4g}")
+    print(f"corner_hz = {result['corner_hz']:.4g}")
     print(f"esr_kohm = {result['esr'] * 1e-3:.4g}")
+    # a negative parallel conductance prints as a negative PLR
     print(f"plr_gohm = {result['plr'] * 1e-9:.4g}")
     print(f"fit_error_pct = {result['worst_error'] * 100:.3g}")
 

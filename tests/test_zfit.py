@@ -108,3 +108,36 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["k"]) == pytest.approx(196 / 2.2, rel=1e-3)
     assert float(printed["esr_kohm"]) == pytest.approx(10, rel=2e-2)
     assert float(printed["plr_gohm"]) == pytest.approx(2, rel=1e-3)
+
+
+def coupled(freq, cap, cap_ac, corner, esr, conductance):
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * corner
+    return esr + 1.0 / (conductance + s * cap - s * cap_ac * wc / (s + wc))
+
+
+def test_fit_recovers_an_ac_coupled_part_and_its_corner():
+    freq = sweep()
+    z = coupled(freq, 210e-12, 170e-12, 2.0, 80e3, 0.5e-9)
+    result = zfit.fit(freq, z)
+    assert result["ceq"] == pytest.approx(210e-12, rel=1e-3)
+    assert result["cap_ac"] == pytest.approx(170e-12, rel=1e-3)
+    assert result["corner_hz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["esr"] == pytest.approx(80e3, rel=1e-2)
+    # a corner twice as high must read twice as high
+    assert zfit.fit(freq, coupled(freq, 210e-12, 170e-12, 4.0, 80e3, 0.5e-9))["corner_hz"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_negative_parallel_conductance_reads_as_negative_plr():
+    freq = sweep()
+    result = zfit.fit(freq, coupled(freq, 200e-12, 0.0, 1.0, 10e3, -0.5e-9))
+    assert result["plr"] == pytest.approx(-2e9, rel=1e-2)
+    assert zfit.fit(freq, coupled(freq, 200e-12, 0.0, 1.0, 10e3, 0.5e-9))["plr"] == pytest.approx(2e9, rel=1e-2)
+
+
+def test_fit_outside_its_bound_fails():
+    freq = sweep()
+    # a series inductance of 50 H, which the model has no term for
+    z = network(freq, 200e-12, 10e3, 2e9) + 2j * np.pi * freq * 50.0
+    with pytest.raises(MeasError, match="misses the sweep"):
+        zfit.fit(freq, z)
