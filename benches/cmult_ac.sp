@@ -27,8 +27,8 @@ vcm vcm 0 0.45
 iin outn outp dc 0 ac 1
 
 
-* the QFG nodes sit behind about 100 Gohm, so the operating point needs finer gmin steps
-.option gminsteps=100
+* the pseudo-resistors conduct about 10 pS, so the default gmin of 1 pS would load the QFG nodes
+.option gmin=1e-15
 
 .control
 op

@@ -42,8 +42,8 @@ vproben gn errb dc 0 ac 1 180
 iproben 0 gn dc 0 ac 0
 
 
-* the QFG nodes sit behind about 100 Gohm, so the operating point needs finer gmin steps
-.option gminsteps=100
+* the pseudo-resistors conduct about 10 pS, so the default gmin of 1 pS would load the QFG nodes
+.option gmin=1e-15
 
 .control
 save v(gp) i(vprobep)

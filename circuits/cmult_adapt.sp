@@ -3,19 +3,19 @@
 .subckt cmult_adapt VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB
 
 * level shifters on the shunt gates
-xm14a fa VBP VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 5 nA
+xm14a fa VBP VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 10 nA
 xm13a VSS VG1A fa fa sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ own well, so the shift is the same on both sides
-xm14b fb VBP VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14b fb VBP VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm13b VSS VG1B fb fb sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rectifier: each gate against the other side's shifted gate, sum grows as cosh
-xm16a vx VG1A fb fb sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ a fifth of the shifter, 1 nA at rest
+xm16a vx VG1A fb fb sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ a fifth of the shifter, 2 nA at rest
 xm16b vx VG1B fa fa sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm17 vx vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm18 pa vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * the sum into both feeds, a quarter each
-xm19_0 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ diode of 4 units, 0.5 nA each at rest
+xm19_0 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ diode of 4 units, 1 nA each at rest
 xm19_1 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm19_2 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm19_3 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -47,8 +47,7 @@ xmsra10 sra_10 VTR sra_11 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsra11 sra_11 VTR sra_12 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsra12 sra_12 VTR sra_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsra13 sra_13 VTR sra_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsra14 sra_14 VTR sra_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsra15 sra_15 VTR scr VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsra14 sra_14 VTR scr VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrb0 srb_0 VTR srb_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrb1 srb_1 VTR srb_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrb2 srb_2 VTR srb_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -63,8 +62,7 @@ xmsrb10 srb_10 VTR srb_11 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsrb11 srb_11 VTR srb_12 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrb12 srb_12 VTR srb_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrb13 srb_13 VTR srb_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsrb14 srb_14 VTR srb_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsrb15 srb_15 VTR scr VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsrb14 srb_14 VTR scr VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * M1 idle loop: shared leg against its copy, into the sinks under the followers
 xmct ct VBP VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 10 nA tail

@@ -41,7 +41,7 @@ xm2a DAA OUTP XA XA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  
 xm1ca XA VCN m1a VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm1a0 m1a VG1A m1a_1 VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high density keeps the gate low under the common-gate stack
 xm1a1 m1a_1 VG1A SNA VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsna0 SNA VTR sna_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 16 triode units in series to the shared leg, about 7 Mohm
+xmsna0 SNA VTR sna_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 15 triode units in series to the shared leg, about 6.5 Mohm
 xmsna1 sna_1 VTR sna_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna2 sna_2 VTR sna_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna3 sna_3 VTR sna_4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -55,8 +55,7 @@ xmsna10 sna_10 VTR sna_11 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsna11 sna_11 VTR sna_12 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna12 sna_12 VTR sna_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsna13 sna_13 VTR sna_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsna14 sna_14 VTR sna_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsna15 sna_15 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsna14 sna_14 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * common-gate device and its sinks
 xm3a m3a VSS DAA DAA sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAA 0.2 V over VG1A
@@ -123,7 +122,7 @@ xm2b DAB OUTN XB XB sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  
 xm1cb XB VCN m1b VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm1b0 m1b VG1B m1b_1 VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high density keeps the gate low under the common-gate stack
 xm1b1 m1b_1 VG1B SNB VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsnb0 SNB VTR snb_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 16 triode units in series to the shared leg, about 7 Mohm
+xmsnb0 SNB VTR snb_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 15 triode units in series to the shared leg, about 6.5 Mohm
 xmsnb1 snb_1 VTR snb_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb2 snb_2 VTR snb_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb3 snb_3 VTR snb_4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -137,8 +136,7 @@ xmsnb10 snb_10 VTR snb_11 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsnb11 snb_11 VTR snb_12 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb12 snb_12 VTR snb_13 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsnb13 snb_13 VTR snb_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsnb14 snb_14 VTR snb_15 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsnb15 snb_15 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsnb14 snb_14 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * common-gate device and its sinks
 xm3b m3b VSS DAB DAB sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAB 0.2 V over VG1B
@@ -177,7 +175,7 @@ xmsc1 sc_1 VTR sc_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u 
 xmsc2 sc_2 VTR sc_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsc3 sc_3 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* output sampler A, 9 segments of 3 units, 48 times the input sampler's conductance
+* output sampler A, 9 segments of 3 units, 45 times the input sampler's conductance
 xmsoa0_0 SOA VTR soa0_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ one segment adds 8 to K
 xmsoa0_1 soa0_1 VTR soa0_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsoa0_2 soa0_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -206,7 +204,7 @@ xmsoa8_0 SOA VTR soa8_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.
 xmsoa8_1 soa8_1 VTR soa8_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsoa8_2 soa8_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* output sampler B, 9 segments of 3 units, 48 times the input sampler's conductance
+* output sampler B, 9 segments of 3 units, 45 times the input sampler's conductance
 xmsob0_0 SOB VTR sob0_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ one segment adds 8 to K
 xmsob0_1 sob0_1 VTR sob0_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsob0_2 sob0_2 VTR VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
