@@ -82,10 +82,11 @@ xmta0 DAA VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmta1 DAA VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmta2 DAA VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* load of DAA: a diode of two units and a cross-coupled unit on one tail
-xmda0 DAA DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 10 nA, sets the resistance at DAA
+* load of DAA: a diode of three units and a cross-coupled unit on one tail
+xmda0 DAA DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sets the resistance at DAA
 xmda1 DAA DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4a DAA DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm4 half the diode's, so half way to the latch point
+xmda2 DAA DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4a DAA DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm4 a third of the diode's, a third of the way to the latch point
 
 * side B feed, 12 stacks of two VBP units, cascoded because its conductance at XB is multiplied by K/2
 * Stacks and not single units, so the feed's mismatch against the sinks stays well below the M1 idle.
@@ -163,10 +164,11 @@ xmtb0 DAB VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtb1 DAB VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtb2 DAB VFN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* load of DAB: a diode of two units and a cross-coupled unit on one tail
-xmdb0 DAB DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 10 nA, sets the resistance at DAB
+* load of DAB: a diode of three units and a cross-coupled unit on one tail
+xmdb0 DAB DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sets the resistance at DAB
 xmdb1 DAB DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4b DAB DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm4 half the diode's, so half way to the latch point
+xmdb2 DAB DAB s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4b DAB DAA s4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm4 a third of the diode's, a third of the way to the latch point
 xm4t s4 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBN unit, 30 nA tail of both loads
 
 * shared leg of the input samplers, carries both M1 currents and no differential signal
