@@ -33,7 +33,7 @@ clb errb 0 150f
 .option gmin=1e-15
 
 .control
-save v(vk) v(erra) v(errb) v(xerramp.pa) v(xerramp.ma) v(xerramp.pb) v(xerramp.mb)
+save v(vdd) v(vk) v(erra) v(errb) v(xerramp.pa) v(xerramp.ma) v(xerramp.pb) v(xerramp.mb)
 
 * settled point with the presets open
 alter @vwake[pwl] = [ 0 0 1 0 ]
@@ -47,6 +47,8 @@ echo "pa_shift_op_mv = $&pa_shift_op_mv"
 echo "ma_shift_op_mv = $&ma_shift_op_mv"
 echo "pb_shift_op_mv = $&pb_shift_op_mv"
 echo "mb_shift_op_mv = $&mb_shift_op_mv"
+let side_mismatch_op_mv = max(abs(pa_shift_op_mv - ma_shift_op_mv), abs(pb_shift_op_mv - mb_shift_op_mv))
+echo "side_mismatch_op_mv = $&side_mismatch_op_mv"
 let erra_op = v(erra)
 set erra_op = "$&erra_op"
 
