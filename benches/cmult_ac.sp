@@ -13,7 +13,9 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
-xcmult vdd 0 outp outn vbp vbn wake eni enb cmult
+* the multiplier on its own supply source, so its current can be read
+vddm vddm 0 {vdd}
+xcmult vddm 0 outp outn vbp vbn wake eni enb cmult
 
 * node loads until the transconductors and the CMFB exist
 cnp outp 0 2p
@@ -48,6 +50,8 @@ echo "sna_mv = $&sna_mv"
 echo "snb_mv = $&snb_mv"
 echo "soa_mv = $&soa_mv"
 echo "sob_mv = $&sob_mv"
+let supply_na = -1e9*i(vddm)
+echo "supply_na = $&supply_na"
 ac dec 20 0.1 100k
 let zre = real(v(outp)-v(outn))
 let zim = imag(v(outp)-v(outn))
