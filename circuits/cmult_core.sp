@@ -58,7 +58,7 @@ xmsna13 sna_13 VTR sna_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsna14 sna_14 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * common-gate device and its sinks
-xm3a m3a VSS DAA DAA sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAA 0.2 V over VG1A
+xm3a m3a VSS DAA DAA sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAA about 0.25 V over VG1A
 xm3ab m3ab VSS m3a DAA sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm3ac VG1A VSS m3ab m3ab sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cascode, high density, keeps VG1A a high-impedance node
 xmga0 VG1A VBN ga_1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ three VBN units in series, about 10 nA, the M3 current
@@ -140,7 +140,7 @@ xmsnb13 snb_13 VTR snb_14 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=
 xmsnb14 snb_14 VTR SC VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * common-gate device and its sinks
-xm3b m3b VSS DAB DAB sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAB 0.2 V over VG1B
+xm3b m3b VSS DAB DAB sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ gate on VSS, two in one well put DAB about 0.25 V over VG1B
 xm3bb m3bb VSS m3b DAB sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm3bc VG1B VSS m3bb m3bb sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cascode, high density, keeps VG1B a high-impedance node
 xmgb0 VG1B VBN gb_1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ three VBN units in series, about 10 nA, the M3 current
