@@ -1,19 +1,14 @@
-"""Fit of the multiplier's input impedance to Ceq with ESR, PLR and the K path's coupling corner.
+"""Fit of the multiplier's input impedance to Ceq with series ESR and parallel PLR.
 
-The model is Z = ESR + 1/Y with Y = G + jw*(Clow + Ck*jw*tau/(1 + jw*tau)), tau = 1/(2*pi*fk).
-Above the coupling corner fk the capacitance is Ceq = Clow + Ck; well below it only Clow is
-left. G = 1/PLR is fitted with its sign, so a negative parallel conductance reads as one.
-Ceq at a single frequency is taken from the data as Im(Y)/w and needs no fit.
+The K path is AC-coupled, so the model carries the part of Ceq that falls away below
+the coupling corner (see model). Ceq at a single frequency is taken from the data as
+Im(Y)/w, which is exact for the parallel part and needs no fit.
 """
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from meas.table import MeasError, strictly_increasing
-
-# worst relative error of the fitted impedance over the band; a larger one means the
-# model does not describe the sweep and its parameters are not figures
-FIT_ERROR_BOUND = 0.05
 
 
 def check_sweep(freq, z, fmin, fmax):
@@ -53,73 +48,63 @@ def phase_lag_min(freq, z, fmin, fmax):
     return float(min(np.min(lag[band], initial=np.inf), *ends))
 
 
-def impedance(freq, ceq, esr, gpar, corner_hz=None, clow=0.0):
-    """Z of the model; without a corner it is ESR in series with Ceq parallel to G."""
-    jw = 2j * np.pi * np.asarray(freq, dtype=float)
-    if corner_hz is None:
-        cap = ceq
-    else:
-        high_pass = jw / (jw + 2 * np.pi * corner_hz)
-        cap = clow + (ceq - clow) * high_pass
-    return esr + 1.0 / (gpar + jw * cap)
+# worst relative error of a fit that still describes the sweep
+MAX_FIT_ERROR = 0.02
 
 
-def _solve(f, zb, start, corner):
-    scale_g = start["gscale"]
+def model(params, freq):
+    """Z = ESR + 1/Y, Y = G + jwC - jwC_ac*wc/(jw + wc).
 
-    def unpack(params):
-        ceq, esr = np.exp(params[0]), np.exp(params[1])
-        gpar = params[2] * scale_g
-        if not corner:
-            return ceq, esr, gpar, None, 0.0
-        corner_hz = np.exp(params[3])
-        clow = ceq / (1.0 + np.exp(-params[4]))
-        return ceq, esr, gpar, corner_hz, clow
-
-    def residual(params):
-        error = (impedance(f, *unpack(params)) - zb) / np.abs(zb)
-        return np.concatenate([error.real, error.imag])
-
-    x0 = [np.log(start["ceq"]), np.log(start["esr"]), start["gpar"] / scale_g]
-    if corner:
-        x0 += [np.log(f[0]), 0.0]
-    result = least_squares(residual, x0, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
-    worst = float(np.max(np.abs(residual(result.x))))
-    return result, unpack(result.x), worst
+    C is the high-frequency capacitance. C_ac is the part carried by an AC-coupled
+    path, which falls away below its corner fc. G is signed, because an AC-coupled
+    path gives a negative parallel conductance around its corner.
+    """
+    cap, esr, conductance, cap_ac, log_fc = params
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * 10 ** log_fc
+    y = conductance * 1e-9 + s * cap * 1e-12 - s * cap_ac * 1e-12 * wc / (s + wc)
+    return esr * 1e3 + 1.0 / y
 
 
 def fit(freq, z, fmin=1.0, fmax=1e3):
-    """Least-squares fit over fmin..fmax. Returns a dict in SI units.
+    """Least-squares fit of C, ESR, G and the AC-coupled part over fmin..fmax.
 
-    The plain model is tried first and the coupling corner is added only where the plain
-    one misses the bound. A fit that still misses FIT_ERROR_BOUND raises MeasError.
+    Returns a dict in SI units: ceq (high-frequency capacitance), esr, g (signed
+    parallel conductance), plr (1/g, negative where g is), cap_ac, corner_hz and
+    worst_error. A fit worse than MAX_FIT_ERROR fails.
     """
     freq, z = check_sweep(freq, z, fmin, fmax)
     band = (freq >= fmin * 0.9999) & (freq <= fmax * 1.0001)
     f, zb = freq[band], z[band]
 
     y = 1.0 / zb
-    cap = np.imag(y) / (2 * np.pi * f)
-    if not np.median(cap) > 0:
+    ceq0 = np.max(np.imag(y) / (2 * np.pi * f))
+    if not ceq0 > 0:
         raise MeasError("impedance is not capacitive in the fitted band")
-    start = {
-        "ceq": float(np.max(cap)),
-        "esr": float(max(np.real(zb[-1]), 1e-3 * np.abs(zb[-1]))),
-        "gpar": float(np.real(y[0])),
-        "gscale": float(np.abs(y[0])),
-    }
+    esr0 = max(np.real(zb[-1]), 0.0)
 
-    tried = []
-    for corner in (False, True):
-        result, (ceq, esr, gpar, corner_hz, clow), worst = _solve(f, zb, start, corner)
-        tried.append(worst)
-        if result.success and worst <= FIT_ERROR_BOUND:
-            break
-    else:
-        raise MeasError(f"impedance fit does not describe the sweep: worst error "
-                        f"{min(tried) * 100:.3g}% against a bound of {FIT_ERROR_BOUND * 100:g}%")
+    # relative complex error, so every frequency weighs alike
+    def residual(params):
+        error = (model(params, f) - zb) / np.abs(zb)
+        return np.concatenate([error.real, error.imag])
 
-    plr = 1.0 / gpar if gpar != 0 else float("inf")
-    return {"ceq": float(ceq), "esr": float(esr), "gpar": float(gpar), "plr": float(plr),
-            "corner_hz": None if corner_hz is None else float(corner_hz),
-            "clow": float(clow), "worst_error": worst}
+    cap_pf = ceq0 * 1e12
+    g_scale = 2 * np.pi * f[0] * cap_pf * 1e-3
+    start = [cap_pf, esr0 * 1e-3, 0.0, 0.1 * cap_pf, np.log10(f[0])]
+    lower = [0.1 * cap_pf, 0.0, -100 * g_scale, 0.0, np.log10(f[0]) - 3]
+    upper = [10 * cap_pf, np.inf, 100 * g_scale, 10 * cap_pf, np.log10(f[-1])]
+    result = least_squares(residual, start, bounds=(lower, upper), method="trf",
+                           x_scale=[cap_pf, max(esr0 * 1e-3, 1.0), g_scale, cap_pf, 1.0],
+                           xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
+    if not result.success:
+        raise MeasError(f"impedance fit did not converge: {result.message}")
+    cap, esr, conductance, cap_ac, log_fc = result.x
+    worst = float(np.max(np.abs(residual(result.x))))
+    if worst > MAX_FIT_ERROR:
+        raise MeasError(f"impedance fit misses the sweep by {worst * 100:.3g}% "
+                        f"(bound {MAX_FIT_ERROR * 100:g}%), so its ESR and PLR mean nothing")
+    g = conductance * 1e-9
+    return {"ceq": float(cap * 1e-12), "esr": float(esr * 1e3), "g": float(g),
+            "plr": float(1.0 / g) if g != 0 else float("inf"),
+            "cap_ac": float(cap_ac * 1e-12), "corner_hz": float(10 ** log_fc),
+            "worst_error": worst}

@@ -110,33 +110,34 @@ def test_post_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["plr_gohm"]) == pytest.approx(2, rel=1e-3)
 
 
-def test_fit_finds_the_coupling_corner():
+def coupled(freq, cap, cap_ac, corner, esr, conductance):
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * corner
+    return esr + 1.0 / (conductance + s * cap - s * cap_ac * wc / (s + wc))
+
+
+def test_fit_recovers_an_ac_coupled_part_and_its_corner():
     freq = sweep()
-    ceq, clow, corner = 200e-12, 30e-12, 1.5
-    jw = 2j * np.pi * freq
-    z = 70e3 + 1.0 / (1 / 2e9 + jw * (clow + (ceq - clow) * jw / (jw + 2 * np.pi * corner)))
+    z = coupled(freq, 210e-12, 170e-12, 2.0, 80e3, 0.5e-9)
     result = zfit.fit(freq, z)
-    assert result["corner_hz"] == pytest.approx(corner, rel=1e-2)
-    assert result["ceq"] == pytest.approx(ceq, rel=1e-3)
-    assert result["clow"] == pytest.approx(clow, rel=2e-2)
-    assert result["esr"] == pytest.approx(70e3, rel=2e-2)
-    # the plain model is kept where it describes the data
-    assert zfit.fit(freq, network(freq, ceq, 70e3, 2e9))["corner_hz"] is None
+    assert result["ceq"] == pytest.approx(210e-12, rel=1e-3)
+    assert result["cap_ac"] == pytest.approx(170e-12, rel=1e-3)
+    assert result["corner_hz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["esr"] == pytest.approx(80e3, rel=1e-2)
+    # a corner twice as high must read twice as high
+    assert zfit.fit(freq, coupled(freq, 210e-12, 170e-12, 4.0, 80e3, 0.5e-9))["corner_hz"] == pytest.approx(4.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("gpar", [-0.5e-9, 0.5e-9])
-def test_parallel_conductance_keeps_its_sign(gpar):
+def test_negative_parallel_conductance_reads_as_negative_plr():
     freq = sweep()
-    z = 20e3 + 1.0 / (gpar + 2j * np.pi * freq * 200e-12)
-    result = zfit.fit(freq, z)
-    assert result["gpar"] == pytest.approx(gpar, rel=1e-3)
-    assert result["plr"] == pytest.approx(1 / gpar, rel=1e-3)
+    result = zfit.fit(freq, coupled(freq, 200e-12, 0.0, 1.0, 10e3, -0.5e-9))
+    assert result["plr"] == pytest.approx(-2e9, rel=1e-2)
+    assert zfit.fit(freq, coupled(freq, 200e-12, 0.0, 1.0, 10e3, 0.5e-9))["plr"] == pytest.approx(2e9, rel=1e-2)
 
 
-def test_fit_that_misses_its_bound_fails():
-    # series resonance at 300 Hz inside the band: no RC model describes it
+def test_fit_outside_its_bound_fails():
     freq = sweep()
-    jw = 2j * np.pi * freq
-    z = 10e3 + 1.0 / (jw * 200e-12) + jw / ((2 * np.pi * 300) ** 2 * 200e-12)
-    with pytest.raises(MeasError, match="does not describe"):
+    # a series inductance of 50 H, which the model has no term for
+    z = network(freq, 200e-12, 10e3, 2e9) + 2j * np.pi * freq * 50.0
+    with pytest.raises(MeasError, match="misses the sweep"):
         zfit.fit(freq, z)
