@@ -33,7 +33,7 @@ module selftest (
 
     localparam logic [9:0] HOLD_CLOCKS      = 10'd16;
     localparam logic [2:0] BELOW_CLOCKS     = 3'd4;
-    localparam logic [9:0] OVERSHOOT_CLOCKS = 10'd64;
+    localparam logic [9:0] OVERSHOOT_CLOCKS = 10'd128;
     localparam logic [9:0] WAIT_LIMIT       = 10'd1023;
 
     // A change of LVLSEL or of the current reaches the FSM through one comparator decision and

@@ -188,11 +188,13 @@ module selftest_tb;
     endtask
 
     // known-answer run: exact against the model's own count, close to the ideal ramp
-    task automatic check_sum(input string name, input real c, input real v0, input real i_leak);
+    task automatic check_sum(input string name, input real c, input real v0, input real i_leak,
+                             input real r = 10e3);
         int result;
         real ideal;
         setup_model(c, v0);
         i_const = i_leak;
+        r_series = r;
         start_run();
         wait_frame(result);
         ideal = 2.0 * (LEVEL_B - LEVEL_A) * c / (ITEST * PERIOD_NS * 1e-9);
@@ -272,6 +274,11 @@ module selftest_tb;
         check_sum("200 pF, start below LVLA", 200e-12, 0.30, 0.0);
         check_sum("200 pF, start at 0.7 V", 200e-12, 0.70, 0.0);
 
+        // A 40 mV reversal step needs the 128 clocks of overshoot, since 64 would leave only
+        // 32 mV of ramp before arming.
+        check_sum("200 pF, 100 kohm series", 200e-12, 0.45, 0.0, 100e3);
+        check_sum("160 pF, 75 kohm series", 160e-12, 0.45, 0.0, 75e3);
+
         // unequal ramps must still sum to the two-ramp answer
         begin
             int result;
@@ -286,7 +293,7 @@ module selftest_tb;
 
         // fault codes
         setup_model(200e-12, 0.45);
-        r_series = 150e3;
+        r_series = 250e3;
         check_code("CMP already high at the rising reversal", 1021);
 
         setup_model(200e-12, 0.45);

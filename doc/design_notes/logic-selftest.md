@@ -25,11 +25,11 @@ After reset the logic waits for 16 clocks with TM high and then steps through th
 |---|---|---|---|
 | HOLD | off | LVLA | 16 clocks have passed |
 | DRAIN | sink | LVLA | CMP has read below for 4 clocks running |
-| DRAIN_OVERSHOOT | sink | LVLA | 64 clocks have passed |
+| DRAIN_OVERSHOOT | sink | LVLA | 128 clocks have passed |
 | UP_ARM | source | LVLA | after the blanking, CMP must read below |
 | UP_WAIT | source | LVLA | CMP reads above (the LVLA crossing) |
 | UP_COUNT | source | LVLB | CMP reads above (the LVLB crossing) |
-| UP_OVERSHOOT | source | LVLB | 64 clocks have passed |
+| UP_OVERSHOOT | source | LVLB | 128 clocks have passed |
 | DOWN_ARM | sink | LVLB | after the blanking, CMP must read above |
 | DOWN_WAIT | sink | LVLB | CMP reads below (the LVLB crossing) |
 | DOWN_COUNT | sink | LVLA | CMP reads below (the LVLA crossing) |
@@ -42,7 +42,7 @@ Ceq = Itest · (Nup + Ndown) / (2 · fclk · dV)
 
 with Itest = 200 nA, fclk = 2 MHz and dV = LVLB − LVLA = 100 mV, so a sum of 400 is 200 pF and one count is 0.5 pF.
 
-The 64 clocks of overshoot on each side give the reversal step (400 nA through the series resistance of the node) about 32 mV of room before the counted ramp starts. The arming check catches the case where the step is larger than that.
+The 128 clocks of overshoot on each side give the reversal step (400 nA through the series resistance of the node) about 64 mV of room at 200 pF before the counted ramp starts. We keep the step under half of that, 32 mV, which allows 80 kΩ in series (ESR, the clamp and the LVLA source). 64 clocks were enough for the 15 kΩ ESR first planned, but not for the 70 kΩ that the node loop needs. The arming check catches a step larger than the room.
 
 ## Result
 
@@ -68,15 +68,16 @@ benches/logic/selftest_tb.sv wraps the logic in a behavioural model of the node:
 | ±3 nA constant current at OUTP | 400, with Nup and Ndown unequal |
 | 190 nA up and 210 nA down | the model's count, Nup > Ndown |
 | OUTP starting below LVLA or at 0.7 V | 400 |
-| 150 kΩ series resistance | 1021 (CMP already high at the rising reversal) |
+| 100 kΩ series at 200 pF, 75 kΩ at 160 pF | the model's count (both fail with 64 clocks of overshoot) |
+| 250 kΩ series resistance | 1021 (CMP already high at the rising reversal) |
 | −150 nA constant current with 50 kΩ | 1022 |
 | CMP stuck high, no source current, sink lost after the rising ramp, CMP stuck low | 1020 |
 | 700 pF | 1023 |
 | TM dropped during a run | outputs low within 4 clocks, then a clean run |
 | reset with clock stopped and unknown inputs | every output known and low, and still low for the 16-clock hold |
 
-tests/faults/swapped_cmp_edge.patch is a deliberate bug, entered as a [[fault]] of signoff/tidmul.toml, that starts the falling-ramp count on the wrong CMP edge. With it applied the bench reports 18 failures.
+tests/faults/swapped_cmp_edge.patch is a deliberate bug, entered as a [[fault]] of signoff/tidmul.toml, that starts the falling-ramp count on the wrong CMP edge. With it applied the bench reports 22 failures.
 
 ## Synthesis
 
-flow/synth_logic.sh maps the RTL onto the sg13g2 cells at the typical 1.20 V corner and writes build/logic/selftest_cells.sp, a subckt `selftest_cells` with ports VDDL VSS clk rstn tm cmp inj_up inj_dn lvlsel sdo, for the power-down and power benches. The netlist has 300 cells, 45 of them flip-flops, and about 4650 µm² of cell area.
+flow/synth_logic.sh maps the RTL onto the sg13g2 cells at the typical 1.20 V corner and writes build/logic/selftest_cells.sp, a subckt `selftest_cells` with ports VDDL VSS clk rstn tm cmp inj_up inj_dn lvlsel sdo, for the power-down and power benches. The netlist has 310 cells, 45 of them flip-flops, and about 4710 µm² of cell area.
