@@ -5,10 +5,17 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vtm tm 0 dc 0 pwl(0 0 20u 0 20.005u {vdd})
-* 2 MHz tester clock, idle low until test mode
-vclk clk 0 pulse(0 {vdd} 25u 5n 5n 245n 500n)
+
+* 2 MHz tester clock through 50 ohm, idle low until test mode
+* The pad capacitance is needed here as well. Without it the first step after the start of an
+* edge now and then found the comparator's output latch in its other state for 2 ns, and the
+* logic read it as a crossing.
+vclk clk_src 0 pulse(0 {vdd} 25u 3n 3n 247n 500n)
+rclk clk_src clk 50
+cclk clk 0 2p
+
 vlvla lvla_src 0 0.40
-rlvla lvla_src lvla 500
+rlvla lvla_src lvla {rlvla}
 vlvlb lvlb_src 0 0.50
 rlvlb lvlb_src lvlb 500
 * tester cable on the level pins
@@ -39,15 +46,39 @@ aadc [clk rstn tm cmp] [d_clk d_rstn d_tm d_cmp] to_digital
 alogic [d_cmp d_tm d_rstn d_clk] [d_sdol d_lvlsel d_injdn d_injup] selftest_logic
 adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 
+* XSPICE cuts trtol to 1 as soon as an A device is present, which tripled the steps around every
+* clock edge. 7 is the SPICE default, and the comparator's decisions still agree with trtol = 1.
+.option xtrtol=7
+
 .ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
+* The multiplier still has a second equilibrium with the node near 0.07 V, and without these
+* hints the operating point fell back to a pseudo-transient that found it.
+.nodeset v(outp)=0.45 v(outn)=0.45 v(xdut.xcmult.xa)=0.77 v(xdut.xcmult.xb)=0.77
+.nodeset v(xdut.xcmult.vg1a)=0.21 v(xdut.xcmult.vg1b)=0.21
+.nodeset v(xdut.xcmult.erra)=0.185 v(xdut.xcmult.errb)=0.185
+
 .control
-save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn)
-tran 0.5u 420u
+save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel)
+
+* stop on the start bit of the SDO frame, then run out the frame
+stop when v(sdo) > 0.5
+tran 0.5u 700u
+let frame_end = time[length(time) - 1] + 8u
+delete all
+stop when time > $&frame_end
+resume
+
 let clk = v(clk)
 let sdo = v(sdo)
+let outp = v(outp)
+let injup = v(injup)
+let injdn = v(injdn)
+let lvlsel = v(lvlsel)
+let cmp = v(cmp)
 set wr_singlescale
 set wr_vecnames
-wrdata selftest.txt clk sdo
+wrdata selftest.txt clk sdo outp injup injdn lvlsel cmp
+rusage all
 .endc
 .end

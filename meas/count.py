@@ -62,3 +62,35 @@ def error_pct(ceq_count, ceq_ac):
     if not ceq_ac > 0:
         raise MeasError("ac-fit Ceq must be positive")
     return 100.0 * abs(ceq_count - ceq_ac) / ceq_ac
+
+
+def ramp_ceq(time, voltage, driven, low, high, sign, itest=ITEST, min_points=8):
+    """Ceq = Itest/|dV/dt| from the longest driven stretch of a ramp between two levels.
+
+    sign is +1 for a rising ramp and -1 for a falling one; a slope of the other sign fails.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    driven = np.asarray(driven, dtype=bool)
+    if not time.shape == voltage.shape == driven.shape:
+        raise MeasError("ramp: time, voltage and drive differ in length")
+    if sign not in (1, -1):
+        raise MeasError(f"ramp: sign must be +1 or -1, not {sign!r}")
+    inside = driven & (voltage > low) & (voltage < high)
+
+    # longest run of consecutive samples inside the window
+    best, start = (0, 0), None
+    for index, flag in enumerate(np.append(inside, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    first, last = best
+    if last - first < min_points:
+        raise MeasError(f"ramp: fewer than {min_points} samples between {low:g} and {high:g} V while driven")
+    slope = np.polyfit(time[first:last], voltage[first:last], 1)[0]
+    if slope * sign <= 0:
+        raise MeasError(f"ramp: slope {slope:.3g} V/s has the wrong sign")
+    return itest / abs(slope)

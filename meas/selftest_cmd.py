@@ -1,23 +1,34 @@
 """Command bench `selftest`: the ac fit and the test-mode count at one corner and sample.
 
 signoff runs this once per corner and sample with SIGNOFF_HEADER (models, temperature,
-seed) and SIGNOFF_NETLIST (the whole circuit) set. We build two decks from the bench
+seed) and SIGNOFF_NETLIST (the whole circuit) set. We build the decks from the bench
 bodies in benches/, run them in SIGNOFF_DIR and compare Ceq from the count with Ceq
 from the impedance fit at 10 Hz.
 """
 
+import argparse
 import os
 import re
 import subprocess
-import sys
+import time
 from pathlib import Path
 
 from meas import zfit
-from meas.count import ceq_from_counts, decode_frame, error_pct, sample_on_edges
+from meas.count import ceq_from_counts, decode_frame, ramp_ceq, sample_on_edges
+from meas.count import error_pct
 from meas.table import MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SIM_LIMIT_S = 420
+LVLA_SOURCE_OHM = 500.0
+
+# Failures that ngspice reports without a non-zero exit
+LOG_FAILURES = {
+    r"simulation\(s\) aborted": "the simulation was aborted",
+    r"^\s*Error": "ngspice reported an error",
+    r"Transient op started": "the operating point converged only by the transient fallback",
+    r"XSPICE time is behind vtime": "the logic co-simulation lost step with the analog time",
+}
 
 
 def environment():
@@ -35,50 +46,107 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(body_path, env, name, extra=""):
-    """The bench body with its own includes replaced by signoff's header and netlist."""
+def deck(body_path, env, name, extra=(), control=None):
+    """The bench body with its own includes replaced by signoff's header and netlist.
+
+    With control given, the body's .control block is replaced by it.
+    """
     body = (ROOT / body_path).read_text().splitlines()
     title, rest = body[0], body[1:]
     rest = [line for line in rest if not re.match(r"\s*\.include\s", line, re.IGNORECASE)]
+    if control is not None:
+        starts = [i for i, line in enumerate(rest) if line.strip().lower() == ".control"]
+        if len(starts) != 1:
+            raise MeasError(f"{body_path}: expected one .control block")
+        rest = rest[: starts[0]] + control.splitlines() + [".end"]
     text = "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-                      f".param vdd={env['SIGNOFF_VDD']}", extra, *rest]) + "\n"
+                      f".param vdd={env['SIGNOFF_VDD']}", *extra, *rest]) + "\n"
     path = Path(env["SIGNOFF_DIR"]) / f"{name}.sp"
     path.write_text(text.replace("$ROOT", str(ROOT)))
     return path
 
 
-def run(path):
+def run(path, limit=SIM_LIMIT_S):
     folder = path.parent
+    started = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=SIM_LIMIT_S)
+                                text=True, timeout=limit)
     except subprocess.TimeoutExpired:
-        raise MeasError(f"{path.name}: ngspice timed out") from None
-    (folder / f"{path.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", result.stdout + result.stderr,
-                                           re.MULTILINE):
-        raise MeasError(f"{path.name}: ngspice failed, see {path.stem}.log")
-    return result.stdout
+        raise MeasError(f"{path.name}: ngspice did not finish within {limit} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{path.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasError(f"{path.name}: ngspice exited with {result.returncode}, see {path.stem}.log")
+    for pattern, meaning in LOG_FAILURES.items():
+        if re.search(pattern, log, re.MULTILINE):
+            raise MeasError(f"{path.name}: {meaning}, see {path.stem}.log")
+    return log, time.monotonic() - started
+
+
+def nodesets(log, skip):
+    """.nodeset lines for every circuit node of an operating point printed with `print all`."""
+    lines = []
+    for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE):
+        if "#" in name or name in skip:
+            continue
+        try:
+            float(value)
+        except ValueError:
+            raise MeasError(f"operating point: unreadable value {value!r} for {name}") from None
+        lines.append(f".nodeset v({name})={value}")
+    if len(lines) < 100:
+        raise MeasError(f"operating point: only {len(lines)} node voltages printed")
+    return lines
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--limit", type=float, default=SIM_LIMIT_S, help="time limit of each ngspice run, s")
+    args = parser.parse_args()
+
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder)
 
+    # `signoff sim ... --at lvla_ohm=25500` raises the LVLA source resistance for the reversal-step case
+    try:
+        lvla_ohm = float(os.environ.get("SIGNOFF_LVLA_OHM", LVLA_SOURCE_OHM))
+    except ValueError:
+        raise MeasError(f"SIGNOFF_LVLA_OHM={os.environ['SIGNOFF_LVLA_OHM']!r} is not a number") from None
+    params = [f".param rlvla={lvla_ohm:g}"]
+
     # ac fit of the multiplier alone
-    run(deck("benches/cmult_ac.sp", env, "selftest_ac"))
+    run(deck("benches/cmult_ac.sp", env, "selftest_ac"), args.limit)
     table = read_table(folder / "zin.txt", ["zre", "zim"])
     ceq_ac = zfit.ceq_at(table["scale"], table["zre"] + 1j * table["zim"], 10.0)
 
+    # Operating point of the test-mode deck on its own first, handed to the transient as
+    # nodesets. The transient's own operating point, with the latch held by .ic, failed every
+    # stepping method even with the bench's nodesets and fell back to a pseudo-transient. The
+    # plain operating point is taken with the nominal LVLA source, because at 25.5 kohm it
+    # failed outright, and in normal mode the pin carries almost no current.
+    op_log, _ = run(deck("benches/selftest_tran.sp", env, "selftest_op", [f".param rlvla={LVLA_SOURCE_OHM:g}"],
+                         ".control\nop\nprint all\n.endc"), args.limit)
+    skip = {"xdut.xcomp.q", "xdut.xcomp.qb"}
+    (folder / "selftest_nodeset.inc").write_text("\n".join(nodesets(op_log, skip)) + "\n")
+
     # test mode on the whole circuit, logic in Icarus through d_cosim
-    run(deck("benches/selftest_tran.sp", env, "selftest_tran"))
-    wave = read_table(folder / "selftest.txt", ["clk", "sdo"], min_rows=100)
+    _, seconds = run(deck("benches/selftest_tran.sp", env, "selftest_tran",
+                          [*params, f".include {folder / 'selftest_nodeset.inc'}"]), args.limit)
+    wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel"],
+                      min_rows=100)
     vdd = float(env["SIGNOFF_VDD"])
     total = decode_frame(sample_on_edges(wave["scale"], wave["clk"], wave["sdo"], vdd / 2, edge="falling"))
-    ceq_count = ceq_from_counts(total)
-
     print(f"count_sum = {total}")
+    print(f"tran_s = {seconds:.0f}")
+
+    # Ceq seen by each ramp between the levels, to tell a node fault from a count fault
+    for name, drive, sign in (("up", wave["injup"], 1), ("down", wave["injdn"], -1)):
+        ceq = ramp_ceq(wave["scale"], wave["outp"], drive > vdd / 2, 0.41, 0.49, sign)
+        print(f"ramp_{name}_ceq_pf = {ceq * 1e12:.4g}")
+
+    ceq_count = ceq_from_counts(total)
     print(f"ceq_count_pf = {ceq_count * 1e12:.4g}")
     print(f"ceq_ac_pf = {ceq_ac * 1e12:.4g}")
     print(f"ceq_error_pct = {error_pct(ceq_count, ceq_ac):.3g}")
@@ -86,4 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    run_script(lambda: main(), "selftest")
+    run_script(main, "selftest")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.count import ceq_from_counts, decode_frame, error_pct, sample_on_edges
+from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sample_on_edges
 from meas.table import MeasError
 
 
@@ -62,3 +62,38 @@ def test_error_is_symmetric_in_sign():
     assert error_pct(194e-12, 200e-12) == pytest.approx(3.0)
     with pytest.raises(MeasError):
         error_pct(200e-12, 0.0)
+
+
+def ramp_case(ceq, current=200e-9, points=2000):
+    time = np.linspace(0, 200e-6, points)
+    rising = 0.38 + current / ceq * time
+    return time, rising
+
+
+def test_ramp_gives_back_ceq_on_both_slopes():
+    time, rising = ramp_case(200e-12)
+    driven = np.ones_like(time, dtype=bool)
+    assert ramp_ceq(time, rising, driven, 0.41, 0.49, 1) == pytest.approx(200e-12, rel=1e-6)
+    falling = 0.52 - (rising - 0.38)
+    assert ramp_ceq(time, falling, driven, 0.41, 0.49, -1) == pytest.approx(200e-12, rel=1e-6)
+    time, rising = ramp_case(100e-12)
+    assert ramp_ceq(time, rising, driven, 0.41, 0.49, 1) == pytest.approx(100e-12, rel=1e-6)
+
+
+def test_ramp_uses_the_driven_stretch_only():
+    time, rising = ramp_case(200e-12)
+    driven = time < 60e-6
+    # an undriven flat part inside the window must not flatten the slope
+    voltage = np.where(driven, rising, rising[driven][-1])
+    assert ramp_ceq(time, voltage, driven, 0.41, 0.49, 1) == pytest.approx(200e-12, rel=1e-6)
+
+
+def test_ramp_wrong_sign_or_missing_fails():
+    time, rising = ramp_case(200e-12)
+    driven = np.ones_like(time, dtype=bool)
+    with pytest.raises(MeasError):
+        ramp_ceq(time, rising, driven, 0.41, 0.49, -1)
+    with pytest.raises(MeasError):
+        ramp_ceq(time, rising, ~driven, 0.41, 0.49, 1)
+    with pytest.raises(MeasError):
+        ramp_ceq(time[:-1], rising, driven, 0.41, 0.49, 1)
