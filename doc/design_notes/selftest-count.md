@@ -1,0 +1,42 @@
+# Self-test count on the whole circuit
+
+The selftest bench runs the test mode on the whole transistor circuit with the logic in d_cosim and compares Ceq from the SDO count with the multiplier's ac fit at 10 Hz. The multiplier is the present one (adaptive bias not instantiated), at tt and without mismatch. Besides the count, the command prints the Ceq that OUTP's slope gives between 0.41 and 0.49 V on each ramp, to tell a node fault from a count fault.
+
+## Results
+
+Both runs were made on 2026-12-24 with the command's ngspice time limit lifted to 2400 s (`--limit 2400` added to the bench's command), because the transient takes about 1000 s (see selftest-runtime.md).
+
+| Run | Count | Ceq from count | Ceq, ac fit | Error | Limit |
+|---|---|---|---|---|---|
+| `signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0` | 320 | 160 pF | 199 pF | 19.6% | 3% |
+| the same with `--at lvla_ohm=25500` (25 kΩ more behind LVLA) | 302 | 151 pF | 199 pF | 24.1% | 3% |
+
+No fault code was reported in either run, so the arming checks passed.
+
+## Why the count is low
+
+The logic counted what the comparator showed. The CMP edges in the waveform give 187 clocks on the rising ramp and 133 on the falling one, 320 in all, exactly the count on SDO. The error is in the node.
+
+| Event at tt | Time | OUTP |
+|---|---|---|
+| drain starts, CMP reads below LVLA | 34.5, 36.0 µs | 0.405, 0.394 V |
+| reversal to source | 103.0 µs | 0.299 V |
+| LVLA crossing read | 116.5 µs | 0.405 V |
+| LVLB crossing read | 210.0 µs | 0.503 V |
+| reversal to sink | 275.5 µs | 0.577 V |
+| LVLB crossing read | 283.0 µs | 0.494 V |
+| LVLA crossing read | 349.5 µs | 0.396 V |
+
+After each reversal of the test current, the node first moves at 11 to 14 mV/µs. That is 200 nA plus another 150 to 210 nA into the 30 pF across the node, so the multiplier's output keeps driving in the old direction while it swings over. This lasts 12 to 15 µs, and then the node stalls for 5 to 10 µs while the K path settles. Only after that does it ramp at 1.0 to 1.1 mV/µs. Against a node that ramps at 190 pF from the reversal on, OUTP ends up 90 to 110 mV ahead. The 128 clocks of overshoot leave 64 mV of room at 200 pF (here 101 mV before the rising ramp, helped by the fast start of the drain, and 77 mV before the falling one), so each counted ramp starts inside the recovery. The falling ramp lost the most (133 clocks where about 195 were due), because its LVLB crossing came only 7.5 µs after the reversal.
+
+The arming rule (the reversal step under half of the room) was written for the resistive step, 400 nA times ESR, the clamp and the LVLA source. The multiplier's large-signal recovery comes on top of that and is larger than the whole room.
+
+Once settled, the rising ramp gives 177 to 192 pF, falling as OUTP rises from 0.43 to 0.57 V, and the falling ramp 174 to 204 pF. Even with room enough, the count would come out some 5% below the ac fit, which matches the class-AB and K-at-test-current concern (the design review's N2 asks for K at the test current within 0.8% of small signal).
+
+The comparator read the levels 3 to 5 mV late in the direction of travel. This cancels within a ramp only where the slope is the same at both crossings, and the recovery breaks that too.
+
+With 25.5 kΩ behind LVLA the counts were 178 and 124. The clamp's current through that resistance moves LVLA itself, which is both the clamp level and the comparator's reference, by a few millivolts in opposite directions on the two ramps (crossings read at 0.408 V rising and 0.391 V falling). The recovery again dominates.
+
+## What would fix it
+
+The node has to ramp at its small-signal Ceq within well under 32 mV of the reversal. That is a property of the multiplier's K path under a 200 nA reversal (slew of the error amplifier and the class-AB output, with the adaptive bias in place), and it belongs in the multiplier's own benches as a case with the test current reversing. A longer overshoot only buys room at the cost of test time, and does nothing for the 5% in the settled ramp.
