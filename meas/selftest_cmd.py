@@ -7,6 +7,7 @@ from the impedance fit at 10 Hz.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -14,8 +15,7 @@ import time
 from pathlib import Path
 
 from meas import zfit
-from meas.count import ceq_from_counts, decode_frame, ramp_ceq, sample_on_edges
-from meas.count import error_pct
+from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sample_on_edges
 from meas.table import MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -91,9 +91,11 @@ def nodesets(log, skip):
         if "#" in name or name in skip:
             continue
         try:
-            float(value)
+            finite = math.isfinite(float(value))
         except ValueError:
-            raise MeasError(f"operating point: unreadable value {value!r} for {name}") from None
+            finite = False
+        if not finite:
+            raise MeasError(f"operating point: unreadable value {value!r} for {name}")
         lines.append(f".nodeset v({name})={value}")
     if len(lines) < 100:
         raise MeasError(f"operating point: only {len(lines)} node voltages printed")

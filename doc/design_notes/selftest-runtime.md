@@ -30,6 +30,7 @@ Each row is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt,
 | as found: 5 ns pulse straight onto CLK, trtol 1, operating point by fallback | 141 (plus 40 s of operating point) | 8256, 2915 | | node started at 0.07 V, and in that state the logic was still held in reset at 40 µs |
 | 3 ns pulse through 50 Ω and 2 pF, xtrtol 7, nodesets from `op` | 90 | 6377, 1400 | all right | kept |
 | same with smoothstep edges and one breakpoint per edge (PWL) | 90 | 5926, 1925 | all right | no gain |
+| same with 1 ns pulse edges | 105 | 6230, 1267 | all right | no gain |
 | 50 Ω without the 2 pF | 70 | 4494, 1010 | all right, 3 latch spikes | dropped, see below |
 | same with trapezoidal integration | 66 | 3528, 766 | 4 latch spikes | dropped |
 | smoothstep edges without the 2 pF | 100 | 4305, 1394 | 17 latch spikes | dropped |
@@ -48,4 +49,4 @@ The latch spikes are a numerical effect of the sharp corner at the start of a cl
 
 The transient's own operating point, with the comparator latch held by `.ic`, failed dynamic gmin, true gmin and source stepping in every variant with the default solver and fell back to the pseudo-transient. That took 30 to 40 s and landed wherever the ramp happened to go: with the node at 0.07 V (the multiplier's second equilibrium) in the deck as found, and at 0.456 V in a deck that differed only by a nodeset on VDDL. A plain `op` of the same deck converged in some netlists and not in others (a 2 pF capacitor on CLK, which does nothing at DC, was enough to send it to the fallback). The multiplier's second equilibrium is the likely cause, and it is being removed in the multiplier itself.
 
-Until then the bench gives nodesets at the intended equilibrium on OUTP, OUTN, XA, XB, VG1A, VG1B, ERRA and ERRB, after which `op` converged by dynamic gmin stepping in 11 s. The command passes that operating point to the transient as nodesets on every node except the two latch nodes, and the transient's operating point then converges by plain Newton in about 3 s. The command fails if any deck reports the transient fallback or "XSPICE time is behind vtime" (d_cosim cannot step back when ngspice rejects a time point).
+Until then the bench gives nodesets at the intended equilibrium on OUTP, OUTN, XA, XB, VG1A, VG1B, ERRA and ERRB, after which `op` converged by dynamic gmin stepping in 11 s. These nodesets alone are not enough for the transient's operating point, which still fell back. The command passes that operating point to the transient as nodesets on every node except the two latch nodes, and the transient's operating point then converges by plain Newton in about 3 s. The command fails if any deck reports the transient fallback or "XSPICE time is behind vtime" (d_cosim cannot step back when ngspice rejects a time point).
