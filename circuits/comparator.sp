@@ -1,6 +1,6 @@
 * comparator: clocked StrongARM with SR latch, OUTP against LVLA or LVLB
 
-.subckt comparator VDD VSS CLK OUTP LVLA LVLB LVLSEL CMP
+.subckt comparator VDD VSS CLK OUTP LVLA LVLB LVLSEL RSTN CMP
 
 * level select
 XSELP SELB LVLSEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum, drives two TG gates
@@ -25,14 +25,20 @@ XRSTXP XP CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XRSTXR XR CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; precharge of inner node
 
 * NAND latch, holds while both sides are precharged high
+* RSTN low forces QB high and so Q low (CMP low). Without it the latch powers up,
+* and sits after an operating point, at its balance point with both CLK phases idle.
 XSRP1 Q OM VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small load on OM
 XSRP2 Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small
 XSRN1 Q OM SRQ VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small
-XSRN2 SRQ QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small
+XSRN2 SRQ QB SRQ2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small
+XSRN5 SRQ2 VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; always on, matches the reset device on QB
+XSRP5 Q VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; always off, matches the reset pull-up on QB
 XSRP3 QB OP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror of Q side
 XSRP4 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror of Q side
 XSRN3 QB OP SRQB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror of Q side
-XSRN4 SRQB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror of Q side
+XSRN4 SRQB Q SRQB2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror of Q side
+XSRN6 SRQB2 RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; reset, opens the pull-down of QB
+XSRP6 QB RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; reset, minimum, its gate sits at VSS in power-down
 
 * output buffer, equal load on both latch nodes
 XOUTP CMP QB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the logic input and wire
