@@ -61,13 +61,41 @@ def gate_tolerance(temp_c, share=0.05, slope_factor=1.4):
     return slope_factor * thermal * math.log(1 + share)
 
 
-def rising_edge(time, value, level):
-    """First time the waveform rises through `level`."""
+def rising_edge(time, value, level, after=None):
+    """First time the waveform rises through `level`, at or after `after` when given."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     above = value >= level
     crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if after is not None:
+        crossings = crossings[time[crossings + 1] >= after]
     if crossings.size == 0:
         raise MeasError("no rising edge found")
     i = crossings[0]
     return float(time[i] + (time[i + 1] - time[i]) * (level - value[i]) / (value[i + 1] - value[i]))
+
+
+def falling_edge(time, value, level, last=True):
+    """Time the waveform falls through `level`, the last such fall by default."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    below = value < level
+    crossings = np.nonzero(~below[:-1] & below[1:])[0]
+    if crossings.size == 0:
+        raise MeasError("no falling edge found")
+    i = crossings[-1] if last else crossings[0]
+    return float(time[i] + (time[i + 1] - time[i]) * (value[i] - level) / (value[i] - value[i + 1]))
+
+
+def value_at(time, value, when):
+    """Linear interpolation of a waveform at one time inside its window."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasError(f"time {when:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, np.asarray(value, dtype=float)))
+
+
+def current_change(gate_step, temp_c, slope_factor=1.4):
+    """Relative drain-current change of a subthreshold device for a gate step, as a fraction."""
+    thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return math.exp(abs(gate_step) / (slope_factor * thermal)) - 1

@@ -35,20 +35,90 @@ def test_thd_post(tmp_path, capsys):
     assert printed["amplitude_mv"] == pytest.approx(100, rel=1e-3)
 
 
+def wake_waves(time, release=0.5e-3, m1_tau=100e-6):
+    """EN at 0.1 ms, READY at 0.15 ms, WAKE low from `release`, M1 gates settling from EN."""
+    en = np.where(time >= 0.1e-3, 1.2, 0.0)
+    ready = np.where(time >= 0.15e-3, 1.2, 0.0)
+    wake = np.where((time >= 0.1e-3) & (time < release), 1.2, 0.0)
+    after = np.clip(time - 0.1e-3, 0, None)
+    vcm = 0.45 - 0.2 * np.exp(-after / 50e-6) * (time >= 0.1e-3)
+    m1 = 0.22 - 0.1 * np.exp(-after / m1_tau) * (time >= 0.1e-3)
+    out = 0.19 + 0.02 * np.exp(-after / 20e-6) * (time >= 0.1e-3)
+    return en, ready, wake, vcm, m1, out
+
+
+WAKE_NAMES = ["time", "en", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b", "wake", "ready"]
+FINAL_NAMES = ["a", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b"]
+
+
 def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     time = np.linspace(0, 2e-3, 20001)
-    en = np.where(time >= 0.1e-3, 1.2, 0.0)
-    after = np.clip(time - 0.1e-3, 0, None)
-    vcm = 0.45 - 0.2 * np.exp(-after / 50e-6) * (time >= 0.1e-3)
-    gate = 0.30 - 0.1 * np.exp(-after / 200e-6) * (time >= 0.1e-3)
-    write(tmp_path / "wake.txt", ["time", "en", "vcm", "g_out"], [time, en, vcm, gate])
-    write(tmp_path / "wake_final.txt", ["a", "vcm", "g_out"], [[0], [0.45], [0.30]])
+    en, ready, wake, vcm, m1, out = wake_waves(time, m1_tau=200e-6)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.19], [0.19]])
     assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
     printed = figures(capsys)
     band = 1.4 * 8.617333e-5 * 300.15 * np.log(1.05)
     assert printed["wake_us"] == pytest.approx(200 * np.log(0.1 / band), rel=1e-2)
     assert printed["wake_settled"] == 1
+    assert printed["ready_us"] == pytest.approx(50, abs=0.5)
+    assert printed["release_us"] == pytest.approx(400, abs=0.5)
+    assert printed["hold_us"] == pytest.approx(350, abs=0.5)
+    # M1 gates 0.1 V * exp(-2) from settled at the release
+    step = 0.1 * np.exp(-400 / 200)
+    assert printed["m1_move_pct"] == pytest.approx(100 * (np.exp(step / (1.4 * 8.617333e-5 * 300.15)) - 1), rel=1e-3)
+    assert printed["m1_move_end_pct"] == pytest.approx(printed["m1_move_pct"], rel=1e-2)
+    assert printed["erra_final_v"] == pytest.approx(0.19)
+    assert printed["end_vs_op_band"] < 0.1
+
+
+def test_wake_post_reports_an_end_away_from_the_operating_point(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    time = np.linspace(0, 2e-3, 20001)
+    en, ready, wake, vcm, m1, out = wake_waves(time)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    # an operating point on a dead state: node at 0.06 V, M1 gates at 20 mV
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.06], [0.02], [0.02], [0.19], [0.19]])
+    assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["wake_settled"] == 0
+    # the M1 gates are 113 bands away, the node 78, so the gates are reported
+    assert printed["end_vs_op_mv"] == pytest.approx(200, rel=1e-3)
+    assert printed["end_vs_op_net"] == 1
+    assert printed["end_vs_op_band"] > 100
+
+
+def test_startup_post_times_the_release_from_the_supply(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    time = np.linspace(0, 2e-3, 20001)
+    vdd = np.clip(time / 50e-6, 0, 1) * 1.2
+    ready = np.where(time >= 60e-6, 1.2, 0.0)
+    wake = np.where(time < 410e-6, vdd, 0.0)
+    vcm = 0.45 - 0.45 * np.exp(-time / 50e-6)
+    m1 = 0.22 - 0.22 * np.exp(-time / 60e-6)
+    names = ["time", "vdd", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b", "wake", "ready"]
+    write(tmp_path / "startup.txt", names, [time, vdd, vcm, m1, m1, m1, m1, wake, ready])
+    write(tmp_path / "startup_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.22], [0.22]])
+    assert settle_post.main(["settle_post", "startup", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["supply_up_us"] == pytest.approx(49.5, abs=0.2)
+    assert printed["release_after_supply_us"] == pytest.approx(410 - 49.5, abs=0.5)
+    assert printed["hold_us"] == pytest.approx(350, abs=0.5)
+    assert printed["settle_us"] == pytest.approx(60 * np.log(0.22 / (1.4 * 8.617333e-5 * 300.15 * np.log(1.05))), rel=1e-2)
+
+
+def test_wake_post_refuses_a_release_before_ready_and_a_missing_net(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    time = np.linspace(0, 2e-3, 20001)
+    en, ready, wake, vcm, m1, out = wake_waves(time, release=0.12e-3)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.19], [0.19]])
+    with pytest.raises(MeasError):
+        settle_post.main(["settle_post", "wake", str(tmp_path)])
+    write(tmp_path / "wake.txt", WAKE_NAMES[:-1], [time, en, vcm, m1, m1, out, out, wake])
+    with pytest.raises(MeasError):
+        settle_post.main(["settle_post", "wake", str(tmp_path)])
 
 
 def test_thd_post_refuses_the_wrong_swing(tmp_path, capsys):

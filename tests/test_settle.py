@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from meas.settle import gate_tolerance, rising_edge, settle_time, worst_settle
+from meas.settle import (current_change, falling_edge, gate_tolerance, rising_edge, settle_time,
+                         value_at, worst_settle)
 from meas.table import MeasError
 
 
@@ -60,3 +61,37 @@ def test_rising_edge_and_bad_inputs():
         settle_time(time[::-1], en, 1.2, 0.01)
     with pytest.raises(MeasError):
         worst_settle(time, {"a": en}, {}, {"a": 0.1})
+
+
+def test_falling_edge_first_and_last():
+    time = np.linspace(0, 1e-3, 1001)
+    pulse = np.where((time >= 0.2e-3) & (time < 0.3e-3), 0.0, 1.2)
+    pulse = np.where(time >= 0.7e-3, 0.0, pulse)
+    assert falling_edge(time, pulse, 0.6) == pytest.approx(0.7e-3, abs=1e-6)
+    assert falling_edge(time, pulse, 0.6, last=False) == pytest.approx(0.2e-3, abs=1e-6)
+    with pytest.raises(MeasError):
+        falling_edge(time, np.full_like(time, 1.2), 0.6)
+
+
+def test_rising_edge_after_a_time():
+    time = np.linspace(0, 1e-3, 1001)
+    pulses = np.where((time % 0.4e-3) >= 0.2e-3, 1.0, 0.0)
+    assert rising_edge(time, pulses, 0.5) == pytest.approx(0.2e-3, abs=1e-6)
+    assert rising_edge(time, pulses, 0.5, after=0.3e-3) == pytest.approx(0.6e-3, abs=1e-6)
+    with pytest.raises(MeasError):
+        rising_edge(time, pulses, 0.5, after=0.9e-3)
+
+
+def test_current_change_inverts_the_gate_band():
+    band = gate_tolerance(70.0)
+    assert current_change(band, 70.0) == pytest.approx(0.05, rel=1e-6)
+    assert current_change(-band, 70.0) == pytest.approx(0.05, rel=1e-6)
+    # twice the step is more than twice the change, never half of it
+    assert current_change(2 * band, 70.0) == pytest.approx(1.05**2 - 1, rel=1e-6)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    assert value_at(time, np.array([0.0, 2.0, 0.0]), 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasError):
+        value_at(time, np.zeros(3), 3.0)
