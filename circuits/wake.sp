@@ -61,13 +61,16 @@ XPRN2 PREB READYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XPRN3 PREB VDDLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
 XPRN4 PREB TMFALL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
 
-* fixed hold, 6 nA from VBN discharging 1.4 pF from VDD to the Schmitt threshold, about 200 us
+* fixed hold, 3.6 nA from VBN discharging 1.4 pF from VDD to the Schmitt threshold, about 350 us
 XPRE VC PREB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; recharges the cap within the 40 ns TM pulse
 XTC VC VSS cap_cmim w=30.5u l=30.5u  ; 1.4 pF timing cap
-XTS1 VC VBN TS1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; four bias units in series, about 6 nA
+XTS1 VC VBN TS1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; seven bias units in series, about 3.6 nA
 XTS2 TS1 VBN TS2 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
 XTS3 TS2 VBN TS3 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
-XTS4 TS3 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
+XTS4 TS3 VBN TS4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
+XTS5 TS4 VBN TS5 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
+XTS6 TS5 VBN TS6 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
+XTS7 TS6 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias unit
 
 * Schmitt trigger on the timing cap, long devices limit crowbar on the slow ramp
 XSTP1 STPM VC VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long
