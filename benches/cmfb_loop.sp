@@ -2,12 +2,17 @@
 
 * supply, reference and controls
 vsup vdd 0 {vdd}
-iref vdd ibias 100n
 veni eni 0 {vdd}
 venb enb 0 0
 vtm tm 0 0
 vlvla lvlasrc 0 0.45
 rlvla lvlasrc lvla 500
+
+* bench reference: a PMOS mirror from its own supply
+vddref vddref 0 {vdd}
+iref refd 0 100n
+xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * shunt inputs, 50 mV common mode through the source resistance
 vinp inpsrc 0 0.05

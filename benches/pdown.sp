@@ -34,8 +34,6 @@ xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
 xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol selftest_cells
 csdo sdo 0 10p
 
-* the output latch powers up set, not at its balance point
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
 .control
 save i(vdd) v(outp) v(outn) v(vddl)

@@ -4,7 +4,6 @@
 
 * supplies and bias
 vdd vdd 0 {vdd}
-iref vdd ibias dc 100n
 veni eni 0 {vdd}
 venb enb 0 0
 vwake wake 0 0
@@ -14,6 +13,12 @@ rlvla lvla_src lvla 500
 vin inbias 0 50m
 rinp inbias inp 1k
 rinn inbias inn 1k
+
+* bench reference: a PMOS mirror from its own supply
+vddref vddref 0 {vdd}
+iref refd 0 100n
+xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
 
