@@ -5,7 +5,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+* woken from power-down, where the operating point is found without the transient fallback
+ven en 0 dc 0 pwl(0 0 20u 0 20.1u {vdd})
 vtm tm 0 0
 vclk clk 0 0
 vlvla lvla_src 0 0.40
@@ -33,15 +34,13 @@ xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
 xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol selftest_cells
 csdo sdo 0 10p
 
-* the output latch powers up set, not at its balance point, and the unpowered logic rail starts at 0
-.nodeset v(vddl)=0
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
-
 .control
 save i(vdd) v(vdd) v(outp) v(outn) v(vddl)
-tran 10u 3m
-meas tran iavg avg i(vdd) from=2m to=3m
-meas tran vsup avg v(vdd) from=2m to=3m
+* The step is held to 0.5 us, because longer steps stall where the WAKE timer's Schmitt
+* trigger flips on its slow ramp.
+tran 10u 1.6m 0 0.5u
+meas tran iavg avg i(vdd) from=1.1m to=1.6m
+meas tran vsup avg v(vdd) from=1.1m to=1.6m
 let active_uw = -iavg*vsup*1e6
 echo "active_uw = $&active_uw"
 let vddl_end = v(vddl)[length(v(vddl))-1]

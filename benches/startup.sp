@@ -36,18 +36,37 @@ rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
 csdo sdo 0 10p
 
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
+let vs = @vdd[dc]
+
+save v(vdd) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
++ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
+tran 2u 1.6m
+let vdd = v(vdd)
+let vcm = (v(outp) + v(outn))/2
+let g_vbn = v(xdut.vbn)
+let g_vbp = v(xdut.vbp)
+let g_m1a = v(xdut.xcmult.vg1a)
+let g_m1b = v(xdut.xcmult.vg1b)
+let g_m5a = v(xdut.xcmult.erra)
+let g_m5b = v(xdut.xcmult.errb)
+let wake = v(xdut.wake)
+let ready = v(xdut.ready)
+wrdata startup.txt vdd vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
 
 * settled values at full supply with EN high and the presets open
 * (op takes a PWL source at its first point, so the ramps are flattened for it)
-let vs = @vdd[dc]
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
+* Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
+* on high-impedance nodes and loses its way between the gmin steps. The transient is already
+* done, because it stalls on its edges with these tolerances.
+option abstol=1e-15 vntol=1e-8
 op
+let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)
 let g_vbp = v(xdut.vbp)
@@ -55,24 +74,6 @@ let g_m1a = v(xdut.xcmult.vg1a)
 let g_m1b = v(xdut.xcmult.vg1b)
 let g_m5a = v(xdut.xcmult.erra)
 let g_m5b = v(xdut.xcmult.errb)
-wrdata startup_final.txt vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
-alter @vdd[pwl] = [ 0 0 50u $&vs ]
-alter @vddref[pwl] = [ 0 0 50u $&vs ]
-
-save v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
-+ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake)
-tran 2u 1.6m
-
-let vcm = (v(outp) + v(outn))/2
-let g_vbn = v(xdut.vbn)
-let g_vbp = v(xdut.vbp)
-let g_m1a = v(xdut.xcmult.vg1a)
-let g_m1b = v(xdut.xcmult.vg1b)
-let g_m5a = v(xdut.xcmult.erra)
-let g_m5b = v(xdut.xcmult.errb)
-wrdata startup.txt vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
-
-
-
+wrdata startup_final.txt supply vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
 .endc
 .end

@@ -2,8 +2,11 @@
 
 .include ../circuits/tidmul.sp
 
-vdd vdd 0 {vdd}
-ven en 0 dc {vdd} pwl(0 0 100u 0 101u {vdd})
+* The supply comes up with EN low and EN rises at 100 us. The operating point at zero supply
+* is trivial, while the one in power-down often needs ngspice's transient fallback, because
+* power-down leaves many nodes held only by leakage.
+vdd vdd 0 dc {vdd} pwl(0 0 50u {vdd})
+ven en 0 dc 0 pwl(0 0 100u 0 100.1u {vdd})
 vtm tm 0 0
 vclk clk 0 0
 vlvla lvla_src 0 0.40
@@ -15,7 +18,7 @@ clvla lvla 0 10p
 clvlb lvlb 0 10p
 
 * bench reference: a PMOS mirror from its own supply
-vddref vddref 0 {vdd}
+vddref vddref 0 dc {vdd} pwl(0 0 50u {vdd})
 iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -36,29 +39,14 @@ rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
 csdo sdo 0 10p
 
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* settled values with EN high and the presets open
-* (op takes a PWL source at its first point, so EN is held high for it)
 let vs = @vdd[dc]
-alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
-op
-let vcm = (v(outp) + v(outn))/2
-let g_vbn = v(xdut.vbn)
-let g_vbp = v(xdut.vbp)
-let g_m1a = v(xdut.xcmult.vg1a)
-let g_m1b = v(xdut.xcmult.vg1b)
-let g_m5a = v(xdut.xcmult.erra)
-let g_m5b = v(xdut.xcmult.errb)
-wrdata wake_final.txt vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
-alter @ven[pwl] = [ 0 0 100u 0 101u $&vs ]
 
-save v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
-+ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake)
+save v(vdd) v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
++ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
 tran 2u 1.6m
 let en = v(en)
 let vcm = (v(outp) + v(outn))/2
@@ -68,9 +56,29 @@ let g_m1a = v(xdut.xcmult.vg1a)
 let g_m1b = v(xdut.xcmult.vg1b)
 let g_m5a = v(xdut.xcmult.erra)
 let g_m5b = v(xdut.xcmult.errb)
-wrdata wake.txt en vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
-meas tran wake_fall when v(xdut.wake)=0.6 fall=last
-let wake_pulse_us = (wake_fall - 101u)*1e6
-echo "wake_pulse_us = $&wake_pulse_us"
+let wake = v(xdut.wake)
+let ready = v(xdut.ready)
+wrdata wake.txt en vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
+
+* settled values with EN high and the presets open
+* (op takes a PWL source at its first point, so the ramps are flattened for it)
+alter @ven[dc] = $&vs
+alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
+alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
+alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
+* Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
+* on high-impedance nodes and loses its way between the gmin steps. The transient is already
+* done, because it stalls on its edges with these tolerances.
+option abstol=1e-15 vntol=1e-8
+op
+let supply = v(vdd)
+let vcm = (v(outp) + v(outn))/2
+let g_vbn = v(xdut.vbn)
+let g_vbp = v(xdut.vbp)
+let g_m1a = v(xdut.xcmult.vg1a)
+let g_m1b = v(xdut.xcmult.vg1b)
+let g_m5a = v(xdut.xcmult.erra)
+let g_m5b = v(xdut.xcmult.errb)
+wrdata wake_final.txt supply vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
 .endc
 .end

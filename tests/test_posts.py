@@ -48,15 +48,16 @@ def wake_waves(time, release=0.5e-3, m1_tau=100e-6):
 
 
 WAKE_NAMES = ["time", "en", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b", "wake", "ready"]
-FINAL_NAMES = ["a", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b"]
+FINAL_NAMES = ["index", "supply", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b"]
 
 
 def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     time = np.linspace(0, 2e-3, 20001)
     en, ready, wake, vcm, m1, out = wake_waves(time, m1_tau=200e-6)
     write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
-    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.19], [0.19]])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [0.45], [0.22], [0.22], [0.19], [0.19]])
     assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
     printed = figures(capsys)
     band = 1.4 * 8.617333e-5 * 300.15 * np.log(1.05)
@@ -75,11 +76,12 @@ def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
 
 def test_wake_post_reports_an_end_away_from_the_operating_point(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     time = np.linspace(0, 2e-3, 20001)
     en, ready, wake, vcm, m1, out = wake_waves(time)
     write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
     # an operating point on a dead state: node at 0.06 V, M1 gates at 20 mV
-    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.06], [0.02], [0.02], [0.19], [0.19]])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [0.06], [0.02], [0.02], [0.19], [0.19]])
     assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
     printed = figures(capsys)
     assert printed["wake_settled"] == 0
@@ -91,6 +93,7 @@ def test_wake_post_reports_an_end_away_from_the_operating_point(tmp_path, capsys
 
 def test_startup_post_times_the_release_from_the_supply(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     time = np.linspace(0, 2e-3, 20001)
     vdd = np.clip(time / 50e-6, 0, 1) * 1.2
     ready = np.where(time >= 60e-6, 1.2, 0.0)
@@ -99,7 +102,7 @@ def test_startup_post_times_the_release_from_the_supply(tmp_path, capsys, monkey
     m1 = 0.22 - 0.22 * np.exp(-time / 60e-6)
     names = ["time", "vdd", "vcm", "g_m1a", "g_m1b", "g_m5a", "g_m5b", "wake", "ready"]
     write(tmp_path / "startup.txt", names, [time, vdd, vcm, m1, m1, m1, m1, wake, ready])
-    write(tmp_path / "startup_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.22], [0.22]])
+    write(tmp_path / "startup_final.txt", FINAL_NAMES, [[0], [1.2], [0.45], [0.22], [0.22], [0.22], [0.22]])
     assert settle_post.main(["settle_post", "startup", str(tmp_path)]) == 0
     printed = figures(capsys)
     assert printed["supply_up_us"] == pytest.approx(49.5, abs=0.2)
@@ -110,12 +113,20 @@ def test_startup_post_times_the_release_from_the_supply(tmp_path, capsys, monkey
 
 def test_wake_post_refuses_a_release_before_ready_and_a_missing_net(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     time = np.linspace(0, 2e-3, 20001)
     en, ready, wake, vcm, m1, out = wake_waves(time, release=0.12e-3)
     write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
-    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.45], [0.22], [0.22], [0.19], [0.19]])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [0.45], [0.22], [0.22], [0.19], [0.19]])
     with pytest.raises(MeasError):
         settle_post.main(["settle_post", "wake", str(tmp_path)])
+    en, ready, wake, vcm, m1, out = wake_waves(time)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    # settled values taken away from the supply are refused
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [0.9], [0.45], [0.22], [0.22], [0.19], [0.19]])
+    with pytest.raises(MeasError):
+        settle_post.main(["settle_post", "wake", str(tmp_path)])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [0.45], [0.22], [0.22], [0.19], [0.19]])
     write(tmp_path / "wake.txt", WAKE_NAMES[:-1], [time, en, vcm, m1, m1, out, out, wake])
     with pytest.raises(MeasError):
         settle_post.main(["settle_post", "wake", str(tmp_path)])
