@@ -33,9 +33,6 @@ def main(argv):
     print(f"esr_kohm = {result['esr'] * 1e-3:.4g}")
     # a negative parallel conductance prints as a negative PLR
     print(f"plr_gohm = {result['plr'] * 1e-9:.4g}")
-    print(f"gpar_ns = {result['gpar'] * 1e9:.4g}")
-    if result["corner_hz"] is not None:
-        print(f"corner_hz = {result['corner_hz']:.4g}")
     print(f"fit_error_pct = {result['worst_error'] * 100:.3g}")
 
     if "--table" in argv:
