@@ -98,7 +98,7 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 
 ## Open points
 
-**Corners.** Neither corner works yet. Three attempts are recorded here.
+**Corners.** Neither corner works yet. The attempts so far are recorded here, each run with `signoff sim signoff/tidmul.toml cmult_ac` (or erramp_qfg) `--corner C -j 1 --samples 0` on 2026-12-24.
 
 | Attempt | Figure | Cause |
 |---|---|---|
@@ -108,9 +108,11 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 | pseudo-resistor bias with a saturated 0.15u/4u diode | corner at tt 6.1 Hz (ceq_10hz_pf 158), ss shift unchanged at -183 mV | the bias current rose several times at tt and the ss operating point is not set by the bias; reverted |
 | the same diode with twelve units in the pA stack | tt corner 2.55 Hz, ceq_10hz_pf 190.6; ss shift -171 / -258 mV | at ss, 0 C the pA stack's gate (pb1) sits at 76 mV, so the replica carries far less than a pA, VPR ends 13 mV under VK and the last pseudo-resistor unit of each chain is open; the QFG nodes then follow junction leakage; reverted |
 
-What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias whose current does not collapse at ss, 0 C (the 0.15u/16u stack gives too little there); then the ramp K error.
+With the presets closed, the operating point at ss_1v08_0c converges (M1 gates 0.25 V, SNA 44 mV, ERRA 0.272 V), so the slow corner's missing operating point is the QFG nodes and not the follower. The mirrors that make the pA bias change geometry on the way (0.15u/16u from the 1u/4u VBP unit), and their ratio does not hold in subthreshold across corners.
 
-**One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the presets closed, the operating point at ss_1v08_0c converges (M1 gates 0.25 V, SNA 44 mV, ERRA 0.272 V), so the slow corner's missing operating point is the QFG nodes and not the follower. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so the wake-up sequence covers it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
+What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias built from stacks of one unit geometry, so its current does not collapse at ss, 0 C; then the ramp K error.
+
+**One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so the wake-up sequence covers it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
 
 **K at the test current.** cmult_ramp reads K 6.7% low at 2 nA through Cb against 0.2 nA, with the retreating output at 11 nA. The limit is 0.8%. With a diode of two units on DA (latch ratio 0.5) it read 3.6% low, so the follower loop gain bears on it. Not yet located; the triode samplers see about 35 mV more at 2 nA, and the follower loop's absorption of the Cb current (about 90% at low frequency) changes with the M1 current.
 
