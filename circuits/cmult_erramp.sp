@@ -4,24 +4,18 @@
 
 
 * side A inputs: plus from SNA over VK, minus from SOA over ERRA
-xccpa SNA pa cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.9 s
+xccpa SNA pa cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.5 s
 xccma SOA ma cap_cmim w=57.7u l=57.7u
-xmrpa0 VK VPR rpa_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 32 replica units long, about 200 Gohm
+xmrpa0 VK VPR rpa_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 20 replica units long, about 120 Gohm
 xmrpa1 rpa_1 VPR rpa_2 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrpa2 rpa_2 VPR rpa_3 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrpa3 rpa_3 VPR rpa_4 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpa4 rpa_4 VPR rpa_5 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpa5 rpa_5 VPR rpa_6 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpa6 rpa_6 VPR rpa_7 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpa7 rpa_7 VPR pa VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpa4 rpa_4 VPR pa VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrma0 ERRA VPR rma_1 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrma1 rma_1 VPR rma_2 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrma2 rma_2 VPR rma_3 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrma3 rma_3 VPR rma_4 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrma4 rma_4 VPR rma_5 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrma5 rma_5 VPR rma_6 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrma6 rma_6 VPR rma_7 ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrma7 rma_7 VPR ma ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrma4 rma_4 VPR ma ERRA sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmspa pa WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ preset, matched pair on one edge, long for a low off conductance
 xmsma ma WAKE ERRA VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -40,24 +34,18 @@ xmo1offa o1a ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u 
 xmerroffa ERRA ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * side B inputs: plus from SNB over VK, minus from SOB over ERRB
-xccpb SNB pb cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.9 s
+xccpb SNB pb cap_cmim w=57.7u l=57.7u  $ 5 pF, R_PR C_c about 0.5 s
 xccmb SOB mb cap_cmim w=57.7u l=57.7u
-xmrpb0 VK VPR rpb_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 32 replica units long, about 200 Gohm
+xmrpb0 VK VPR rpb_1 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor, 20 replica units long, about 120 Gohm
 xmrpb1 rpb_1 VPR rpb_2 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrpb2 rpb_2 VPR rpb_3 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrpb3 rpb_3 VPR rpb_4 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpb4 rpb_4 VPR rpb_5 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpb5 rpb_5 VPR rpb_6 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpb6 rpb_6 VPR rpb_7 VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrpb7 rpb_7 VPR pb VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrpb4 rpb_4 VPR pb VK sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrmb0 ERRB VPR rmb_1 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrmb1 rmb_1 VPR rmb_2 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrmb2 rmb_2 VPR rmb_3 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrmb3 rmb_3 VPR rmb_4 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrmb4 rmb_4 VPR rmb_5 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrmb5 rmb_5 VPR rmb_6 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrmb6 rmb_6 VPR rmb_7 ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrmb7 rmb_7 VPR mb ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrmb4 rmb_4 VPR mb ERRB sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmspb pb WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ preset, matched pair on one edge, long for a low off conductance
 xmsmb mb WAKE ERRB VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
