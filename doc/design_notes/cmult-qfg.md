@@ -114,6 +114,8 @@ What comes next, in order: a VTR line that holds the units' overdrive (a replica
 
 **One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so the wake-up sequence covers it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
 
+**Coupling corner in the samples.** One of the ten samples at typical reads a corner of 2.42 Hz, over the 2.3 Hz aimed at. Pseudo-resistors of 32 units instead of 20 put the corner at 1.23 to 1.57 Hz over the samples (ceq_10hz_pf 177.1 to 217, cmult_pm 70.5, erramp_pm 53.5), but the filter bench's transient then stopped at 6.1 us with the timestep too small at IBIAS, with the bench's ideal reference and with a PMOS reference alike. That transient starts from the railed operating point described below, so the longer pseudo-resistors were reverted until the second state is gone.
+
 **K at the test current.** cmult_ramp reads K 6.7% low at 2 nA through Cb against 0.2 nA, with the retreating output at 11 nA. The limit is 0.8%. With a diode of two units on DA (latch ratio 0.5) it read 3.6% low, so the follower loop gain bears on it. Not yet located; the triode samplers see about 35 mV more at 2 nA, and the follower loop's absorption of the Cb current (about 90% at low frequency) changes with the M1 current.
 
 **Self-test agreement.** The ramp's small-current Ceq (196.8 pF) follows the high-frequency Ceq, which is 3 to 4% above Ceq at 10 Hz because of the coupling corner. The self-test row compares with Ceq at 10 Hz, so a lower corner (1 Hz) will be needed there.
