@@ -112,7 +112,7 @@ With the presets closed, the operating point at ss_1v08_0c converges (M1 gates 0
 
 What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias built from stacks of one unit geometry, so its current does not collapse at ss, 0 C; then the ramp K error.
 
-**One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so the wake-up sequence covers it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
+**One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so a preset held through the wake-up gets round it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
 
 **Coupling corner in the samples.** One of the ten samples at typical reads a corner of 2.42 Hz, over the 2.3 Hz aimed at. Pseudo-resistors of 32 units instead of 20 put the corner at 1.23 to 1.57 Hz over the samples (ceq_10hz_pf 177.1 to 217, cmult_pm 70.5, erramp_pm 53.5), but the filter bench's transient then stopped at 6.1 us with the timestep too small at IBIAS, with the bench's ideal reference and with a PMOS reference alike. That transient starts from the railed operating point described below, so the longer pseudo-resistors were reverted until the second state is gone.
 
