@@ -27,7 +27,7 @@ The logic counted what the comparator showed. The CMP edges in the waveform give
 | LVLB crossing read | 283.0 µs | 0.494 V |
 | LVLA crossing read | 349.5 µs | 0.396 V |
 
-After each reversal of the test current, the node first moves at 11 to 14 mV/µs. That is 200 nA plus another 150 to 210 nA into the 30 pF across the node, so the multiplier's output keeps driving in the old direction while it swings over. This lasts 12 to 15 µs, and then the node stalls for 5 to 10 µs while the K path settles. Only after that does it ramp at 1.0 to 1.1 mV/µs. Against a node that ramps at 190 pF from the reversal on, OUTP ends up 90 to 110 mV ahead. The 128 clocks of overshoot leave 64 mV of room at 200 pF (here 101 mV before the rising ramp, helped by the fast start of the drain, and 77 mV before the falling one), so each counted ramp starts inside the recovery. The falling ramp lost the most (133 clocks where about 190 were due), because its LVLB crossing came only 7.5 µs after the reversal.
+After each reversal of the test current, the node first moves at 11 to 14 mV/µs. That is 200 nA plus another 150 to 210 nA into the 30 pF across the node, so the multiplier's output keeps driving in the old direction while it swings over. This lasts 12 to 15 µs, and then the node stalls for 5 to 10 µs while the K path settles. Only after that does it ramp at 1.0 to 1.1 mV/µs. The output devices' gates show the cause. ERRA falls from 0.202 to 0.160 V and ERRB rises from 0.168 to 0.201 V, at about 2.5 mV/µs, over the 17 µs after the reversal at 103 µs, so the error amplifier's slew sets how fast the class-AB output trades sinking for sourcing (a 122 µs rerun saving those nets, 2026-12-24). Against a node that ramps at 190 pF from the reversal on, OUTP ends up 90 to 110 mV ahead. The 128 clocks of overshoot leave 64 mV of room at 200 pF (here 101 mV before the rising ramp, helped by the fast start of the drain, and 77 mV before the falling one), so each counted ramp starts inside the recovery. The falling ramp lost the most (133 clocks where about 190 were due), because its LVLB crossing came only 7.5 µs after the reversal.
 
 The arming rule (the reversal step under half of the room) was written for the resistive step, 400 nA times ESR, the clamp and the LVLA source. The multiplier's large-signal recovery comes on top of that and is larger than the whole room.
 

@@ -41,6 +41,8 @@ Each row is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt,
 | tanh clock with no breakpoints, 100 ns step limit, reltol 1e-3 | 45 | 1663, 912 | CMP wrong | one 30 ns step crossed a rising edge and left the StrongARM at its balance point |
 | KLU, reltol 1e-3 (40 µs only) | 17 | 1056, 123 | | KLU refuses nodesets ("cannot create a new element"), and its own operating point converged in one netlist and not in the next |
 
+The setting that was kept, xtrtol = 7, was checked against trtol = 1 on the first 122 µs of the whole sequence (435 s of transient, 2026-12-24). CMP read the drain crossing at the same edge, and the first LVLA crossing one clock earlier (116.0 against 116.5 µs), in the recovery after the reversal where OUTP moves 1.5 mV a clock. That is one count in 400, inside the 0.3% allowed for counting, and the only difference.
+
 Loosening the tolerances is what would have made the budget, and every such attempt made the comparator decide wrongly. The count depends on decisions within half a millivolt, so these were all dropped.
 
 The latch spikes are a numerical effect of the sharp corner at the start of a clock edge with no pad capacitance. The first step after that breakpoint (0.3 ns, first order) now and then found the comparator's NAND latch in its other state, and the StrongARM's decision flipped it back 2 ns later. A whole run without the pad (`signoff sim signoff/tidmul.toml selftest --corner tt`, 2026-12-24, 378 s of transient for 223 µs) had one such spike at 148.0 µs exactly when the logic sampled CMP. The logic took it as the LVLB crossing 60 µs early, so the up overshoot ran out while OUTP was still short of LVLB, and the sequence ended with code 1022. No spike appeared with the 2 pF in place in any run.
