@@ -27,11 +27,13 @@ The logic counted what the comparator showed. The CMP edges in the waveform give
 | LVLB crossing read | 283.0 µs | 0.494 V |
 | LVLA crossing read | 349.5 µs | 0.396 V |
 
-After each reversal of the test current, the node first moves at 11 to 14 mV/µs. That is 200 nA plus another 150 to 210 nA into the 30 pF across the node, so the multiplier's output keeps driving in the old direction while it swings over. This lasts 12 to 15 µs, and then the node stalls for 5 to 10 µs while the K path settles. Only after that does it ramp at 1.0 to 1.1 mV/µs. The output devices' gates show the cause. ERRA falls from 0.202 to 0.160 V and ERRB rises from 0.168 to 0.201 V, at about 2.5 mV/µs, over the 17 µs after the reversal at 103 µs, so the error amplifier's slew sets how fast the class-AB output trades sinking for sourcing (a 122 µs rerun saving those nets, 2026-12-24). Against a node that ramps at 190 pF from the reversal on, OUTP ends up 90 to 110 mV ahead. The 128 clocks of overshoot leave 64 mV of room at 200 pF (here 101 mV before the rising ramp, helped by the fast start of the drain, and 77 mV before the falling one), so each counted ramp starts inside the recovery. The falling ramp lost the most (133 clocks where about 190 were due), because its LVLB crossing came only 7.5 µs after the reversal.
+After each reversal of the test current, the node first moves at 11 to 14 mV/µs. That is 200 nA plus another 150 to 210 nA into the 30 pF across the node, so the multiplier's output keeps driving in the old direction while it swings over. This lasts 12 to 15 µs, and then the node stalls for 5 to 10 µs while the K path settles. Only after that does it ramp at 1.0 to 1.1 mV/µs. The output devices' gates show the cause. ERRA falls from 0.202 to 0.160 V and ERRB rises from 0.168 to 0.201 V, at about 2.5 mV/µs, over the 17 µs after the reversal at 103 µs, so the error amplifier's slew sets how fast the class-AB output trades sinking for sourcing (a 122 µs rerun saving those nets, 2026-12-24). Against a node that ramps at 190 pF from the reversal on, OUTP ends up 90 to 110 mV ahead. The 128 clocks of overshoot leave 64 mV of room at 200 pF (here 101 mV before the rising ramp, helped by the fast start of the drain, and 77 mV before the falling one). The rising ramp's LVLA crossing came 13.5 µs after the reversal, at the end of the fast part, and its count of 187 matches the settled slope. The falling ramp's LVLB crossing came only 7.5 µs after its reversal, in the middle of the recovery, and it counted 133 where about 187 were due.
 
 The arming rule (the reversal step under half of the room) was written for the resistive step, 400 nA times ESR, the clamp and the LVLA source. The multiplier's large-signal recovery comes on top of that and is larger than the whole room.
 
-Once settled, the rising ramp gives 177 to 192 pF, falling as OUTP rises from 0.43 to 0.57 V, and the falling ramp 174 to 204 pF. Even with room enough, the count would come out some 5% below the ac fit, which matches the class-AB and K-at-test-current concern (the design review's N2 asks for K at the test current within 0.8% of small signal).
+To see what more room buys, the logic was rebuilt with 256 clocks of overshoot and the same deck run directly with `ngspice -b` (2026-12-24, 20 min). The rising ramp again counted 187, from 240.0 to 333.5 µs, so the room does not change it. The run stopped with "timestep too small" at 489.5 µs, 26 µs after the falling reversal from about 0.64 V, so it gave no falling count and no SDO frame.
+
+Once settled, the rising ramp gives 177 to 192 pF, falling as OUTP rises from 0.43 to 0.57 V, and the falling ramp 174 to 204 pF. Even with room enough, the count would come out about 6% below the ac fit (two ramps of 187 against 199 pF), which matches the class-AB and K-at-test-current concern (the design review's N2 asks for K at the test current within 0.8% of small signal).
 
 The comparator read the levels 3 to 5 mV late in the direction of travel. This cancels within a ramp only where the slope is the same at both crossings, and the recovery breaks that too.
 
