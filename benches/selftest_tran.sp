@@ -6,10 +6,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vtm tm 0 dc 0 pwl(0 0 20u 0 20.005u {vdd})
 
-* 2 MHz tester clock through 50 ohm, idle low until test mode
-* The pad capacitance is needed here as well. Without it the first step after the start of an
-* edge now and then found the comparator's output latch in its other state for 2 ns, and the
-* logic read it as a crossing.
+* 2 MHz tester clock through 50 ohm and the pad, idle low until test mode
+* Keep the pad capacitance. Without it the first time step of an edge now and then found the
+* comparator's output latch in its other state for 2 ns, and the logic read that as a crossing.
 vclk clk_src 0 pulse(0 {vdd} 25u 3n 3n 247n 500n)
 rclk clk_src clk 50
 cclk clk 0 2p
@@ -46,8 +45,9 @@ aadc [clk rstn tm cmp] [d_clk d_rstn d_tm d_cmp] to_digital
 alogic [d_cmp d_tm d_rstn d_clk] [d_sdol d_lvlsel d_injdn d_injup] selftest_logic
 adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 
-* XSPICE cuts trtol to 1 as soon as an A device is present, which tripled the steps around every
-* clock edge. 7 is the SPICE default, and the comparator's decisions still agree with trtol = 1.
+* XSPICE cuts trtol to 1 as soon as an A device is present, which costs about a third more time
+* per clock edge. 7 is the SPICE default, and the comparator's decisions agreed with trtol = 1 to
+* within one clock.
 .option xtrtol=7
 
 .ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
