@@ -19,7 +19,7 @@ Almost all of it goes into the clock edges. Each 500 ns cycle has a rising edge,
 
 The whole bench at tt (`signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0`, 2026-12-24, with the command's ngspice time limit lifted to 2400 s for this run) took 16 min 56 s. The transient took 1001 s for 359 µs, which is 668 clock cycles: 60574 accepted and 12704 rejected time points, 259687 Newton iterations, 1.5 s a cycle. The sequence ended at 359 µs only because the node ran through most of each overshoot in its recovery from the reversal (see selftest-count.md). With a multiplier that ramps at 200 pF from the reversal on, the sequence is about 950 cycles after the first 35 µs, or about 24 minutes.
 
-So the bench misses its 5-minute budget by a factor of three to five, and the command's own 420 s limit stops it at tt. We left that limit as it is. ngspice evaluates all 685 devices at every time point, so the slow multiplier pays for every step that the comparator's edges need. What is left to gain lies outside the bench: a comparator that settles in fewer time points at the same tolerance, or a sequence of fewer clock cycles.
+So the bench misses its 5-minute budget by a factor of three to five, and the command's own 420 s limit stops it at tt (the same command as committed, 2026-12-24: "ngspice did not finish within 420 s" after 7 min 14 s). We left that limit as it is. ngspice evaluates all 685 devices at every time point, so the slow multiplier pays for every step that the comparator's edges need. What is left to gain lies outside the bench: a comparator that settles in fewer time points at the same tolerance, or a sequence of fewer clock cycles.
 
 ## Attempts
 
