@@ -51,6 +51,6 @@ The latch spikes are a numerical effect of the sharp corner at the start of a cl
 
 The transient's own operating point, with the comparator latch held by `.ic`, failed dynamic gmin, true gmin and source stepping in every variant with the default solver and fell back to the pseudo-transient. That took 30 to 40 s and landed wherever the ramp happened to go: with the node at 0.07 V (the multiplier's second equilibrium) in the deck as found, and at 0.456 V in a deck that differed only by a nodeset on VDDL. A plain `op` of the same deck converged in some netlists and not in others (a 2 pF capacitor on CLK, which does nothing at DC, was enough to send it to the fallback). The multiplier's second equilibrium is the likely cause, and it is being removed in the multiplier itself.
 
-Until then the bench gives nodesets at the intended equilibrium on OUTP, OUTN, XA, XB, VG1A, VG1B, ERRA and ERRB, after which `op` converged by dynamic gmin stepping in 11 s. These nodesets alone are not enough for the transient's operating point, which still fell back. The command passes that operating point to the transient as nodesets on every node except the two latch nodes, and the transient's operating point then converges by plain Newton in about 3 s. This holds at tt only. The same `op` deck with the models, supply and temperature of ss_1v08_0c and ff_1v32_70c (`ngspice -b`, 2026-12-24) failed every stepping method and fell back, landing on dead states with the node at 0.15 V (ss) and 1.26 V (ff). The bench therefore stops at its operating point at those corners until the multiplier has one equilibrium.
+Until then the bench gives nodesets at the intended equilibrium on OUTP, OUTN, XA, XB, VG1A, VG1B, ERRA and ERRB, after which `op` converged by dynamic gmin stepping in 11 s. These nodesets alone are not enough for the transient's operating point, which still fell back. The command passes that operating point to the transient as nodesets on every node except the two latch nodes, and the transient's operating point then converges by plain Newton in about 3 s. This holds at tt only. The same `op` deck with the models, supply and temperature of ss_1v08_0c and ff_1v32_70c (`ngspice -b`, 2026-12-24) failed every stepping method and fell back, landing on dead states with the node at 0.15 V (ss) and 1.26 V (ff). Without the bench's nodesets, ss fell back to the same state, and ff converged by source stepping, but to the same dead state at 1.26 V. The bench therefore stops at its operating point at those corners until the multiplier has one equilibrium.
 
 The command fails if any deck reports the transient fallback or "XSPICE time is behind vtime" (d_cosim cannot step back when ngspice rejects a time point).
