@@ -21,8 +21,11 @@ XDECAP VSS VDDL VSS VSS sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.
 * VDDL level, trips high so that the logic is released only on a full supply
 XVLP VLB VDDL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; strong, raises the trip point
 XVLN VLB VDDL VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak
-XVOP VDDLOK VLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
-XVON VDDLOK VLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+* The inverter trips near 60% of VDD, so VDDLOK rises through a slow stage, about 40 ns, by
+* which time VDDL is fully up (the header charges it within a few ns).
+XVOP VDDLOK VLB VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, sets the delay
+XVON VDDLOK VLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum, VDDLOK falls at once
+XVOC VDDLOK VSS cap_cmim w=6u l=6u  ; 54 fF, no gate leakage
 
 * supply level, VDD minus two PMOS diode drops against an NMOS threshold, trips near 0.65 V at tt
 * Without bias current SLY floats high and reads as a good supply, but then the timer below cannot
