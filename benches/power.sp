@@ -34,13 +34,16 @@ xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
 xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol selftest_cells
 csdo sdo 0 10p
 
+* The unpowered logic leaves hundreds of nodes held only by leakage, and the transient stalls
+* where the WAKE timer flips unless every node has a path of 1e15 ohm (1 fA per volt) to ground
+* and the step is held to 0.5 us.
+.option rshunt=1e15
+
 .control
 save i(vdd) v(vdd) v(outp) v(outn) v(vddl)
-* The step is held to 0.5 us, because longer steps stall where the WAKE timer's Schmitt
-* trigger flips on its slow ramp.
-tran 10u 1.6m 0 0.5u
-meas tran iavg avg i(vdd) from=1.1m to=1.6m
-meas tran vsup avg v(vdd) from=1.1m to=1.6m
+tran 10u 1.2m 0 0.5u
+meas tran iavg avg i(vdd) from=0.9m to=1.2m
+meas tran vsup avg v(vdd) from=0.9m to=1.2m
 let active_uw = -iavg*vsup*1e6
 echo "active_uw = $&active_uw"
 let vddl_end = v(vddl)[length(v(vddl))-1]

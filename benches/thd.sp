@@ -3,9 +3,12 @@
 .include ../circuits/cmult.sp
 
 * supplies and bias
-vdd vdd 0 {vdd}
-veni eni 0 {vdd}
-venb enb 0 0
+* The supply comes up with the blocks disabled, and they are enabled at 100 us. The operating
+* point at zero supply is trivial, while the enabled one needs ngspice's transient fallback
+* at ss_1v08_0c. THD is taken from the last two periods.
+vdd vdd 0 dc {vdd} pwl(0 0 50u {vdd})
+veni eni 0 dc 0 pwl(0 0 100u 0 100.1u {vdd})
+venb enb 0 dc 0 pwl(0 0 50u {vdd} 100u {vdd} 100.1u 0)
 vwake wake 0 0
 vtm tm 0 0
 vlvla lvla_src 0 0.40
@@ -15,7 +18,7 @@ rinp inbias inp 1k
 rinn inbias inn 1k
 
 * bench reference: a PMOS mirror from its own supply
-vddref vddref 0 {vdd}
+vddref vddref 0 dc {vdd} pwl(0 0 50u {vdd})
 iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -33,6 +36,10 @@ cwoutn outn 0 30f
 * The node impedance at 100 Hz is 1/(Gm2 + j*w*Ceq), about 5.6 Mohm, so 17.8 nA
 * gives 100 mV peak. The post script prints the amplitude it found.
 isig outn outp dc 0 sin(0 17.8n 100)
+
+* Power-down leaves many nodes held only by leakage, and the transient stalls at ss_1v08_0c
+* after the enable edge unless every node has a path of 1e15 ohm (1 fA per volt) to ground.
+.option rshunt=1e15
 
 .control
 save v(outp) v(outn)

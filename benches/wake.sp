@@ -9,9 +9,10 @@ vdd vdd 0 dc {vdd} pwl(0 0 50u {vdd})
 ven en 0 dc 0 pwl(0 0 100u 0 100.1u {vdd})
 vtm tm 0 0
 vclk clk 0 0
-vlvla lvla_src 0 0.40
+* the tester's levels come up with the supply
+vlvla lvla_src 0 dc 0.40 pwl(0 0 50u 0.40)
 rlvla lvla_src lvla 500
-vlvlb lvlb_src 0 0.50
+vlvlb lvlb_src 0 dc 0.50 pwl(0 0 50u 0.50)
 rlvlb lvlb_src lvlb 500
 * tester cable on the level pins
 clvla lvla 0 10p
@@ -40,6 +41,11 @@ rsdol sdol 0 1meg
 csdo sdo 0 10p
 
 
+* Power-down leaves many nodes held only by leakage, and the transient stalls at ss_1v08_0c
+* after the EN edge unless every node has a path of 1e15 ohm (1 fA per volt) to ground and the
+* step is held to 0.5 us.
+.option rshunt=1e15
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -47,7 +53,7 @@ let vs = @vdd[dc]
 
 save v(vdd) v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
 + v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
-tran 2u 1.6m
+tran 2u 1.6m 0 0.5u
 let en = v(en)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)
@@ -66,6 +72,8 @@ alter @ven[dc] = $&vs
 alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
+alter @vlvla[pwl] = [ 0 0.40 50u 0.40 ]
+alter @vlvlb[pwl] = [ 0 0.50 50u 0.50 ]
 * Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
 * on high-impedance nodes and loses its way between the gmin steps. The transient is already
 * done, because it stalls on its edges with these tolerances.
