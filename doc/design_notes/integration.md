@@ -5,7 +5,7 @@
 | Failure | Cause | Fix |
 |---|---|---|
 | Filter output swinging ±1 V at about 45 kHz, common mode near 0.87 V | the multiplier's node loop rang, which the ac bench (common mode held by 1e12 H) cannot show | 30 pF across OUTP/OUTN and 1 pF on each M1 gate (doc/design_notes/cmult-first-cut.md) |
-| Comparator drawing 31 uA at tt with CLK idle | the operating point leaves the NAND latch at its balance point and the transient never leaves it | benches start the latch set with `.ic`; a reset port on the latch is still needed in the circuit |
+| Comparator drawing 31 uA at tt with CLK idle | the operating point leaves the NAND latch at its balance point and the transient never leaves it | RSTN resets the latch in the circuit, and the benches no longer set it with `.ic` |
 | No operating point in the wake and power benches | with exactly 0 V across the shunt the operating point of the symmetric circuit failed; 20 mV (filter bench) converged | benches put 1 mV across the shunt, a light load current |
 | Settled values of the start-up bench taken at VDD = 0 | `op` uses a PWL source at its first point, not its dc value | the ramps are flattened with `alter` for the operating point and restored for the transient |
 | Wake and power transients stopping with timestep too small at LVLA | the level pins had only their 500 ohm source | 10 pF of tester cable on LVLA and LVLB |

@@ -8,11 +8,11 @@ The test current comes from one NMOS sink of eight bias units (200 nA). For the 
 
 ## Comparator
 
-A StrongARM with NMOS inputs evaluates while CLK is high, and a NAND latch holds the decision through the low phase. CMP settles within a few ns of the rising edge, so the logic samples the decision of the previous edge. The selected level passes through a transmission gate onto REF, which carries a 1 pF cap_cmim. Nothing draws static current while CLK idles low.
+A StrongARM with NMOS inputs evaluates while CLK is high, and a NAND latch holds the decision through the low phase. While RSTN is low the latch is held with CMP low. CMP settles within a few ns of the rising edge, so the logic samples the decision of the previous edge. The selected level passes through a transmission gate onto REF, which carries a 1 pF cap_cmim. Nothing draws static current while CLK idles low.
 
 ## Wake
 
-EN is buffered onto ENB and ENI. The logic supply is a 20 µm PMOS header, on while EN and TM are high. WAKE is the inverted output of a Schmitt trigger on a 1.4 pF cap_cmim, which is recharged to VDD while EN is low, READY is low, the supply detector reads low, or for about 40 ns after TM falls. Four bias units in series (about 6 nA) then discharge it, which gives a hold of 201 µs at tt and 210 µs at ss after READY. RSTN is EN and TM and not WAKE and VDDL up, where VDDL is sensed by an inverter that trips high.
+EN is buffered onto ENB and ENI. The logic supply is a 20 µm PMOS header, on while EN and TM are high. WAKE is the inverted output of a Schmitt trigger on a 1.4 pF cap_cmim, which is recharged to VDD while EN is low, READY is low, the supply detector reads low, or for about 40 ns after TM falls. The first cut discharged it with four bias units in series (about 6 nA), a hold of 201 µs at tt and 210 µs at ss after READY. It now uses seven units and holds for about 350 µs (doc/design_notes/wake-startup.md). RSTN is EN and TM and not WAKE and VDDL up, where VDDL is sensed by an inverter that trips high.
 
 ## Design failures
 
@@ -24,4 +24,4 @@ The comparator trip points at LVLA and LVLB differed by 92.5 mV instead of 100 m
 
 The first supply detector (one PMOS diode against an inverter) tripped near 0.55 V, and two long diodes tripped at 1.04 V at ss, too close to 1.08 V. Two short diodes trip near 0.65 V at tt. This is still low, so with a 50 µs supply ramp WAKE falls only 44 µs after VDD is up.
 
-The NAND latch of the comparator sits at its metastable point after an operating point with CLK low, and the transient never leaves it, drawing 31 µA at tt. Benches that keep CLK low must set the latch with `.ic` or give one clock pulse.
+The NAND latch of the comparator sat at its metastable point after an operating point with CLK low, and the transient never left it, drawing 31 µA at tt. RSTN now resets the latch (CMP low), so no bench sets it with `.ic`.

@@ -1,0 +1,145 @@
+# Wake-up, start-up and operating points
+
+## WAKE
+
+WAKE closes the multiplier's presets. It is the inverted output of a Schmitt trigger on a 1.4 pF
+timing capacitor, which a PMOS recharges to VDD while any of these holds:
+
+| Condition | Source |
+|---|---|
+| EN low | ENB from the EN buffers |
+| READY low | bias block, every mirror near its final current |
+| supply low | VDDLOW from the supply-level detector (two PMOS diodes against an NMOS, trips near 0.65 V at tt) |
+| TM has just fallen | a pulse of about 40 ns from the TM edge detector |
+
+Once all four are released, seven bias units in series (about 3.6 nA from VBN) discharge the
+capacitor to the Schmitt threshold. The fixed hold is about 350 us at tt, so that the M1 current
+has settled before the presets open. The first cut had four units and a hold of about 200 us,
+which at tt opened the presets while the M1 gates were still 0.5 mV from their final level,
+about 1.3% of the M1 current.
+
+RSTN is EN and TM and not WAKE and VDDL up. VDDL is sensed by an inverter that trips near 60%
+of VDD, so its output now passes a slow stage (a weak PMOS on 54 fF, about 20 ns) before it
+reaches the reset gate. The header charges VDDL within a few ns, so the logic leaves reset with
+its supply fully up. Before this, RSTN rose with VDDL at 62% of VDD, 2 ns before VDDL reached
+90%.
+
+The comparator's output latch is reset by RSTN as well and holds CMP low while the test logic
+is in reset. Before, the NAND latch sat at its balance point after every operating point with
+CLK idle, drew 31 uA and kept the operating points of the whole circuit from converging. With
+the reset, the operating point of the wake bench with EN high converged at tt by source
+stepping.
+
+## Figures
+
+All figures are from `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`
+on the schematic with the multiplier of the first landing, run on 2026-12-24.
+
+| Figure | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| READY after EN (wake), us | 24.0 | 27.6 | 19.9 |
+| fixed hold after READY (wake), us | 355.3 | 379.9 | 428.1 |
+| WAKE release after EN (wake), us | 379.3 | 407.4 | 448.0 |
+| M1 current change from the release to the run's end (wake), % | 0.20 | 0.07 | 0.00003 |
+| wake_us | 210.8 | not settled | not settled |
+| transient's end against the operating point (wake), mV | 0.07 | 304 | 996 |
+| WAKE release after the supply is up (startup), us | 356.4 | 399 | 309.9 |
+| fixed hold after READY (startup), us | 355.1 | 379.9 | 325.5 |
+| M1 current change from the release to the run's end (startup), % | 0.72 | 0.40 | 0.0001 |
+| settle_us (startup) | not settled | not settled | not settled |
+| transient's end against the operating point (startup), mV | 193 | 304 | 997 |
+| VDDL at the RSTN release (reset_after_vddl), % of VDD | 100.0 | no figure | not run |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22 | no figure | not run |
+
+The wake figures at ss_1v08_0c come from the bench with the tester's levels ramped with the
+supply, a 1e15 ohm path on every node and a 0.5 us step, the others from the same bench before
+those changes. The startup figures are from the run before the VDDLOK delay.
+
+An M1 idle of about 4 nA moves by 20 pA when its current changes by 0.5%. The wake release
+meets this at every corner. After the supply ramp it does not at tt (0.72%, about 29 pA),
+because the M1 gates of the present multiplier keep drifting by tens of uV per ms long after
+the mirrors have settled. That drift is the unregulated M1 idle of the present multiplier,
+which the rebuilt one sets with a common-mode loop, so the hold is left at about 350 us until
+the new multiplier can be run.
+
+Where the operating point lands on the working state (wake at tt), the transient's end agrees
+with it within 0.07 mV and wake_us reads 210.8 us. Everywhere else it lands on a dead state
+(below) and the row reads "not settled" even where the transient has settled.
+
+## The dead states
+
+The whole circuit with the present multiplier has two equilibria beside the working one.
+
+| State | Node common mode | M1 gates | Found by |
+|---|---|---|---|
+| low | 0.06 V | about 20 mV | the operating point with EN high at tt and ss_1v08_0c, through ngspice's transient fallback |
+| high | 1.26 V | about 5 mV | every transient at ff_1v32_70c, from the supply ramp and from power-down |
+
+In the low state the follower feed (125 nA) is smaller than the sinks under M2 (132 nA), so the
+sink node sits in triode near 18 mV, the common-gate device pulls the M1 gates to ground and M1
+is off. With no current in the input samplers, the error amplifier's inputs sit at ground and
+its outputs near 0.12 V. The output sink then carries about 43 nA from OUTP while its mirrored
+push gives only 3 to 5 nA, which holds the node at 0.06 V against the CMFB, whose loads are
+fully on. The state is in the multiplier, where the M1 idle is the unregulated difference of
+the feed and the sinks. The rebuilt multiplier sets the M1 idle with a common-mode loop and
+should remove it. At ff_1v32_70c the circuit never reaches the working state at all: the
+filter, wake and startup transients all end with the node at 1.26 V and a gain of 0.10.
+
+The dead_state bench starts two copies of the whole circuit with `.ic` on the multiplier's
+nodes in the low and the high state and prints where each starts and whether its node common
+mode is back within 50 mV of 0.45 V after 1 ms. At tt the low case, started at 0.069 V, left
+and ended at 0.458 V. The operating point that holds the `.ic` values needs ngspice's
+transient fallback, which does not hold them exactly: the high case started at 0.05 V at tt,
+and at ss_1v08_0c both started near 0.15 V, so only the low case at tt is a real start in a
+dead state. At ff_1v32_70c the held operating point failed altogether.
+
+## Operating points
+
+ngspice finds no operating point of the whole circuit with EN high at ss_1v08_0c and ff_1v32_70c
+without its transient fallback, and at tt only by source stepping. The benches therefore start
+where the operating point is easy and let EN rise in the transient:
+
+| Bench | Start | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|---|
+| wake | zero supply, EN at 100 us | converges | converges | converges |
+| startup | zero supply, EN tied to VDD | converges | converges | converges |
+| filter | zero supply, EN at 40 us | converges | converges | converges |
+| thd | zero supply, enabled at 100 us | converges | converges | not run since |
+| power | power-down at full supply, EN at 20 us | converges | | |
+| pdown | power-down at full supply | converges | | converges |
+| cmfb_loop | operating point for the ac analysis (no multiplier) | converges | converges | converges |
+| reset_after_vddl | zero supply, EN at 100 us, TM at 650 us | converges | converges, the transient stops at the TM edge | not run |
+
+The settled values of wake and startup still come from an operating point with EN high at full
+supply, taken after the transient with tightened tolerances (abstol 1e-15, vntol 1e-8). It
+converges by source stepping at tt (wake) and needs the transient fallback at ss_1v08_0c and
+at ff_1v32_70c (startup), where it lands on a dead state.
+
+The power-down operating point at full supply needs the fallback at ss_1v08_0c. The middle
+nodes of the sampler segments in cmult_output float with VTR parked at ground, and swung by
+4.4 V in the fallback's state.
+
+## Design failures and attempts
+
+| Attempt | Figure | Cause | Outcome |
+|---|---|---|---|
+| Filter bench on the PMOS bench reference, operating point with EN high | gain 3.779 at tt | the operating point needed the transient fallback and landed on the low dead state, so the output was still moving at the step | the filter wakes from zero supply with no load current and the step is 0 to +2 A at 1 ms: gain 4.999 and fc 104 Hz at tt (4.997 and 100.9 Hz with the old -2 A to +2 A step), 2.154 and 187 Hz at ss_1v08_0c, 0.1045 at ff_1v32_70c |
+| Tolerances abstol=1e-15 and vntol=1e-8 for every analysis | the operating point converged by dynamic gmin stepping at tt | the transients then stopped with timestep too small on the EN edge | tight tolerances only for the settled operating point, after the transient |
+| Two stacked PMOS to recharge the timing capacitor, to cut the off-state leakage at ff | timestep too small at the WAKE release | the node between the two devices is held only by leakage | one minimum PMOS, as before |
+| EN edge of 1 us in the wake bench | timestep too small at 100.3 us | the slow edge through the EN buffers, a 100 ns edge runs | EN edges of 100 ns |
+| Benches with the logic cells (power, reset_after_vddl) with steps of 10 us, 2 us and 0.5 us | timestep too small at 396 to 479 us at tt | the Schmitt trigger flips on a ramp of 2.6 mV/us at the WAKE release while hundreds of logic nodes are held only by leakage | rshunt of 1e15 ohm on every node with a step of 0.2 us (reset_after_vddl) or 0.5 us (power, 2.582 uW at tt). At ss_1v08_0c reset_after_vddl still stops, at the TM edge where the logic powers up |
+| Settled values from a dc sweep of the supply with EN high | every step fell back to the transient operating point at ss | the same leakage-held nodes | abandoned |
+| Settled operating point at tt with the default tolerances, after a transient from power-down | 7.3 mV below the transient's end on the M1 gates, although the transient was flat to 30 uV/ms | not established, the same point came out of an operating point with tight tolerances before the transient | with tight tolerances after the transient from zero supply the gap is 0.07 mV, which may be luck with the present multiplier |
+
+The rshunt path (1 fA per volt) is kept only in the benches that needed it (wake, thd, power,
+reset_after_vddl). It is at least 10^4 times weaker than the planned pseudo-resistors, so it does
+not set any node of the rebuilt multiplier.
+
+## Power-down budget
+
+The additions hold this gate area across the full supply in power-down: the reset pull-up on
+the comparator latch (0.04 um², gate at VSS under a source at VDD) and the always-on NMOS that
+matches the reset device on the other side of the latch (0.07 um²). The new timing units have
+their gates on VBN, which is parked at ground, and the VDDLOK delay's PMOS sits at VGS = 0.
+At 0.78 nA/um² this is under 0.1 nA. The pdown bench reads 95.37 nA at ff_1v32_70c (94.8 nA
+before) and 5.38 nA at tt, run before the VDDLOK delay was added.
