@@ -17,6 +17,10 @@ from meas.settle import (current_change, falling_edge, gate_tolerance, rising_ed
 from meas.table import MeasError, read_table, run_script
 
 VCM_TOLERANCE = 5e-3
+# The CMFB holds the node within 20 mV of 0.45 V, so an operating point further off than
+# this is a dead state of the multiplier and gives no settled values.
+VCM_WORKING = 0.45
+VCM_WORKING_BAND = 0.05
 M1_GATES = ("g_m1a", "g_m1b")
 OUTPUT_GATES = ("g_m5a", "g_m5b")
 
@@ -94,7 +98,10 @@ def main(argv):
     # settling against the operating point
     seconds, worst = worst_settle(time, {net: run[net] for net in nets}, finals, tolerances, start)
     figure = "wake_us" if name == "wake" else "settle_us"
-    if seconds is None:
+    print(f"vcm_op_v = {finals['vcm']:.4g}")
+    dead = abs(finals["vcm"] - VCM_WORKING) > VCM_WORKING_BAND
+    print(f"op_dead = {int(dead)}")
+    if seconds is None or dead:
         # still outside at the end: the window length is a lower bound, printed as such
         print(f"{figure} = {(time[-1] - start) * 1e6:.4g}")
         print(f"{name}_settled = 0")

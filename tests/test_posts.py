@@ -63,6 +63,7 @@ def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
     band = 1.4 * 8.617333e-5 * 300.15 * np.log(1.05)
     assert printed["wake_us"] == pytest.approx(200 * np.log(0.1 / band), rel=1e-2)
     assert printed["wake_settled"] == 1
+    assert printed["op_dead"] == 0
     assert printed["ready_us"] == pytest.approx(50, abs=0.5)
     assert printed["release_us"] == pytest.approx(400, abs=0.5)
     assert printed["hold_us"] == pytest.approx(350, abs=0.5)
@@ -89,6 +90,23 @@ def test_wake_post_reports_an_end_away_from_the_operating_point(tmp_path, capsys
     assert printed["end_vs_op_mv"] == pytest.approx(200, rel=1e-3)
     assert printed["end_vs_op_net"] == 1
     assert printed["end_vs_op_band"] > 100
+
+
+def test_wake_post_refuses_to_settle_on_a_dead_state(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time = np.linspace(0, 2e-3, 20001)
+    en, ready, wake, vcm, m1, out = wake_waves(time)
+    # transient and operating point agree, both with the node stuck at 1.26 V
+    stuck = 1.26 - 0.8 * np.exp(-np.clip(time - 0.1e-3, 0, None) / 50e-6) * (time >= 0.1e-3)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, stuck, m1, m1, out, out, wake, ready])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [1.26], [0.22], [0.22], [0.19], [0.19]])
+    assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["op_dead"] == 1
+    assert printed["wake_settled"] == 0
+    assert printed["wake_us"] == pytest.approx(1900, rel=1e-3)
+    assert printed["end_vs_op_band"] < 1
 
 
 def test_startup_post_times_the_release_from_the_supply(tmp_path, capsys, monkeypatch):
