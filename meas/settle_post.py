@@ -110,6 +110,11 @@ def main(argv):
         print(f"{name}_settled = 1")
     print(f"{name}_worst_net = {nets.index(worst)}")
 
+    # the same against the run's own last values, for a run whose operating point is dead
+    ends = {net: float(run[net][-1]) for net in nets}
+    seconds, _ = worst_settle(time, {net: run[net] for net in nets}, ends, tolerances, start)
+    print(f"{figure.replace('_us', '_end_us')} = {seconds * 1e6:.4g}")
+
     gap, band, net = end_against_op(run, finals, tolerances)
     print(f"end_vs_op_mv = {gap * 1e3:.4g}")
     print(f"end_vs_op_band = {band:.4g}")

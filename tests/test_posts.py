@@ -64,6 +64,8 @@ def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
     assert printed["wake_us"] == pytest.approx(200 * np.log(0.1 / band), rel=1e-2)
     assert printed["wake_settled"] == 1
     assert printed["op_dead"] == 0
+    # settled to within 1e-4 of the step at the end, so the end is as good as the final value
+    assert printed["wake_end_us"] == pytest.approx(printed["wake_us"], rel=2e-2)
     assert printed["ready_us"] == pytest.approx(50, abs=0.5)
     assert printed["release_us"] == pytest.approx(400, abs=0.5)
     assert printed["hold_us"] == pytest.approx(350, abs=0.5)
@@ -105,6 +107,9 @@ def test_wake_post_refuses_to_settle_on_a_dead_state(tmp_path, capsys, monkeypat
     printed = figures(capsys)
     assert printed["op_dead"] == 1
     assert printed["wake_settled"] == 0
+    # against its own end the M1 gates are the slower, 100 us * ln(0.1 V / band) after EN
+    band = 1.4 * 8.617333e-5 * 343.15 * np.log(1.05)
+    assert printed["wake_end_us"] == pytest.approx(100 * np.log(0.1 / band), rel=2e-2)
     assert printed["wake_us"] == pytest.approx(1900, rel=1e-3)
     assert printed["end_vs_op_band"] < 1
 
