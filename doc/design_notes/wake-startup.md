@@ -32,39 +32,48 @@ stepping.
 
 ## Figures
 
-All figures are from `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`
-on the schematic with the multiplier of the first landing, run on 2026-12-24.
+All figures are from `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 2 --samples 0`
+on the schematic with the multiplier of the first landing, run on 2026-12-24 with the benches
+as committed (the settle figures recomputed by `meas.settle_post` from the same runs).
 
 | Figure | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
 | READY after EN (wake), us | 24.0 | 27.6 | 19.9 |
-| fixed hold after READY (wake), us | 355.3 | 379.9 | 428.1 |
-| WAKE release after EN (wake), us | 379.3 | 407.4 | 448.0 |
-| M1 current change from the release to the run's end (wake), % | 0.20 | 0.07 | 0.00003 |
-| wake_us | 210.8 | not settled | not settled |
-| transient's end against the operating point (wake), mV | 0.07 | 304 | 996 |
-| WAKE release after the supply is up (startup), us | 356.4 | 399 | 309.9 |
-| fixed hold after READY (startup), us | 355.1 | 379.9 | 325.5 |
-| M1 current change from the release to the run's end (startup), % | 0.72 | 0.40 | 0.0001 |
-| settle_us (startup) | not settled | not settled | not settled |
-| transient's end against the operating point (startup), mV | 193 | 304 | 997 |
+| fixed hold after READY (wake), us | 355.3 | 379.9 | 428.0 |
+| WAKE release after EN (wake), us | 379.4 | 407.4 | 447.9 |
+| M1 current change from the release to the run's end (wake), % | 0.18 | 0.07 | 0.00003 |
+| node common mode of the settled operating point (wake), V | 0.071 | 0.147 | 0.262 |
+| wake_us, the row's figure | not settled | not settled | not settled |
+| wake_end_us, against the run's own end | 210.5 | 247.5 | 235.8 (dead, node at 1.26 V) |
+| WAKE release after the supply is up (startup), us | 356.6 | 398.7 | 309.7 |
+| fixed hold after READY (startup), us | 355.2 | 379.6 | 325.2 |
+| M1 current change from the release to the run's end (startup), % | 0.67 | 0.41 | 0.0001 |
+| settle_end_us, against the run's own end (startup) | 242.5 | 291.3 | 255.3 (dead, node at 1.26 V) |
 | VDDL at the RSTN release (reset_after_vddl), % of VDD | 100.0 | no figure | not run |
-| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22 | no figure | not run |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.6 | no figure | not run |
+| highest RSTN before VDDL reaches 90% (reset_after_vddl), V | 0.032 | no figure | not run |
 
-The wake figures at ss_1v08_0c come from the bench with the tester's levels ramped with the
-supply, a 1e15 ohm path on every node and a 0.5 us step, the others from the same bench before
-those changes. The startup figures are from the run before the VDDLOK delay.
+Every settled operating point in this set lands on a dead state, so the rows read "not
+settled" (the post script prints op_dead = 1 and refuses the settled values whenever the
+operating point's node common mode is more than 50 mV from 0.45 V). In an earlier run of the
+wake bench at tt (before the tester's levels were ramped and the rshunt path was added) the
+operating point landed on the working state, agreed with the transient's end within 0.07 mV,
+and wake_us read 210.8 us. Which state the operating point finds is a matter of luck with
+the present multiplier, and wake_end_us shows what the row would read once it is unique.
 
 An M1 idle of about 4 nA moves by 20 pA when its current changes by 0.5%. The wake release
-meets this at every corner. After the supply ramp it does not at tt (0.72%, about 29 pA),
+meets this at every corner. After the supply ramp it does not at tt (0.67%, about 27 pA),
 because the M1 gates of the present multiplier keep drifting by tens of uV per ms long after
 the mirrors have settled. That drift is the unregulated M1 idle of the present multiplier,
 which the rebuilt one sets with a common-mode loop, so the hold is left at about 350 us until
-the new multiplier can be run.
+the new multiplier can be run. The supply ramp case holds WAKE for 310 to 400 us after the
+supply is up at every corner.
 
-Where the operating point lands on the working state (wake at tt), the transient's end agrees
-with it within 0.07 mV and wake_us reads 210.8 us. Everywhere else it lands on a dead state
-(below) and the row reads "not settled" even where the transient has settled.
+The filter bench reads a gain of 4.999 and fc of 104 Hz at tt, 2.154 and 187 Hz at
+ss_1v08_0c and 0.1045 at ff_1v32_70c (node at 1.26 V). THD at tt is 0.111% at 99.6 mV. At
+ss_1v08_0c the node swings only 62.8 mV, so no THD is taken. Active power at tt is 2.582 uW.
+The CMFB loop has 58.7, 62.8 and 53.2 degrees of phase margin at tt, ss_1v08_0c and
+ff_1v32_70c.
 
 ## The dead states
 
@@ -87,9 +96,9 @@ filter, wake and startup transients all end with the node at 1.26 V and a gain o
 
 The dead_state bench starts two copies of the whole circuit with `.ic` on the multiplier's
 nodes in the low and the high state and prints where each starts and whether its node common
-mode is back within 50 mV of 0.45 V after 1 ms. At tt the low case, started at 0.069 V, left
+mode is back within 50 mV of 0.45 V after 1 ms. At tt the low case, started at 0.063 V, left
 and ended at 0.458 V. The operating point that holds the `.ic` values needs ngspice's
-transient fallback, which does not hold them exactly: the high case started at 0.05 V at tt,
+transient fallback, which does not hold them exactly: the high case started at 0.054 V at tt,
 and at ss_1v08_0c both started near 0.15 V, so only the low case at tt is a real start in a
 dead state. At ff_1v32_70c the held operating point failed altogether.
 
@@ -104,16 +113,18 @@ where the operating point is easy and let EN rise in the transient:
 | wake | zero supply, EN at 100 us | converges | converges | converges |
 | startup | zero supply, EN tied to VDD | converges | converges | converges |
 | filter | zero supply, EN at 40 us | converges | converges | converges |
-| thd | zero supply, enabled at 100 us | converges | converges | not run since |
+| thd | zero supply, enabled at 100 us | converges | converges | not run |
 | power | power-down at full supply, EN at 20 us | converges | | |
 | pdown | power-down at full supply | converges | | converges |
 | cmfb_loop | operating point for the ac analysis (no multiplier) | converges | converges | converges |
 | reset_after_vddl | zero supply, EN at 100 us, TM at 650 us | converges | converges, the transient stops at the TM edge | not run |
 
 The settled values of wake and startup still come from an operating point with EN high at full
-supply, taken after the transient with tightened tolerances (abstol 1e-15, vntol 1e-8). It
-converges by source stepping at tt (wake) and needs the transient fallback at ss_1v08_0c and
-at ff_1v32_70c (startup), where it lands on a dead state.
+supply, taken after the transient with tightened tolerances (abstol 1e-15, vntol 1e-8). In the
+final set it needs the transient fallback in every run except startup at ff_1v32_70c, where it
+converges directly on the high dead state, and it lands on a dead state in every run. These
+are the only operating points of the final set that fall back, besides the held one of
+dead_state.
 
 The power-down operating point at full supply needs the fallback at ss_1v08_0c. The middle
 nodes of the sampler segments in cmult_output float with VTR parked at ground, and swung by
