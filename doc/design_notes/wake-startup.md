@@ -104,9 +104,10 @@ dead state. At ff_1v32_70c the held operating point failed altogether.
 
 ## Operating points
 
-ngspice finds no operating point of the whole circuit with EN high at ss_1v08_0c and ff_1v32_70c
-without its transient fallback, and at tt only by source stepping. The benches therefore start
-where the operating point is easy and let EN rise in the transient:
+With the present multiplier the operating point of the whole circuit with EN high mostly needs
+ngspice's transient fallback, and then lands on a dead state. The benches therefore start where
+the operating point is easy and let EN rise in the transient. The table gives how the
+transient's initial operating point converged in the final runs.
 
 | Bench | Start | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
