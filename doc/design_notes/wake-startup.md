@@ -153,5 +153,6 @@ The additions hold this gate area across the full supply in power-down: the rese
 the comparator latch (0.04 um², gate at VSS under a source at VDD) and the always-on NMOS that
 matches the reset device on the other side of the latch (0.07 um²). The new timing units have
 their gates on VBN, which is parked at ground, and the VDDLOK delay's PMOS sits at VGS = 0.
-At 0.78 nA/um² this is under 0.1 nA. The pdown bench reads 95.37 nA at ff_1v32_70c (94.8 nA
-before) and 5.38 nA at tt, run before the VDDLOK delay was added.
+At 0.78 nA/um² this is under 0.1 nA. The pdown bench reads 94.41 nA at ff_1v32_70c with the
+final circuit (94.8 nA before this work, 95.37 nA before the VDDLOK delay, whose short PMOS the
+long one replaced) and 5.38 nA at tt (before the VDDLOK delay).
