@@ -49,9 +49,9 @@ as committed (the settle figures recomputed by `meas.settle_post` from the same 
 | fixed hold after READY (startup), us | 355.2 | 379.6 | 325.2 |
 | M1 current change from the release to the run's end (startup), % | 0.67 | 0.41 | 0.0001 |
 | settle_end_us, against the run's own end (startup) | 242.5 | 291.3 | 255.3 (dead, node at 1.26 V) |
-| VDDL at the RSTN release (reset_after_vddl), % of VDD | 100.0 | no figure | not run |
-| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.6 | no figure | not run |
-| highest RSTN before VDDL reaches 90% (reset_after_vddl), V | 0.032 | no figure | not run |
+| VDDL at the RSTN release (reset_after_vddl), % of VDD | 100.0 | no figure | 100.0 |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.6 | no figure | 18.2 |
+| highest RSTN before VDDL reaches 90% (reset_after_vddl), V | 0.032 | no figure | 0.043 |
 
 Every settled operating point in this set lands on a dead state, so the rows read "not
 settled" (the post script prints op_dead = 1 and refuses the settled values whenever the
@@ -71,7 +71,7 @@ supply is up at every corner.
 
 The filter bench reads a gain of 4.999 and fc of 104 Hz at tt, 2.154 and 187 Hz at
 ss_1v08_0c and 0.1045 at ff_1v32_70c (node at 1.26 V). THD at tt is 0.111% at 99.6 mV. At
-ss_1v08_0c the node swings only 62.8 mV, so no THD is taken. Active power at tt is 2.582 uW.
+ss_1v08_0c the node swings only 62.8 mV and at ff_1v32_70c 2.4 mV, so no THD is taken. Active power at tt is 2.582 uW.
 The CMFB loop has 58.7, 62.8 and 53.2 degrees of phase margin at tt, ss_1v08_0c and
 ff_1v32_70c.
 
@@ -114,11 +114,11 @@ transient's initial operating point converged in the final runs.
 | wake | zero supply, EN at 100 us | converges | converges | converges |
 | startup | zero supply, EN tied to VDD | converges | converges | converges |
 | filter | zero supply, EN at 40 us | converges | converges | converges |
-| thd | zero supply, enabled at 100 us | converges | converges | not run |
+| thd | zero supply, enabled at 100 us | converges | converges | converges |
 | power | power-down at full supply, EN at 20 us | converges | | |
 | pdown | power-down at full supply | converges | | converges |
 | cmfb_loop | operating point for the ac analysis (no multiplier) | converges | converges | converges |
-| reset_after_vddl | zero supply, EN at 100 us, TM at 650 us | converges | converges, the transient stops at the TM edge | not run |
+| reset_after_vddl | zero supply, EN at 100 us, TM at 650 us | converges | converges, the transient stops at the TM edge | converges |
 
 The settled values of wake and startup still come from an operating point with EN high at full
 supply, taken after the transient with tightened tolerances (abstol 1e-15, vntol 1e-8). In the
