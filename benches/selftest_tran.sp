@@ -50,8 +50,6 @@ adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 * within one clock.
 .option xtrtol=7
 
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
-
 * The multiplier still has a second equilibrium with the node near 0.07 V, and without these
 * hints the operating point fell back to a pseudo-transient that found it.
 .nodeset v(outp)=0.45 v(outn)=0.45 v(xdut.xcmult.xa)=0.77 v(xdut.xcmult.xb)=0.77

@@ -124,12 +124,13 @@ def main():
     ceq_ac = zfit.ceq_at(table["scale"], table["zre"] + 1j * table["zim"], 10.0)
 
     # Operating point of the test-mode deck on its own first, handed to the transient as
-    # nodesets. The transient's own operating point, with the latch held by .ic, failed every
-    # stepping method even with the bench's nodesets and fell back to a pseudo-transient. The
+    # nodesets. The transient's own operating point failed every stepping method even with the
+    # bench's nodesets and fell back to a pseudo-transient. The
     # plain operating point is taken with the nominal LVLA source, because at 25.5 kohm it
     # failed outright, and in normal mode the pin carries almost no current.
     op_log, _ = run(deck("benches/selftest_tran.sp", env, "selftest_op", [f".param rlvla={LVLA_SOURCE_OHM:g}"],
                          ".control\nop\nprint all\n.endc"), args.limit)
+    # the latch takes its state from RSTN, so its nodes get no hint
     skip = {"xdut.xcomp.q", "xdut.xcomp.qb"}
     (folder / "selftest_nodeset.inc").write_text("\n".join(nodesets(op_log, skip)) + "\n")
 
