@@ -42,3 +42,17 @@ With 25.5 kΩ behind LVLA the counts were 178 and 124. The clamp's current throu
 ## What would fix it
 
 The node has to ramp at its small-signal Ceq within well under 32 mV of the reversal. That is a property of the multiplier's K path under a 200 nA reversal (slew of the error amplifier and the class-AB output, with the adaptive bias in place), and it belongs in the multiplier's own benches as a case with the test current reversing. A longer overshoot only buys room at the cost of test time, and does nothing for the 5% in the settled ramp.
+
+## With the QFG multiplier
+
+The same bench was run once more with the first QFG cut of the multiplier (doc/design_notes/cmult-qfg.md, before its second pass) and the 420 s limit lifted: `signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0` with `--limit 2400` on the command, 2026-12-24. It took 22 min 33 s, of which the transient was 1337 s.
+
+| Figure | Value |
+|---|---|
+| count (up plus down) | 410 |
+| Ceq from the count | 205 pF |
+| Ceq from the settled slopes, rising and falling | 189.1 and 193.2 pF |
+| Ceq from the ac fit at 10 Hz | 193.6 pF |
+| error | 5.87% (row: 3%) |
+
+The count now reads high rather than low. The settled slopes sit within 2.4% of the ac fit, so most of the error comes from the time between each reversal and the settled ramp, which the two ramps no longer cancel.
