@@ -38,6 +38,11 @@ csdo sdo 0 10p
 * the output latch powers up set, not at its balance point
 .ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
 
+* The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
+* gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
+* in the multiplier's own benches. With 1 pS this operating point fails every stepping method.
+.option gmin=1e-15
+
 .control
 save v(inp) v(inn) v(outp) v(outn)
 tran 5u 10m

@@ -33,6 +33,14 @@ def ceq_at(freq, z, f0):
     return float(np.interp(np.log10(f0), np.log10(freq), ceq))
 
 
+def coupling_gap(freq, z, f_low=10.0, f_high=100.0):
+    """Part of Ceq at f_high that is missing at f_low, as a fraction of Ceq at f_high."""
+    high = ceq_at(freq, z, f_high)
+    if not high > 0:
+        raise MeasError(f"Ceq at {f_high:g} Hz is not positive")
+    return 1.0 - ceq_at(freq, z, f_low) / high
+
+
 def phase_at(freq, z, f0):
     """Phase of Z in degrees at f0, interpolated in log frequency."""
     freq, z = check_sweep(freq, z, f0, f0)

@@ -18,7 +18,10 @@ def main(argv):
     freq = table["scale"]
     z = table["zre"] + 1j * table["zim"]
 
-    result = zfit.fit(freq, z, 1.0, 1e3)
+    # The fit starts at 2 Hz because some mismatch samples carry a second slow term below
+    # 1 Hz that the one-corner model has no place for. A corner under 2 Hz is then read from
+    # the slope it leaves in the band, and coupling_gap_pct is the figure to trust.
+    result = zfit.fit(freq, z, 2.0, 1e3)
     cap = os.environ.get("SIGNOFF_CAP", "typ")
     if cap not in CAP_FACTOR:
         raise MeasError(f"unknown cap corner {cap!r}")
@@ -27,6 +30,7 @@ def main(argv):
     print(f"ceq_1hz_pf = {zfit.ceq_at(freq, z, 1.0) * 1e12:.4g}")
     print(f"ceq_2p3hz_pf = {zfit.ceq_at(freq, z, 2.3) * 1e12:.4g}")
     print(f"ceq_10hz_pf = {zfit.ceq_at(freq, z, 10.0) * 1e12:.4g}")
+    print(f"coupling_gap_pct = {zfit.coupling_gap(freq, z) * 100:.3g}")
     print(f"phase_lag_min_deg = {zfit.phase_lag_min(freq, z, 10.0, 1e3):.4g}")
     print(f"k = {result['ceq'] / cb:.4g}")
     print(f"corner_hz = {result['corner_hz']:.4g}")

@@ -141,3 +141,21 @@ def test_fit_outside_its_bound_fails():
     z = network(freq, 200e-12, 10e3, 2e9) + 2j * np.pi * freq * 50.0
     with pytest.raises(MeasError, match="misses the sweep"):
         zfit.fit(freq, z)
+
+
+def test_coupling_gap_reads_the_ac_coupled_loss_at_10hz():
+    freq = sweep()
+    # Ceq(10 Hz) = 30 pF + 170 pF / (1 + (fc/10)^2)
+    z = coupled(freq, 200e-12, 170e-12, 2.0, 0.0, 0.0)
+    assert zfit.coupling_gap(freq, z) == pytest.approx(170 * 0.04 / 1.04 / 200, rel=2e-2)
+    # a corner twice as high loses about four times as much
+    assert zfit.coupling_gap(freq, coupled(freq, 200e-12, 170e-12, 4.0, 0.0, 0.0)) == pytest.approx(
+        170 * 0.16 / 1.16 / 200, rel=2e-2)
+    # a node that gains capacitance at 10 Hz reads negative
+    assert zfit.coupling_gap(freq, coupled(freq, 200e-12, -20e-12, 20.0, 0.0, 0.0)) < 0
+
+
+def test_coupling_gap_fails_on_a_negative_capacitance():
+    freq = sweep()
+    with pytest.raises(MeasError):
+        zfit.coupling_gap(freq, -network(freq, 200e-12, 0.0, 1e12))
