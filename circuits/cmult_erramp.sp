@@ -20,15 +20,17 @@ xmspa pa WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0
 xmsma ma WAKE ERRA VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * side A first stage
-xmta ta VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA tail
-xmipa o1a pa ta ta sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5 um2 keeps the gate leakage small
-xmima dna ma ta ta sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmta0 ta VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two VBP units, 50 nA tail, sets the slew with the Miller capacitor
+xmta1 ta VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmipa o1a pa ta ta sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 0.5 um2 keeps the gate leakage small, low W/L keeps gm at twice the current
+xmima dna ma ta ta sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmlna dna dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlpa o1a dna VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * side A second stage
 xmsa ERRA o1a VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
-xmla ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xmla0 ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two VBP units, 50 nA pull-up
+xmla1 ERRA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcma ERRA o1a cap_cmim w=28u l=28u  $ Miller, 1.2 pF, sets the error loop below the follower loop
 xmo1offa o1a ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 xmerroffa ERRA ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -50,15 +52,17 @@ xmspb pb WAKE VK VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0
 xmsmb mb WAKE ERRB VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * side B first stage
-xmtb tb VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA tail
-xmipb o1b pb tb tb sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.5 um2 keeps the gate leakage small
-xmimb dnb mb tb tb sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtb0 tb VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two VBP units, 50 nA tail, sets the slew with the Miller capacitor
+xmtb1 tb VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmipb o1b pb tb tb sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 0.5 um2 keeps the gate leakage small, low W/L keeps gm at twice the current
+xmimb dnb mb tb tb sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmlnb dnb dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlpb o1b dnb VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * side B second stage
 xmsb ERRB o1b VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the mirror at twice the current
-xmlb ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBP unit, 25 nA
+xmlb0 ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two VBP units, 50 nA pull-up
+xmlb1 ERRB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcmb ERRB o1b cap_cmim w=28u l=28u  $ Miller, 1.2 pF, sets the error loop below the follower loop
 xmo1offb o1b ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 xmerroffb ERRB ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
