@@ -35,9 +35,6 @@ rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
 csdo sdo 0 10p
 
-* the output latch powers up set, not at its balance point
-.ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
-
 * The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
 * gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
 * in the multiplier's own benches. With 1 pS this operating point fails every stepping method.
