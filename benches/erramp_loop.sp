@@ -30,7 +30,7 @@ cwoutn outn 0 30f
 * multiplier leaves wired here so the loop breaks at the output gates
 xcn outp outn cap_cmim w=163u l=163u
 xcore vdd 0 outp outn xa xb caa cab vg1a vg1b daa dab sna snb sc soa sob vtr vcn vcp vfn vbp vbn cmult_core
-xktune vdd 0 vk vpr vtr vcn vcp vbp vbn eni enb cmult_ktune
+xktune vdd 0 vk vpr vtr vcn vcp vbp vbn wake eni enb cmult_ktune
 xoutput vdd 0 outp outn gp gn soa sob vcn eni enb cmult_output
 xerramp vdd 0 sna snb soa sob erra errb vk vpr wake vbp enb cmult_erramp
 xadapt vdd 0 vg1a vg1b sc caa cab vfn vtr vbp vbn eni enb cmult_adapt

@@ -14,7 +14,7 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
-xktune vdd 0 vk vpr vtr vcn vcp vbp vbn eni enb cmult_ktune
+xktune vdd 0 vk vpr vtr vcn vcp vbp vbn wake eni enb cmult_ktune
 
 * samplers at their idle levels, through their own resistance
 vsn snsrc 0 75m

@@ -7,7 +7,7 @@ xcn OUTP OUTN cap_cmim w=163u l=163u
 
 xcore VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VFN
 + VBP VBN cmult_core
-xktune VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB cmult_ktune
+xktune VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB cmult_ktune
 xoutput VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB cmult_output
 xerramp VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB cmult_erramp
 xadapt VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB cmult_adapt

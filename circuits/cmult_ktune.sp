@@ -1,6 +1,6 @@
 * Gate lines of the capacitance multiplier: VK, VPR, VTR and the cascode lines
 
-.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB
+.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB
 
 * sampler gate line, three NMOS diodes
 * The samplers' gate leakage grows about tenfold from 0.6 V to VDD, so the line sits
@@ -9,6 +9,13 @@ xmts VTR VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmtd1 VTR VTR vtr1 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtd2 vtr1 vtr1 vtr2 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* start-up of the line during the preset
+* The 25 nA charge the samplers' gates slowly, and while VTR is low every sampler is open, the
+* M1 gates rail and the idle loop's reference node flies to VDD. The follower lifts VTR with the
+* supply while WAKE is high. It stops short of the working level, so the coupling capacitors are
+* preset at the working VTR and nothing steps when WAKE falls.
+xmtkick1 VDD WAKE vtk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and a diode, level near 0.45 V, so it is off at the working VTR
+xmtkick2 vtk vtk VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * VK, gate of a replica output branch at the idle
