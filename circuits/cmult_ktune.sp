@@ -14,8 +14,9 @@ xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * M1 gates rail and the idle loop's reference node flies to VDD. The follower lifts VTR with the
 * supply while WAKE is high. It stops short of the working level, so the coupling capacitors are
 * preset at the working VTR and nothing steps when WAKE falls.
-xmtkick1 VDD WAKE vtk VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and a diode, level near 0.45 V, so it is off at the working VTR
-xmtkick2 vtk vtk VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtkick1 VDD WAKE vtk1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and two diodes, so it is off at the working VTR
+xmtkick2 vtk1 vtk1 vtk2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtkick3 vtk2 vtk2 VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * VK, gate of a replica output branch at the idle

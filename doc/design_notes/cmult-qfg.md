@@ -10,17 +10,21 @@ The input samplers are triode units on the VTR line. Both run into a shared leg 
 
 The adaptive bias is the rectifier of the reference technique: PMOS level shifters on VG1A and VG1B, and a cross pair whose summed current grows as cosh of the gate difference. A quarter of the sum goes into each feed (below the feed cascode, so it costs no PLR), and the same quarter twice into the idle loop's reference, so the loop accepts the lift instead of removing it.
 
-The K path is AC-coupled through the quasi-floating-gate error amplifier in cmult_erramp. The plus input of side A gets SNA through 5 pF and VK through a pseudo-resistor, the minus input gets SOA through 5 pF and ERRA through a pseudo-resistor, so ERRA sits at VK at DC and M5 idles at 40 nA whatever M1 carries. Above the coupling corner the amplifier makes the output sampler follow the input sampler. Each output sampler has nine segments of three units against fifteen units in the input sampler, so the output current is 45 times the M1 signal (the push-replica M7 shares the sampler with M5, which costs a factor 1.25). M9 mirrors M7 four times, so each side pushes what it sinks. With 40 pF across the node, Ceq is about 200 pF.
+The K path is AC-coupled through the quasi-floating-gate error amplifier in cmult_erramp. The plus input of side A gets SNA through 5 pF and VK through a pseudo-resistor, the minus input gets SOA through 5 pF and ERRA through a pseudo-resistor, so ERRA sits at VK at DC and M5 idles at 40 nA whatever M1 carries. The pseudo-resistors' gate VPR comes from a replica of 32 pseudo-resistor units in parallel carrying the pA bias, so each chain conducts about a third of what the first version's four-unit replica gave and the coupling corner sits near 0.7 Hz. Above the coupling corner the amplifier makes the output sampler follow the input sampler. Each output sampler has nine segments of three units against fifteen units in the input sampler, so the output current is 45 times the M1 signal (the push-replica M7 shares the sampler with M5, which costs a factor 1.25). M9 mirrors M7 four times, so each side pushes what it sinks. With 40 pF across the node, Ceq is about 200 pF.
+
+Each error amplifier runs on 50 nA in its first stage and 50 nA in its second. The input pair is 0.15u/3.3u, in moderate inversion, so its gm is about what the first version's 0.5u/1u pair gave at half the current. The slew rate on the 1.2 pF Miller capacitor doubles (about 40 mV/us) while the loop's crossover stays put. This is what holds K at the test current (see the failures below).
+
+VTR gets a start-up follower in cmult_ktune. While WAKE is high, a weak NMOS follower with two diodes under it lifts VTR from VDD, so the samplers conduct before the follower loops come up. Its level stays under the working VTR (0.628 V), so it carries nothing once the line is up and the coupling capacitors are preset at the working levels. Without it VTR crawls up on its 25 nA through the samplers' gate capacitance, every sampler is open meanwhile, the M1 gates rail at VDD and the idle loop's reference node flies up, and the transient stopped with the timestep too small when the samplers finally turned on.
 
 | Leaf | Ports |
 |---|---|
 | cmult_core | VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VFN VBP VBN |
-| cmult_ktune | VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB |
+| cmult_ktune | VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB |
 | cmult_output | VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB |
 | cmult_erramp | VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB |
 | cmult_adapt | VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB |
 
-The cmult port list is unchanged (VDD VSS OUTP OUTN VBP VBN WAKE ENI ENB), as are the net names VG1A, VG1B, ERRA, ERRB, XA and XB inside it. cmult_input is gone, its devices are in cmult_core.
+The cmult port list is unchanged (VDD VSS OUTP OUTN VBP VBN WAKE ENI ENB), as are the net names VG1A, VG1B, ERRA, ERRB, XA and XB inside it. cmult_input is gone, its devices are in cmult_core. cmult_ktune now takes WAKE, so every bench that wires the leaves itself passes it.
 
 ### Levels at typical
 
@@ -29,10 +33,10 @@ The cmult port list is unchanged (VDD VSS OUTP OUTN VBP VBN WAKE ENI ENB), as ar
 | follower current, per side | about 147 nA |
 | M1 idle, per side | about 8 nA (SNA 75 mV, SC 23 mV) |
 | M5 and M9 idle | 41 nA (ERRA 0.183 V) |
-| output sampler drop at idle | 6.9 mV, so alpha is about 5 |
-| pseudo-resistor gate VPR | 0.083 V, VK 0.183 V |
-| K path coupling corner | 2.05 Hz (fit) |
-| supply current of the multiplier | 675 nA |
+| output sampler drop at idle | 6.8 mV, so alpha is about 5 |
+| error amplifier, per side | 50 nA tail, 50 nA second stage |
+| K path coupling corner | 0.73 Hz (fit) |
+| supply current of the multiplier | 778 nA |
 
 ### Capacitor area
 
@@ -49,22 +53,28 @@ That is 33% of a plain 200 pF cap_cmim (133333 um2). The node capacitor is the l
 
 ## Results at typical
 
-All figures are from the schematic, run on 2026-12-24 with `signoff sim signoff/tidmul.toml BENCH --corner tt -j 3` (samples where the row has them).
+All figures are from the schematic, run on 2026-12-24 with `signoff sim signoff/tidmul.toml BENCH --corner tt -j 3` for cmult_ac and cmult_latch (with their ten samples) and `-j 1 --samples 0` for the rest, one bench at a time. Two signoff runs started side by side in one worktree gave mixed-up figures once, so they were not trusted.
 
 | Bench | Figure | Value |
 |---|---|---|
-| cmult_ac, 10 samples | ceq_10hz_pf | 193.6 nominal, 181 to 216.7 over the samples |
-| cmult_ac | phase_lag_min_deg | 82.61 (80.38 in the worst sample) |
-| cmult_ac | ceq_1hz_pf, ceq_2p3hz_pf | 91.8, 140.3 |
-| cmult_ac | k, corner_hz, esr_kohm, plr_gohm | 99.44, 2.05, 104.8, 2.92 |
-| cmult_ac, 10 samples | corner_hz | 1.70 to 2.42 |
-| cmult_ac, 10 samples | erra_v, errb_v | 0.172 to 0.196 V |
-| cmult_loop | pm_deg | 70.5 |
-| erramp_loop | pm_deg | 53.6 |
-| cmult_latch, 10 samples | latch_ratio | 0.325 to 0.470 (0.333 nominal) |
-| cmult_ramp (`-j 1 --samples 0`) | k_error_pct | -6.7 (limit 0.8) |
-| cmult_ramp | out_min_na, idle_na, cb_up_na, cb_down_na | 11.0, 41.1, 2.17, -2.23 |
-| filter (`--samples 0`, -j 1) | gain, fc_hz | 5.102, 100.6 Hz |
+| cmult_ac, 10 samples | ceq_10hz_pf | 197.7 nominal, 187 to 219.4 over the samples |
+| cmult_ac | phase_lag_min_deg | 83.18 (81.26 in the worst sample) |
+| cmult_ac | ceq_1hz_pf, ceq_2p3hz_pf | 167.6, 190.1 |
+| cmult_ac | k, corner_hz, esr_kohm, plr_gohm | 99.07, 0.73, 96.3, 2.93 |
+| cmult_ac, 10 samples | coupling_gap_pct | -0.20 to 0.92 (0.22 nominal) |
+| cmult_ac, 10 samples | corner_hz | 0.11 to 1.74 (fit, see below) |
+| cmult_ac, 10 samples | erra_v | 0.162 to 0.211 V |
+| cmult_ac | supply_na | 778 |
+| cmult_loop | pm_deg | 77.6 |
+| erramp_loop | pm_deg | 61.0 |
+| cmult_latch, 10 samples | latch_ratio | 0.333 nominal |
+| cmult_ramp | k_error_pct | -0.44 (limit 0.8) |
+| cmult_ramp | out_min_na, idle_na, cb_up_na, cb_down_na | 13.2, 43.1, 2.03, -2.00 |
+| cmult_rampup | ramp_vg1_v, ramp_err_v, ramp_sna_mv at 1 ms | 0.2108, 0.1867 (VK 0.1836), 75.46 |
+| cmult_dead | | stops at 5.5 us, timestep too small (see below) |
+| filter | gain, fc_hz | 5.051, 101.9 Hz |
+
+coupling_gap_pct is the part of Ceq at 100 Hz that is missing at 10 Hz. It is what the self-test row needs, because the ramp sees the high-frequency Ceq and the row compares with Ceq at 10 Hz. The impedance fit now starts at 2 Hz. Below 1 Hz several mismatch samples carry a second slow term (Ceq rising again towards 0.1 Hz in some, falling to zero in others) that the one-corner model cannot describe, and with the fit from 1 Hz one sample missed its 2% bound. With the fit from 2 Hz a corner under 2 Hz is read from the slope it leaves in the band, so corner_hz is an estimate and coupling_gap_pct is the figure to go by.
 
 cmult_latch prints gm of the cross-coupled unit over gm of the diode on each side, 1 being the latch point. M3's own conductance at DA is left out, so the figure is an upper bound. It reads device parameters by name, which holds on the schematic only. Once the core is drawn the ratio has to come from an ac measurement at DAA and DAB.
 
@@ -96,6 +106,10 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 | operating point fails in two samples | ngspice's gmin of 1 pS is a tenth of the pseudo-resistors' conductance | gmin of 1 fS in the multiplier's benches |
 | retreating output at 1.5 nA, K 9% low in the ramp | the rectifier's rest current (0.5 nA a feed) was too small to lift M1 by the Cb current | rectifier at twice the current (1 nA a feed at rest); four times gave a 21.8 nA floor but pushed M1 gates into M3's headroom and broke one sample |
 
+| K 6.7% low at 2 nA through Cb in cmult_ramp | the error amplifiers slewed at about 20 mV/us (25 nA into 1.2 pF). At the start of the ramp M1B overshot to about 22 nA (SNB 179 mV against 92 mV settled), ERRB rose at the slew limit and the two sides rang at about 25 kHz through the whole measuring window, so the window's average slope read low. At 0.2 nA the same bench settles within 15 us | twice the current in both stages and an input pair in moderate inversion, so the slew doubles at the same crossover |
+| the filter transient stopped at 6.1 us, timestep too small at IBIAS, once the pseudo-resistors were made less conductive | the transient's own operating point failed every stepping method and fell back to ngspice's pseudo-transient, which stops with the nodes still moving (capacitor currents of a few nA at the "operating point", VTR at 0.16 V, M1 gates at 0.4 mV, node at 0.06 V). The transient then started from that snapshot | in the filter bench the output latch's .ic was the difference: without it the operating point converges by dynamic gmin stepping. The bench also takes gmin = 1 fS, as the multiplier's benches do, because 32 pseudo-resistor diode units each get gmin across a junction, which with 1 pS would carry more than their pA bias |
+| the supply-ramp transient of the multiplier stopped at 72 us, timestep too small at the bench reference | VTR rose on its 25 nA through the samplers' gate capacitance, so for tens of microseconds every sampler was open, the M1 gates sat at 1.06 V and the idle loop's reference node SCR at VDD. When the samplers turned on, SCR fell by 0.6 V in 1 us and the step collapsed | start-up follower on VTR during WAKE |
+
 ## Open points
 
 **Corners.** Neither corner works yet. The attempts so far are recorded here, each run with `signoff sim signoff/tidmul.toml cmult_ac` (or erramp_qfg) `--corner C -j 1 --samples 0` on 2026-12-24.
@@ -107,19 +121,47 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 | VTR from four sampler units in series at 50 nA | tt ceq_10hz_pf 311, ff still dead, ss no operating point | the stack runs in moderate inversion, so VTR is 0.46 V at tt, the units' resistance and nonlinearity change and K moves by half; reverted |
 | pseudo-resistor bias with a saturated 0.15u/4u diode | corner at tt 6.1 Hz (ceq_10hz_pf 158), ss shift unchanged at -183 mV | the bias current rose several times at tt and the ss operating point is not set by the bias; reverted |
 | the same diode with twelve units in the pA stack | tt corner 2.55 Hz, ceq_10hz_pf 190.6; ss shift -171 / -258 mV | at ss, 0 C the pA stack's gate (pb1) sits at 76 mV, so the replica carries far less than a pA, VPR ends 13 mV under VK and the last pseudo-resistor unit of each chain is open; the QFG nodes then follow junction leakage; reverted |
+| this pass (32-unit replica, 50 nA error amplifiers), no corner change | ss_1v08_0c: no operating point, the transient fallback also fails. ff_1v32_70c: ceq_10hz_pf 36.4, phase lag 74.5 deg, k 20.6, M1 gates 0.81 V, SNA 196 mV, VTR 0.347 V | unchanged causes. At ff the pA stack's diode gate pb1 sits at 1.5 mV, so the replica carries nothing and VPR is set by leakage. With the presets lengthened to 0.15u/10u the ff Ceq stayed at 35 pF from 0.1 Hz to 10 kHz, so the 785 Hz corner that the fit reads there only describes a K path that does not work |
 
 With the presets closed, the operating point at ss_1v08_0c converges (M1 gates 0.25 V, SNA 44 mV, ERRA 0.272 V), so the slow corner's missing operating point is the QFG nodes and not the follower. The mirrors that make the pA bias change geometry on the way (0.15u/16u from the 1u/4u VBP unit), and their ratio does not hold in subthreshold across corners.
 
-What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias built from stacks of one unit geometry, so its current does not collapse at ss, 0 C; then the ramp K error.
+What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias built from stacks of one unit geometry, so its current does not collapse at ss, 0 C and does not vanish at ff, 70 C.
 
-**One equilibrium.** The operating point at typical is the working one, but a transient's own operating point lands elsewhere: with OUTP and OUTN held at 0.45 V, ngspice's transient operating point has the M1 gates at 0.78 V and ERRA at 0.22 V. The follower recovers in about 50 us, but the coupling capacitors keep the wrong charge for the 0.5 s of the pseudo-resistors. With the preset held for the first 400 us the circuit settles to the operating point's values (41 nA idle) and stays there after the release, so a preset held through the wake-up gets round it, but the second state itself is still there. The filter bench at typical still reaches gain 5.102 and fc 100.6 Hz.
+**One equilibrium.** No second equilibrium of the multiplier was found at typical. Each "dead state" met so far was the end of ngspice's pseudo-transient after a failed operating point, not a DC solution: in the whole-circuit start-up operating point the capacitors still carried nA (1.2 nA in the node capacitor, 2.2 nA in the coupling capacitors, 3.6 nA in the Miller capacitors). Plain operating points with no nodesets land at the working point:
 
-**Coupling corner in the samples.** One of the ten samples at typical reads a corner of 2.42 Hz, over the 2.3 Hz aimed at. Pseudo-resistors of 32 units instead of 20 put the corner at 1.23 to 1.57 Hz over the samples (ceq_10hz_pf 177.1 to 217, cmult_pm 70.5, erramp_pm 53.5), but the filter bench's transient then stopped at 6.1 us with the timestep too small at IBIAS, with the bench's ideal reference and with a PMOS reference alike. That transient starts from the railed operating point described below, so the longer pseudo-resistors were reverted until the second state is gone.
+| Bench | VG1A (V) | ERRA (V) | SNA (mV) | VTR (V) | how it converged |
+|---|---|---|---|---|---|
+| cmult_ac | 0.2108 | 0.1833 | 75.47 | 0.628 | dynamic gmin stepping |
+| cmult_rampup, op | 0.2108 | 0.1833 | 75.47 | | dynamic gmin stepping |
+| filter, transient operating point (step at -2 A) | 0.2095 | 0.1827 | 74.70 | 0.626 | dynamic gmin stepping |
 
-**K at the test current.** cmult_ramp reads K 6.7% low at 2 nA through Cb against 0.2 nA, with the retreating output at 11 nA. The limit is 0.8%. With a diode of two units on DA (latch ratio 0.5) it read 3.6% low, so the follower loop gain bears on it. Not yet located; the triode samplers see about 35 mV more at 2 nA, and the follower loop's absorption of the Cb current (about 90% at low frequency) changes with the M1 current.
+cmult_dead starts the multiplier (node held at 0.45 V) in the filter's pseudo-transient snapshot by .ic, holds the preset for 350 us and reads the state at 1 ms. cmult_rampup ramps the supply from zero in 50 us with the preset held to 350 us. With the final start-up follower cmult_rampup reaches VG1 = 0.2108 V, SNA = 75.46 mV and ERRA = 0.1867 V against VK = 0.1836 V at 1 ms. cmult_dead, which passed (dead_left = 1) with no start-up follower and ran to the end with the earlier followers, now stops at 5.5 us with the timestep too small at the bench reference; the node behind it was not found in this pass, so whether the multiplier leaves that snapshot with the final follower is open. The start-up follower took these tries:
 
-**Self-test agreement.** The ramp's small-current Ceq (196.8 pF) follows the high-frequency Ceq, which is 3 to 4% above Ceq at 10 Hz because of the coupling corner. The self-test row compares with Ceq at 10 Hz, so a lower corner (1 Hz) will be needed there.
+| Start-up follower | cmult_rampup ERRA at 1 ms against VK 0.184 V | cause |
+|---|---|---|
+| none | the transient stopped at 72 us | samplers open while VTR crawls up, see the failures above |
+| one 1u/1u NMOS, then one 0.15u/10u NMOS | 0.246 V | the follower held VTR near 0.79 V during the preset, so the step at the release stayed on the coupling capacitors |
+| 0.15u/10u follower and one diode | 0.206 V (cmult_dead ran through, dead_left = 0 by its 10 mV criterion) | VTR still 0.655 V under the preset |
+| follower and two diodes | 0.187 V (cmult_dead stops at 5.5 us) | kept |
 
-**Other.** The phase_lag row is met at the nominal point (82.6 deg); the worst mismatch sample reads 80.4 deg. The idle loop trims the sinks under the followers rather than the feeds themselves, which has the same effect on the M1 idle and keeps the trim's conductance off XA. Power-down was not run with this cut; the new parking devices are on VTR, VCN, VCP, VFN, the rectifier's mirror and the error amplifier's nodes.
+The filter bench reads gain 5.051 and fc 101.9 Hz, its transient operating point converging by dynamic gmin stepping. Its output latch's .ic was removed: with it the transient operating point fell back to the pseudo-transient, the coupling capacitors kept the wrong charge and the gain read 3.16.
+
+The whole-circuit benches of the integration branch start from zero supply and wake the filter at 40 us. With either change of this pass alone (the 32-unit replica or the new error amplifier, without the VTR follower) its filter bench stopped at about 70 us with the timestep too small at LVLA, and its startup bench at 14.5 us at EN. The same bench with the integration branch's own multiplier runs at reltol 1e-4 but stops at 67 us at LVLA with reltol 2e-4, so that transient was already on an edge. These runs were made in a scratch copy of that branch and not repeated with the VTR follower.
+
+**Coupling corner.** The replica of 32 units puts the fitted corner at 0.73 Hz nominal and the Ceq lost between 100 Hz and 10 Hz at 0.92% or less in every sample (0.22% nominal), against 3 to 4% before. A replica of 12 units gave 0.97 Hz (0.77 to 1.14 Hz). The fitted corner reads 0.11 to 1.74 Hz over the samples because of the slow second term described above, so the aim of 0.7 Hz in every sample is not shown by the fit. Part of the worst gap is the rise of Ceq from 30 to 100 Hz rather than the coupling.
+
+**K at the test current.** The cause was the error amplifiers' slew, described in the failures above. The attempts, each `signoff sim signoff/tidmul.toml cmult_ramp --corner tt -j 1 --samples 0` on 2026-12-24:
+
+| Attempt | k_error_pct | out_min_na | cause |
+|---|---|---|---|
+| the first version, 25 nA stages, 1.2 pF | -6.64 | 10.96 | slew, ringing through the window |
+| 50 nA stages, 0.15u/3.3u inputs, 1.2 pF | -0.61 | 11.5 | met. cmult_pm 77.6, erramp_pm 61.0 |
+| the same with the final VTR start-up follower | -0.44 | 13.2 | met, kept |
+| the same with 1.0 pF Miller capacitors | -1.40 | 10.9 | faster loop, less damped; reverted |
+
+
+**Self-test agreement.** With the gap under 1% in every sample, the ramp's high-frequency Ceq and the ac Ceq at 10 Hz agree well inside the 3% row, but the whole self-test was not run.
+
+**Other.** The phase_lag row is met at the nominal point and in every sample (figures above). The idle loop trims the sinks under the followers rather than the feeds themselves, which has the same effect on the M1 idle and keeps the trim's conductance off XA. Power-down was not run with this cut; the new parking devices are on VTR, VCN, VCP, VFN, the rectifier's mirror and the error amplifier's nodes. The VTR start-up follower's gate is WAKE, which is low in power-down.
 
 The whole-circuit benches (wake, startup, thd, power, pdown, selftest) were not run with this cut.
