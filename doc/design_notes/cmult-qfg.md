@@ -78,7 +78,7 @@ coupling_gap_pct is the part of Ceq at 100 Hz that is missing at 10 Hz. It is wh
 
 cmult_latch prints gm of the cross-coupled unit over gm of the diode on each side, 1 being the latch point. M3's own conductance at DA is left out, so the figure is an upper bound. It reads device parameters by name, which holds on the schematic only. Once the core is drawn the ratio has to come from an ac measurement at DAA and DAB.
 
-cmult_ramp clamps OUTN, drives OUTP with 200 nA and 20 nA both ways (2 nA and 0.2 nA through Cb) and compares the two-way Ceq. A constant current at OUTP cancels between the two signs. The preset is held for 400 us first, because the transient's own operating point leaves the coupling capacitors charged (see below). It takes 45 s at one corner.
+cmult_ramp clamps OUTN, drives OUTP with 200 nA and 20 nA both ways (2 nA and 0.2 nA through Cb) and compares the two-way Ceq. A constant current at OUTP cancels between the two signs. The preset is held for 400 us first, because the transient's own operating point leaves the coupling capacitors charged (see below). It takes about 30 s at one corner.
 
 ### Shifts of the quasi-floating inputs
 
@@ -86,9 +86,12 @@ From `signoff sim signoff/tidmul.toml erramp_qfg --corner C -j 1 --samples 0` on
 
 | Corner | plus / minus shift at the operating point (mV) | side mismatch (mV) | ERRA drift in 10 ms (mV) |
 |---|---|---|---|
-| tt | 4.50 / 4.61 | 0.11 | 0.16 |
+| tt, first version | 4.50 / 4.61 | 0.11 | 0.16 |
+| tt, this pass | 38.96 / 39.14 | 0.18 | 0.67 |
 | ss_1v08_0c | -183 / -255 | 71.5 | 3.5 |
 | ff_1v32_70c | 0.025 / 0.024 | 0.0006 | -2.4 |
+
+The ss and ff rows are from the first version. The shift at typical grew about eight times this pass, because the pseudo-resistors conduct a third as much and the input pair's gate leakage now works against them. Plus and minus still shift alike, so the side mismatch (0.18 mV) stays well inside 1.5 mV.
 
 At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resistor bias does not hold its conductance: at ss_1v08_0c the nodes are set by leakage, and at ff_1v32_70c the pseudo-resistors are so conductive that the K path's corner moves to about 780 Hz (cmult_ac at that corner).
 
