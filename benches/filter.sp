@@ -43,6 +43,10 @@ rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
 csdo sdo 0 10p
 
+* The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
+* gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
+* in the multiplier's own benches. With 1 pS this operating point fails every stepping method.
+.option gmin=1e-15
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

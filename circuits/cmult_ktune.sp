@@ -1,6 +1,6 @@
 * Gate lines of the capacitance multiplier: VK, VPR, VTR and the cascode lines
 
-.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN ENI ENB
+.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB
 
 * sampler gate line, three NMOS diodes
 * The samplers' gate leakage grows about tenfold from 0.6 V to VDD, so the line sits
@@ -9,6 +9,14 @@ xmts VTR VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmtd1 VTR VTR vtr1 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtd2 vtr1 vtr1 vtr2 VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* start-up of the line during the preset
+* The 25 nA charge the samplers' gates slowly, and while VTR is low every sampler is open, the
+* M1 gates rail and the idle loop's reference node flies to VDD. The follower lifts VTR with the
+* supply while WAKE is high. It stops short of the working level, so the coupling capacitors are
+* preset at the working VTR and nothing steps when WAKE falls.
+xmtkick1 VDD WAKE vtk1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and two diodes, so it is off at the working VTR
+xmtkick2 vtk1 vtk1 vtk2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtkick3 vtk2 vtk2 VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * VK, gate of a replica output branch at the idle
@@ -59,10 +67,38 @@ xmpb30 VPR pb1 pb3_1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u 
 xmpb31 pb3_1 pb1 pb3_2 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpb32 pb3_2 pb1 pb3_3 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpb33 pb3_3 pb1 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpr0 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor unit as a diode
+xmpr0 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor unit as a diode, 32 share the bias
 xmpr1 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr2 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr3 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr4 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr5 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr6 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr7 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr8 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr9 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr10 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr11 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr12 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr13 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr14 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr15 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr16 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr17 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr18 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr19 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr20 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr21 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr22 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr23 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr24 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr25 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr26 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr27 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr28 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr29 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr30 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr31 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpboff pb1 ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 .ends cmult_ktune
