@@ -3,8 +3,8 @@
 .include ../circuits/tidmul.sp
 
 * supplies and pins
-vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
-ven en 0 dc 0 pwl(0 0 40u 0 40.1u {vdd})
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
 vtm tm 0 0
 vclk clk 0 0
 vlvla lvla_src 0 0.40
@@ -16,16 +16,13 @@ clvla lvla 0 10p
 clvlb lvlb 0 10p
 
 * bench reference: a PMOS mirror from its own supply
-vddref vddref 0 dc {vdd} pwl(0 0 20u {vdd})
+vddref vddref 0 {vdd}
 iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bench shunt: 10 mohm low-side, 0 to +2 A load step, 40 mV ground offset
-* The supply comes up with EN low and the filter wakes at 40 us with no load current, because
-* its operating point with EN high is not reached without ngspice's transient fallback.
-* Power-down shorts OUTP to OUTN, so the output sits at its offset when the step comes at 1 ms.
-iload shp shn pwl(0 0 1m 0 1.001m 2)
+* bench shunt: 10 mohm low-side, -2 A to +2 A load step, 40 mV ground offset
+iload shp shn pwl(0 -2 1m -2 1.001m 2)
 rshunt shp shn 10m
 vgnd shn 0 40m
 rkelvinp shp inp 1k
@@ -50,7 +47,7 @@ csdo sdo 0 10p
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-tran 5u 10m 0 2u
+tran 5u 10m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
