@@ -14,7 +14,9 @@ xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * M1 gates rail and the idle loop's reference node flies to VDD. The follower lifts VTR with the
 * supply while WAKE is high. It stops short of the working level, so the coupling capacitors are
 * preset at the working VTR and nothing steps when WAKE falls.
-xmtkick1 VDD WAKE vtk1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and two diodes, so it is off at the working VTR
+* WAKE is also high in power-down, so the follower's drain is opened with the rest of the block
+xmtkon vtk0 ENB VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtkick1 vtk0 WAKE vtk1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and two diodes, so it is off at the working VTR
 xmtkick2 vtk1 vtk1 vtk2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtkick3 vtk2 vtk2 VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
