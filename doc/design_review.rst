@@ -38,8 +38,8 @@ Serious findings
      - serious
      - Two counted ramps, up and down, so a constant current cancels to second order.
        T-switches with the middle node held in test mode, 20 nA idle per output device.
-     - selftest bench, which does not finish within its limit yet; mismatch samples not
-       run
+     - selftest bench, run once at tt with the time limit lifted (5.87%, row 3%); in CI it
+       stops at its operating point; mismatch samples not run
    * - R4
      - The CMFB senses after source followers but compares with VCMREF directly, so the
        output common mode lands one VGS high, above what Gm2's PMOS pair can take.
@@ -59,16 +59,18 @@ Serious findings
      - serious
      - QFG gates only on small devices whose DC current a source fixes, each node's R·C
        sized from its measured leakage.
-     - not covered yet: the present error amplifier is DC-coupled, so no QFG node exists to
-       run (listed in signoff/pending)
+     - erramp_qfg records each quasi-floating node's shift at tt, ss_1v08_0c and ff_1v32_70c
+       (doc/design_notes/cmult-qfg.md); the mismatch within a side is 71.5 mV at ss, so the
+       fix does not hold there yet
    * - R7
      - At the reversal the 400 nA step times the series resistance lifts OUTP above LVLA
        before the counted ramp starts, so N is 5 to 8% short.
      - serious
      - 64 clocks of overshoot, arming only once CMP reads below with the current flowing,
        a fault code otherwise.
-     - logic bench (CMP already past the level at arming); the selftest bench and its
-       high LVLA source resistance case do not give a figure yet
+     - logic bench (CMP already past the level at arming, 75 and 100 kΩ at the reversal);
+       the selftest bench with 25.5 kΩ at LVLA, run once on the first multiplier outside CI
+       (doc/design_notes/selftest-count.md)
    * - R8
      - The preset opens at the end of a fixed pulse while mirrors are still settling, or
        while VDD is still rising, and the error is frozen for over 160 ms.
@@ -144,8 +146,7 @@ Minor findings
      - Standard-cell transistors for the logic would break the 5-minute cap of the
        self-test bench.
      - Standard-cell transistors in the pdown and power benches only.
-     - not met yet: the self-test bench with d_cosim alone runs past 7 minutes at one
-       corner
+     - not met yet: the self-test bench with d_cosim alone takes 17 to 22 minutes at tt
 
 Second reading
 --------------
@@ -168,23 +169,23 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - serious
      - RSTN is made in the always-on VDD domain by the wake block. It stays low until a
        level detector sees VDDL up, and the logic then counts 16 clocks.
-     - not covered yet: the wake block's own run was outside the configuration, and no
-       bench of signoff/tidmul.toml raises TM with VDDL off (listed in signoff/pending)
+     - benches/reset_after_vddl.sp, run on the first multiplier (RSTN 22.6 ns after VDDL
+       reached 90% at tt); no row uses it, so signoff run skips it (listed in signoff/pending)
    * - S2
      - With the output gates following M1 at the signal's K, a 20 nA output idle needs
        0.2 nA in M1, which the input stage cannot set, and mismatch drives the output idle
        to hundreds of nA.
      - serious
      - A 20 nA replica for the output gates' DC and an AC-coupled error amplifier for K.
-     - still open: the present multiplier has a DC-coupled error amplifier, so M5 idles at
-       about 260 nA and ten mismatch samples spread Ceq from 31 to 255 pF (cmult_ac)
+     - cmult_ac: M5 idles at about 41 nA from the VK replica and ten samples at tt give 187 to
+       219.4 pF; not covered at ss and ff
    * - S3
      - Gate leakage moves a quasi-floating gate for hundreds of ms after the preset opens,
        while a short bench reads an early value as settled.
      - serious
      - Settled values come from an operating point with the presets open.
-     - wake and startup take their settled values from such an operating point; the
-       leakage-matched replica is not built, as the present multiplier has no QFG node
+     - wake and startup take their settled values from such an operating point, which still
+       lands on a dead state (listed in signoff/pending)
    * - S4
      - SDO has no start mark, so a die with half the capacitance (200 = 0011001000) looks
        like a good one (400 = 0110010000) to a tester that aligns on the first 1.
@@ -200,3 +201,142 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - A configuration of kind analog for the drawn multiplier with Cb, holding ceq_10hz
        and phase_lag at the same limits and corners.
      - not built yet (listed in signoff/pending with the drawn core)
+
+Review of the first landing
+---------------------------
+
+The first transistor-level cut was read as a design review, with its netlists, its
+benches, a sign-off run of a clean clone and that run's waveforms. Each case below held
+for that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The K path is DC-coupled, so the output idle is about 60 times the unregulated M1
+       idle. ERRA rails at ff_1v32_70c (gain 0.104, fc 32.9 kHz) and ten mismatch samples
+       at tt spread Ceq from 31 to 279 pF.
+     - serious
+     - K path AC-coupled through the quasi-floating-gate error amplifier, output idle
+       from the VK replica, M1 idle from a common-mode loop on the input samplers.
+     - cmult_ac prints ERRA/ERRB and the M1 gates; its 10 samples at tt give 187 to 219.4
+       pF. Not covered at ss_1v08_0c (no operating point) or ff_1v32_70c (36 pF),
+       and the 30-sample runs were not made
+   * - F2
+     - Three of the five parts of the technique are missing (cross-coupled common-gate
+       pair, quasi-floating-gate error amplifier, adaptive bias).
+     - serious
+     - Build them, with the cross-coupled pair below 0.7 of its latch point.
+     - all three parts are in the circuit; cmult_latch prints the cross-coupled pair at
+       0.333 of its latch point at tt (0.325 to 0.470 over samples in the first QFG
+       cut), cmult_ramp prints K at the test current; the run with the adaptive bias
+       disabled is not made yet
+   * - F3
+     - A second equilibrium with the node common mode at 0.06 V. The operating point finds
+       it at tt and the ff transient stays in a dead state with the node at 1.26 V.
+     - serious
+     - One equilibrium at every corner, by a start-up path or a topology without a second
+       state.
+     - open: cmult_rampup shows the multiplier's plain operating point agreeing with a
+       supply ramp at tt, but the whole circuit's settled operating points in wake
+       and startup still land on dead states, and cmult_dead stops before it shows
+       leaving (listed in signoff/pending)
+   * - F4
+     - The node loop is held stable by 30 pF across the node and 1 pF on each M1 gate,
+       which lifts ESR to 179 kΩ and the phase lag to 78°.
+     - serious
+     - Cn, the follower current and ESR sized together from Cn ≥ 4·Cb/(gm2·ESR).
+     - cmult_loop (77.6° at tt), cmult_ac prints ESR (96.3 kΩ); the corners and the printed
+       cap_cmim area are not covered yet
+   * - F5
+     - The self-test transient runs past its 7-minute limit, so no count exists.
+     - serious
+     - Find where the time steps go and bring one corner under 5 minutes.
+     - not met: the bench takes 17 to 22 minutes at tt (doc/design_notes/selftest-
+       runtime.md), and the high-resistance case was run once on the first
+       multiplier (count 302)
+   * - F6
+     - filter, wake and startup reach their operating point only through ngspice's
+       transient fallback, the comparator latch starts from an .ic, and an ideal current
+       into IBIAS stops ss_1v08_0c with timestep too small.
+     - serious
+     - A reset for the latch in the circuit, operating points that converge, the PMOS
+       bench reference everywhere.
+     - the comparator resets from RSTN and no bench starts the latch with .ic except the
+       dead-state benches, every bench uses the PMOS reference; the settled
+       operating points of wake and startup still need the fallback
+   * - F7
+     - Power-down is 94.8 nA at ff_1v32_70c against 100 nA, so new blocks can use up the
+       margin.
+     - minor
+     - Count the gate area the new blocks hold at VDD in power-down.
+     - pdown: 101.96 nA at ff_1v32_70c, missed (94.41 nA before the QFG multiplier); the
+       cause is listed in signoff/pending
+   * - F8
+     - In mismatch samples the impedance fit returns a PLR of about 1e191 GΩ with a worst
+       error of 52%, and cmult_ac prints it as a figure.
+     - minor
+     - The fit carries a signed parallel conductance and the coupling corner, and a fit
+       whose worst error exceeds 5% fails with a clear message.
+     - tests/test_zfit.py (negative conductance read with its sign, a resonant sweep that
+       misses the bound and fails, a known coupling corner recovered)
+
+Review of the revised multiplier
+--------------------------------
+
+The revised multiplier was worked through by hand against the first cut's figures. Each
+case below held for the revised plan before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The minus input's pseudo-resistor carries ERRA, which swings 1 + α times as far as
+       SOA, so the K path's corner moves from 2.3 Hz to about 250 Hz and leaves about
+       10 pF at 10 Hz.
+     - serious
+     - Corner taken as (1 + α)/(2π·R_PR·C_c), α kept small by a larger output-sampler
+       drop at the idle, R_PR·C_c sized from it.
+     - cmult_ac prints Ceq at 1, 2.3 and 10 Hz and the share lost below 100 Hz (0.22% at
+       tt, -0.20 to 0.92% over samples); not covered at ss and ff
+   * - N2
+     - The test current's ±100 nA swing clips the retreating output at zero, so N is about
+       40% low.
+     - serious
+     - The adaptive bias lifts each M1 by at least 1.6 nA at 2 nA through Cb.
+     - cmult_ramp at tt: K 0.44% below small signal, smallest output current 13.2 nA; not
+       run at ss and ff, and not in signoff run because no row uses it
+   * - N3
+     - ESR of 15 kΩ, Cn of 10 pF and 45° on the node loop can't hold together, because the
+       XA pole sits nine times below the crossover.
+     - serious
+     - Cn ≥ 4·Cb/(gm2·ESR), about 27 pF at 150 nA and 70 kΩ, and 128 clocks of overshoot.
+     - cmult_loop at tt (77.6°), 128 clocks of overshoot checked by the logic bench; the
+       selftest figure is missing
+   * - N4
+     - After the preset opens, the residual settling of the M1 current passes into the
+       outputs K/2 times over, and a differential preset step of 1 mV is about 60 nA.
+     - serious
+     - Release once the M1 current moves by less than 20 pA, preset charge common to both
+       inputs of a side.
+     - the wake bench prints the release, the M1 movement after it and ERRA/ERRB through
+       it; with the present multiplier its transient stops before the release, so
+       not covered
+   * - N5
+     - Quasi-floating inputs small enough for the leakage budget give about 5 mV σ of
+       offset across the pair, 5.4 mV σ input-referred.
+     - serious
+     - Input area, C_c and R_PR chosen together, offset reported from the mismatch samples.
+     - not covered yet: the offset run has not been made
