@@ -25,30 +25,35 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) on the
 schematic, that is transistors with junction areas and estimated wire loads and nothing
-extracted yet. They were read from the run of 2026-12-23 on commit 184b484, whose CI run in a
-fresh clone printed the same figures. The CI run of `make check` prints the full
-table at every corner; signoff/pending lists every row that is not met yet, with its reason.
+extracted yet, run on 2026-12-24 on the merge of the QFG multiplier; the power-down figure
+is from `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` after the last
+multiplier change of that day. The CI run of `make check` prints the full table at every
+corner, and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.003 | no figure | 0.104 | met at tt only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 101.5 Hz | no figure | 32.9 kHz | met at tt only |
-| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 199 pF (no mismatch), samples 31 to 255 | samples 34 to 279 | samples 36 to 108 | open |
-| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 78.1 deg | 3.7 deg | 97.2 deg | open |
-| THD at 100 mV peak, 100 Hz | at most 5 % | 0.105 % (98 mV) | swing 62 mV | swing 2.4 mV | open |
-| node loop phase margin (cmult_loop) | at least 45 deg | 65.2 deg | no figure | no figure | open |
-| error-amplifier phase margin | at least 45 deg | 48.7 deg | no figure | no figure | open |
-| CMFB phase margin (cmfb_loop, bench capacitors) | at least 45 deg | 58.6 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | 2.53 uW | | | met |
-| power-down current | at most 100 nA at ff | | | 94.8 nA | met |
-| wake-up | at most 1 ms | not settled in 1.5 ms | no figure | not settled in 1.5 ms | open |
-| start-up | at most 1 ms | not settled in 1.6 ms | not settled in 1.6 ms | 255 us | open |
-| self-test Ceq against the ac fit | within 3 % | no figure (run exceeds its time limit) | | | open |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure | 5.13 | met at tt only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.4 Hz | no figure | 674 Hz | met at tt only |
+| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 187 to 219.4 | no operating point | 34.4 to 36.5 pF | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.18 deg | no operating point | 74.53 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | 0.25 % (104 mV) | no figure | no figure | met at tt only |
+| node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no crossing | no crossing | met at tt only |
+| error-amplifier phase margin | at least 45 deg | 61.0 deg | no crossing | 90.0 deg | open at ss |
+| CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
+| active power | at most 4 uW at tt | 2.15 uW | | | met |
+| power-down current | at most 100 nA at ff | | | 101.96 nA | open |
+| wake-up | at most 1 ms | no figure | no figure | not settled | open |
+| start-up | at most 1 ms | not settled | no figure | 1548 us | open |
+| self-test Ceq against the ac fit | within 3 % | no figure in CI; 5.87 % in a 22-minute run | | | open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | model, logic flow, drawn core | | | | | not built |
 
-The THD and phase figures at ss and ff show that the multiplier works at typical only. The
-reasons and the attempts so far are in doc/design_notes/cmult-first-cut.md.
+The multiplier now carries the whole technique (cross-coupled common-gate loads, the
+quasi-floating-gate error amplifier, the adaptive bias, the VK replica for the output idle and
+a common-mode loop for the M1 idle) and holds its rows at typical with mismatch. It does not
+work at the slow and fast corners yet, and several whole-circuit transients that power the
+circuit up stop with timestep too small. doc/design_notes/cmult-qfg.md has the design and
+every attempt, doc/design_notes/wake-startup.md and selftest-runtime.md the rest.
 
 ## Set-up and use
 
@@ -86,7 +91,7 @@ requirements.txt and installed into build/venv by `make venv`.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, tidmul.sp is the top level |
 | benches/ | ngspice decks, one per bench of signoff/tidmul.toml |
-| meas/ | measurements on simulator output (impedance fit, THD, settling, counts) |
+| meas/ | measurements on simulator output (impedance fit, THD, settling, counts) and on layout (kit rules LU.b and wide-line spacing) |
 | rtl/ | the test logic and its d_cosim wrapper |
 | flow/ | synthesis of the test logic onto the standard cells |
 | tests/ | pytest tests of the measurements, tests/cases/ holds their inputs |
