@@ -156,3 +156,9 @@ their gates on VBN, which is parked at ground, and the VDDLOK delay's PMOS sits 
 At 0.78 nA/um² this is under 0.1 nA. The pdown bench reads 94.41 nA at ff_1v32_70c with the
 final circuit (94.8 nA before this work, 95.37 nA before the VDDLOK delay, whose short PMOS the
 long one replaced) and 5.38 nA at tt (before the VDDLOK delay).
+
+## After the merge with the QFG multiplier
+
+With the QFG multiplier in place, the power-up version of the filter bench stopped with timestep too small at 69 us (`signoff sim signoff/tidmul.toml filter --corner tt`, 2026-12-24). The filter bench therefore starts again from its operating point with EN high, on the PMOS bench reference and with the -2 A to +2 A step. That operating point now converges by dynamic gmin stepping, because the comparator resets from RSTN and the multiplier has no latch `.ic` to fight. It gives a gain of 5.047 and fc of 102.4 Hz at tt. The wake, thd and dead-state benches still power up inside the transient and stop the same way (signoff/pending, power_up_transients).
+
+WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier.
