@@ -5,8 +5,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
-* woken from power-down, where the operating point is found without the transient fallback
-ven en 0 dc 0 pwl(0 0 20u 0 20.1u {vdd})
+* enabled from the start; the operating point converges by gmin stepping since the
+* comparator resets from RSTN, and waking inside the transient stopped with timestep too small
+ven en 0 {vdd}
 vtm tm 0 0
 vclk clk 0 0
 vlvla lvla_src 0 0.40
@@ -38,6 +39,8 @@ csdo sdo 0 10p
 * where the WAKE timer flips unless every node has a path of 1e15 ohm (1 fA per volt) to ground
 * and the step is held to 0.5 us.
 .option rshunt=1e15
+* 1 fS, because 1 pS across the pseudo-resistor bias junctions would carry more than their pA
+.option gmin=1e-15
 
 .control
 save i(vdd) v(vdd) v(outp) v(outn) v(vddl)

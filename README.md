@@ -40,7 +40,7 @@ corner, and signoff/pending lists every row that is not met yet, with its reason
 | node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no crossing | no crossing | met at tt only |
 | error-amplifier phase margin | at least 45 deg | 61.0 deg | no crossing | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | 2.15 uW | | | met |
+| active power | at most 4 uW at tt | 2.13 uW | | | met |
 | power-down current | at most 100 nA at ff | | | 101.96 nA | open |
 | wake-up | at most 1 ms | no figure | no figure | not settled | open |
 | start-up | at most 1 ms | not settled | no figure | 1548 us | open |
