@@ -5,8 +5,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
-* enabled from the start; the operating point converges by gmin stepping since the
-* comparator resets from RSTN, and waking inside the transient stopped with timestep too small
+* Enabled from the start, because waking inside the transient stopped with timestep too small.
+* The operating point converged by gmin stepping under signoff sim but fell back to the
+* transient solver in one sign-off run (signoff/pending, power_operating_point).
 ven en 0 {vdd}
 vtm tm 0 0
 vclk clk 0 0

@@ -177,8 +177,8 @@ A second reading of the plan found five more cases. Each held for the plan as wr
        to hundreds of nA.
      - serious
      - A 20 nA replica for the output gates' DC and an AC-coupled error amplifier for K.
-     - cmult_ac: M5 idles at about 41 nA from the VK replica and ten samples at tt give 187 to
-       219.4 pF; not covered at ss and ff
+     - cmult_ac: M5 idles at about 41 nA from the VK replica and ten samples at tt give 196.3 to
+       218.8 pF (CI run of ee8fad8); not covered at ss and ff
    * - S3
      - Gate leakage moves a quasi-floating gate for hundreds of ms after the preset opens,
        while a short bench reads an early value as settled.
@@ -225,8 +225,8 @@ for that cut.
      - serious
      - K path AC-coupled through the quasi-floating-gate error amplifier, output idle
        from the VK replica, M1 idle from a common-mode loop on the input samplers.
-     - cmult_ac prints ERRA/ERRB and the M1 gates; its 10 samples at tt give 187 to 219.4
-       pF. Not covered at ss_1v08_0c (no operating point) or ff_1v32_70c (36 pF),
+     - cmult_ac prints ERRA/ERRB and the M1 gates; its 10 samples at tt give 196.3 to 218.8 pF
+       (CI run of ee8fad8). Not covered at ss_1v08_0c (no operating point) or ff_1v32_70c (36 pF),
        and the 30-sample runs were not made
    * - F2
      - Three of the five parts of the technique are missing (cross-coupled common-gate
@@ -270,7 +270,7 @@ for that cut.
        bench reference everywhere.
      - the comparator resets from RSTN and no bench starts the latch with .ic except the
        dead-state benches, every bench uses the PMOS reference; the settled
-       operating points of wake and startup still need the fallback
+       operating points of wake and startup still need the fallback; the power bench and the ss runs of cmult_ac fell back too in the CI run of ee8fad8
    * - F7
      - Power-down is 94.8 nA at ff_1v32_70c against 100 nA, so new blocks can use up the
        margin.

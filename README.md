@@ -25,26 +25,24 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) on the
 schematic, that is transistors with junction areas and estimated wire loads and nothing
-extracted yet, run on 2026-12-24 on the merge of the QFG multiplier; the power-down figure
-is from `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` after the last
-multiplier change of that day. The CI run of `make check` prints the full table at every
+extracted yet, in the CI run of 2026-12-24 on a clean clone of commit ee8fad8. The CI run of `make check` prints the full table at every
 corner, and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
 | DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure | 5.13 | met at tt only |
 | corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.4 Hz | no figure | 674 Hz | met at tt only |
-| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 187 to 219.4 | no operating point | 34.4 to 36.5 pF | met at tt only |
-| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.18 deg | no operating point | 74.53 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | 0.25 % (104 mV) | no figure | no figure | met at tt only |
+| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 196.3 to 218.8 | no operating point | 33.5 to 36.6 pF | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.18 deg (80.63 worst sample) | no operating point | 74.53 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | 0.251 % (104 mV) | no figure | no figure | met at tt only |
 | node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no crossing | no crossing | met at tt only |
 | error-amplifier phase margin | at least 45 deg | 61.0 deg | no crossing | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | 2.13 uW | | | met |
+| active power | at most 4 uW at tt | 3.29 uW, from an operating point found by the transient fallback | | | met, figure not defined |
 | power-down current | at most 100 nA at ff | | | 101.96 nA | open |
 | wake-up | at most 1 ms | no figure | no figure | not settled | open |
 | start-up | at most 1 ms | not settled | no figure | 1548 us | open |
-| self-test Ceq against the ac fit | within 3 % | no figure in CI; 5.87 % in a 22-minute run | | | open |
+| self-test Ceq against the ac fit | within 3 % | no figure in CI; 5.87 % in a 22-minute run outside CI | | | open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | model, logic flow, drawn core | | | | | not built |
 
