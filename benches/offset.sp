@@ -39,5 +39,7 @@ let gain_dc = (vout[2] - vout[0]) / 10m
 let offset_uv = -vout[1] / gain_dc * 1e6
 echo "gain_dc = $&gain_dc"
 echo "offset_uv = $&offset_uv"
+let vcm_out_v = (v(outp)[1] + v(outn)[1]) / 2
+echo "vcm_out_v = $&vcm_out_v"
 .endc
 .end
