@@ -1,0 +1,35 @@
+# Adaptive bias off
+
+The adaptive bias lifts both M1 feeds by a cosh of the M1 gate difference, so that the side
+that gives up current in a large swing does not run out. To see what it buys, we ran the
+multiplier with the lift frozen at its rest value. The patch is tests/cases/adaptive_bias_off.patch.
+It ties each rectifier device's gate to its own side, so the rectifier sees only the common
+mode and delivers its 2 nA a side at every signal level. Nothing else changes, and at rest
+the two circuits are the same.
+
+Both versions were run on 2026-12-24 at tt on the schematic, the patched one in a copy of the
+project with the patch applied:
+
+    signoff sim signoff/tidmul.toml cmult_ramp --corner tt -j 1 --samples 0
+    signoff sim signoff/tidmul.toml thd --corner tt -j 1 --samples 0
+
+| Figure | Adaptive bias on | Adaptive bias off |
+|---|---|---|
+| Ceq on the test ramp, 2 nA through Cb (cmult_ramp), pF | 196.88 | 154.3 |
+| Ceq in small signal at the same point (cmult_ramp), pF | 197.74 | 198.77 |
+| K at the test current against small signal (cmult_ramp), % | -0.44 | -22.37 |
+| smallest output device current on the ramp (cmult_ramp), nA | 13.16 | 0.24 |
+| THD at 100 Hz (thd), % | 0.2508 at 104.1 mV | 0.1946 at 103.8 mV |
+
+On the test ramp the class-AB output runs out of current without the lift. The sinking side
+falls to 0.24 nA, the node loop loses most of its gain on that side, and K drops by 22%. The
+self-test count would read that 22% as a capacitor error, far outside the 3% allowed.
+With the lift the same side keeps 13 nA and K stays within 0.44% of its small-signal value.
+
+At the specified THD point the node swings 100 mV and the Cb current is about 0.13 nA, so the
+lift barely moves. The small difference in THD (0.25% against 0.19%) is the cosh term itself,
+which slightly modulates both feeds with the signal. Both are far inside the 5% row.
+
+The test-mode count with the adaptive bias off was not run, because the selftest bench does
+not yet reach a count on the present multiplier (signoff/pending, selftest). The ramp bench
+above drives Cb with the same 2 nA that the test mode gives it.
