@@ -235,8 +235,10 @@ for that cut.
      - Build them, with the cross-coupled pair below 0.7 of its latch point.
      - all three parts are in the circuit; cmult_latch prints the cross-coupled pair at
        0.333 of its latch point at tt (0.325 to 0.470 over samples in the first QFG
-       cut), cmult_ramp prints K at the test current; the run with the adaptive bias
-       disabled is not made yet
+       cut), cmult_ramp prints K at the test current; with the adaptive bias frozen at rest
+       by a patch to a copy, K at 2 nA falls from -0.44% to -22.4% and the smallest
+       output current from 13.2 to 0.24 nA (doc/design_notes/adaptive-bias.md); the
+       test-mode count of that copy is not run yet
    * - F3
      - A second equilibrium with the node common mode at 0.06 V. The operating point finds
        it at tt and the ff transient stays in a dead state with the node at 1.26 V.
@@ -252,8 +254,9 @@ for that cut.
        which lifts ESR to 179 kΩ and the phase lag to 78°.
      - serious
      - Cn, the follower current and ESR sized together from Cn ≥ 4·Cb/(gm2·ESR).
-     - cmult_loop (77.6° at tt), cmult_ac prints ESR (96.3 kΩ); the corners and the printed
-       cap_cmim area are not covered yet
+     - cmult_loop (77.6° at tt), cmult_ac prints ESR (96.3 kΩ), cmult_area prints the
+       multiplier's cap_cmim area (43462 µm², 32.6% of one plain 200 pF); the corners
+       are not covered yet
    * - F5
      - The self-test transient runs past its 7-minute limit, so no count exists.
      - serious
