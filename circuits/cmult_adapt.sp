@@ -12,7 +12,8 @@ xm13b VSS VG1B fb fb sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm16a vx VG1A fb fb sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ a fifth of the shifter, 2 nA at rest
 xm16b vx VG1B fa fa sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm17 vx vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm18 pa vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm18 pa18 vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm18b pa ENB pa18 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ blocks M18 from the parked mirror in power-down
 
 * the sum into both feeds, a quarter each
 xm19_0 pa pa VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ diode of 4 units, 1 nA each at rest

@@ -53,7 +53,8 @@ xmcn2 vcn1 vcn1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmcnoff VCN ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * cascode line of the follower feeds, one long VSG below VDD
-xmcps VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBN unit, 25 nA
+xmcps vcps VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VBN unit, 25 nA
+xmcpb VCP ENB vcps VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ blocks the VBN unit from the parked line in power-down
 xmcpd VCP VCP VDD VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ low density, leaves the feed about 0.2 V
 xmcpoff VCP ENI VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
