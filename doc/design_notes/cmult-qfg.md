@@ -57,22 +57,24 @@ All figures are from the schematic, run on 2026-12-24 with `signoff sim signoff/
 
 | Bench | Figure | Value |
 |---|---|---|
-| cmult_ac, 10 samples | ceq_10hz_pf | 197.7 nominal, 187 to 219.4 over the samples |
-| cmult_ac | phase_lag_min_deg | 83.18 (81.26 in the worst sample) |
-| cmult_ac | ceq_1hz_pf, ceq_2p3hz_pf | 167.6, 190.1 |
+| cmult_ac, 10 samples | ceq_10hz_pf | 197.7 nominal, 176.1 to 217.3 over the samples (187 to 219.4 before the power-down change) |
+| cmult_ac | phase_lag_min_deg | 83.17 (80.09 in the worst sample, 81.26 before) |
+| cmult_ac | ceq_1hz_pf, ceq_2p3hz_pf | 167.4, 190.0 |
 | cmult_ac | k, corner_hz, esr_kohm, plr_gohm | 99.07, 0.73, 96.3, 2.93 |
-| cmult_ac, 10 samples | coupling_gap_pct | -0.20 to 0.92 (0.22 nominal) |
-| cmult_ac, 10 samples | corner_hz | 0.11 to 1.74 (fit, see below) |
-| cmult_ac, 10 samples | erra_v | 0.162 to 0.211 V |
+| cmult_ac, 10 samples | coupling_gap_pct | -0.32 to 1.07 (0.22 nominal) |
+| cmult_ac, 10 samples | corner_hz | 0.56 to 1.53 (fit, see below) |
+| cmult_ac, 10 samples | erra_v | 0.159 to 0.217 V |
 | cmult_ac | supply_na | 778 |
 | cmult_loop | pm_deg | 77.6 |
-| erramp_loop | pm_deg | 61.0 |
-| cmult_latch, 10 samples | latch_ratio | 0.333 nominal |
-| cmult_ramp | k_error_pct | -0.44 (limit 0.8) |
+| erramp_loop | pm_deg | 60.9 |
+| cmult_latch, 10 samples | latch_ratio | 0.333 nominal (not rerun after the power-down change) |
+| cmult_ramp | k_error_pct | -0.43 (limit 0.8) |
 | cmult_ramp | out_min_na, idle_na, cb_up_na, cb_down_na | 13.2, 43.1, 2.03, -2.00 |
-| cmult_rampup | ramp_vg1_v, ramp_err_v, ramp_sna_mv at 1 ms | 0.2108, 0.1867 (VK 0.1836), 75.46 |
-| cmult_dead | | stops at 5.5 us, timestep too small (see below) |
-| filter | gain, fc_hz | 5.051, 101.9 Hz |
+| cmult_rampup | ramp_vg1_v, ramp_err_v, ramp_sna_mv at 1 ms | 0.2108, 0.1867 (VK 0.1836), 75.46 (not rerun) |
+| cmult_dead | | stops at 5.5 us, timestep too small (see below, not rerun) |
+| filter | gain, fc_hz | 5.047, 102.3 Hz |
+
+The table was rerun on 2026-12-24 after the power-down change below, with the same commands. The nominal figures moved in the last digit only. The mismatch samples are a new draw, because four devices were added to the netlist and the fixed-seed draws of every later device moved with them, so the spread is not comparable sample by sample with the earlier run. The worst sample's phase lag (80.09 deg) is close to its row and is worth watching on the next change.
 
 coupling_gap_pct is the part of Ceq at 100 Hz that is missing at 10 Hz. It is what the self-test row needs, because the ramp sees the high-frequency Ceq and the row compares with Ceq at 10 Hz. The impedance fit now starts at 2 Hz. Below 1 Hz several mismatch samples carry a second slow term (Ceq rising again towards 0.1 Hz in some, falling to zero in others) that the one-corner model cannot describe, and with the fit from 1 Hz one sample missed its 2% bound. With the fit from 2 Hz a corner under 2 Hz is read from the slope it leaves in the band, so corner_hz is an estimate and coupling_gap_pct is the figure to go by.
 
@@ -87,13 +89,15 @@ From `signoff sim signoff/tidmul.toml erramp_qfg --corner C -j 1 --samples 0` on
 | Corner | plus / minus shift at the operating point (mV) | side mismatch (mV) | ERRA drift in 10 ms (mV) |
 |---|---|---|---|
 | tt, first version | 4.50 / 4.61 | 0.11 | 0.16 |
-| tt, this pass | 38.96 / 39.14 | 0.18 | 0.67 |
-| ss_1v08_0c | -183 / -255 | 71.5 | 3.5 |
-| ff_1v32_70c | 0.025 / 0.024 | 0.0006 | -2.4 |
+| tt, this pass | 38.96 / 39.13 | 0.17 | 0.67 |
+| ss_1v08_0c, first version | -183 / -255 | 71.5 | 3.5 |
+| ss_1v08_0c, this pass | -184.6 / -351.1 (0.12 / -5.71 after 10 ms) | 166.5 (5.84 after 10 ms) | 6.33 |
+| ff_1v32_70c, first version | 0.025 / 0.024 | 0.0006 | -2.4 |
+| ff_1v32_70c, this pass | 0.048 / 0.053 | 0.005 | 2.57 |
 
-The ss and ff rows are from the first version. The shift at typical grew about eight times this pass, because the pseudo-resistors conduct a third as much and the input pair's gate leakage now works against them. Plus and minus still shift alike, so the side mismatch (0.18 mV) stays well inside 1.5 mV.
+The rows of this pass were rerun on 2026-12-24 with the power-down change in. The shift at typical grew about eight times this pass, because the pseudo-resistors conduct a third as much and the input pair's gate leakage now works against them. Plus and minus still shift alike, so the side mismatch (0.18 mV) stays well inside 1.5 mV.
 
-At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resistor bias does not hold its conductance: at ss_1v08_0c the nodes are set by leakage, and at ff_1v32_70c the pseudo-resistors are so conductive that the K path's corner moves to about 780 Hz (cmult_ac at that corner).
+At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resistor bias does not hold its conductance: at ss_1v08_0c the nodes are set by leakage, and at ff_1v32_70c the nodes are tied to their sources, but by the presets rather than the pseudo-resistors (see the corner attempts below), which is why the shift there is so small.
 
 ## Failures met on the way
 
@@ -112,6 +116,7 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 | K 6.7% low at 2 nA through Cb in cmult_ramp | the error amplifiers slewed at about 20 mV/us (25 nA into 1.2 pF). At the start of the ramp M1B overshot to about 22 nA (SNB 179 mV against 92 mV settled), ERRB rose at the slew limit and the two sides rang at about 25 kHz through the whole measuring window, so the window's average slope read low. At 0.2 nA the same bench settles within 15 us | twice the current in both stages and an input pair in moderate inversion, so the slew doubles at the same crossover |
 | the filter transient stopped at 6.1 us, timestep too small at IBIAS, once the pseudo-resistors were made less conductive | the transient's own operating point failed every stepping method and fell back to ngspice's pseudo-transient, which stops with the nodes still moving (capacitor currents of a few nA at the "operating point", VTR at 0.16 V, M1 gates at 0.4 mV, node at 0.06 V). The transient then started from that snapshot | in the filter bench the output latch's .ic was the difference: without it the operating point converges by dynamic gmin stepping. The bench also takes gmin = 1 fS, as the multiplier's benches do, because 32 pseudo-resistor diode units each get gmin across a junction, which with 1 pS would carry more than their pA bias |
 | the supply-ramp transient of the multiplier stopped at 72 us, timestep too small at the bench reference | VTR rose on its 25 nA through the samplers' gate capacitance, so for tens of microseconds every sampler was open, the M1 gates sat at 1.06 V and the idle loop's reference node SCR at VDD. When the samplers turned on, SCR fell by 0.6 V in 1 us and the step collapsed | start-up follower on VTR during WAKE |
+| power-down current 101.96 nA at ff_1v32_70c, about 10 nA of it in the multiplier | three parks held a full VDD across an off NMOS branch (VCP over its VBN unit, the rectifier mirror over M18, the push mirror over the M7 cascode) | a 0.3u/1u PMOS switch on ENB between each parked node and its NMOS branch, 94.38 nA |
 
 ## Open points
 
@@ -129,6 +134,44 @@ At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resisto
 With the presets closed, the operating point at ss_1v08_0c converges (M1 gates 0.25 V, SNA 44 mV, ERRA 0.272 V), so the slow corner's missing operating point is the QFG nodes and not the follower. The mirrors that make the pA bias change geometry on the way (0.15u/16u from the 1u/4u VBP unit), and their ratio does not hold in subthreshold across corners.
 
 What comes next, in order: a VTR line that holds the units' overdrive (a replica unit held at a fixed resistance by a small loop in cmult_ktune); a VCN line for the M1 cascode that follows SNA; a pseudo-resistor bias built from stacks of one unit geometry, so its current does not collapse at ss, 0 C and does not vanish at ff, 70 C.
+
+**Corners, second pass.** We took those three items in turn and found three more mechanisms at ff, 70 C on the way. None of the changes is kept, because together they still leave both corners failing and they cost K and ESR at typical. The circuits are back at the typical-only design (plus the power-down change) and the findings are recorded here for the next pass. Every figure is from `signoff sim signoff/tidmul.toml cmult_ac --corner C -j 1 --samples 0` on 2026-12-24 unless another bench is named, and from scratch operating points of the same circuit for the node levels.
+
+The committed circuit reads, at the corners:
+
+| Corner | ceq_1hz_pf, ceq_2p3hz_pf, ceq_10hz_pf | phase_lag_min_deg | k | cmult_loop pm_deg | erramp_loop pm_deg |
+|---|---|---|---|---|---|
+| tt | 167.4, 190.0, 197.7 | 83.17 | 99.07 | 77.6 | 60.9 |
+| ff_1v32_70c | 36.35, 36.36, 36.36 | 74.5 | 20.6 | no crossover (loop gain 0.0002 at 10 Hz) | 90.0 |
+| ss_1v08_0c | no operating point | | | | |
+
+What we learned, one mechanism at a time:
+
+| Mechanism | Evidence | What it needs |
+|---|---|---|
+| the samplers' gates draw a large share of the VTR line | a diode of 20 sampler units in series sets 0.623 / 0.555 / 0.693 V (tt / ff / ss) on its own at 25 nA, with a unit resistance of 0.47 / 0.52 / 0.44 Mohm, but only 0.578 and 0.433 V in the multiplier at tt and ff | more current in the line, or a driven line |
+| the three NMOS diodes on VTR follow 3 Vt | VTR 0.628 V at tt, 0.347 V at ff, so at ff the 15-unit input sampler drops 0.51 V at the M1 idle once M1 has headroom | a line that tracks one threshold, such as the sampler-unit diode above |
+| the M1 cascode gate VCN has no room over SNA at ff | VCN 0.227 V with SNA 0.18 to 0.20 V, so M1 sits in triode and its gates rail at 0.6 to 0.81 V | a separate M1 cascode line that follows SNA |
+| the NMOS presets conduct at ff | 0.15u/1u at VGS = -0.08 V conducts about 6 nS at ff, 70 C (1.5 pS at tt), which ties each QFG node to its source through 170 Mohm. This, not the pseudo-resistors, is why the first cut's fit read a 785 Hz corner | a preset that is off by a few hundred mV at ff |
+| a PMOS preset gate at VDD tunnels into the node | 0.6u/0.3u with its gate at VDD leaks 0.53 pA at tt and 2.5 pA at ff into a node at 0.1 V, 0.15u/0.15u leaks 0.11 and 0.53 pA. The input pair leaks 0.26 pA at ff | an off level a few hundred mV over the node, not VDD |
+| the pA bias of VPR has no floor at ff | no NMOS diode can carry a sub-nA current there, because a 0.15u/10u unit already carries 1.0 nA at VGS = 0 (24.5 pA at tt, 0.24 pA at ss) | a divider that works in every region, such as a series stack of VBN units |
+| the pseudo-resistors' own floor at ff | a 0.15u/8u unit conducts 101 pS at VSG = 0 at ff, 1 pS at tt and 0.025 pS at ss | chains long enough that VSG = 0 is acceptable at ff, with the bias setting tt and ss |
+| a pseudo-resistor saturates when the leakage shift passes a few UT | with 5 units of 0.15u/50u, ff shifts of 78 and 60 mV put ERRA 25 mV above VK; once the far end sits several UT over the source the chain carries a fixed current, and the amplifier's DC follower action is lost | the product of shift and coupling corner is I_leak (1 + alpha) / (2 pi C_c), about 280 mV Hz at ff with a 1.74 pA leak and 5 pF. A 1 Hz corner with a shift of one UT needs under about 0.15 pA per node, or a larger C_c |
+
+The attempts, in order:
+
+| Attempt | Figure | Cause |
+|---|---|---|
+| VTR from eight sampler units in series on four VBP units (100 nA), and a new M1 cascode line VCM in cmult_core (two diodes over six sampler units at 25 nA) | tt: ceq_10hz_pf 188.9, k 94.78, esr_kohm 112.7, phase lag 82.39. ff: M1 gates 0.25 V, SNA 173 mV, but Ceq 36 to 39 pF from 10 to 100 Hz and a fit error of 5.2% | VTR rose from 0.628 to 0.713 V at tt, which lowered K and raised ESR. At ff the NMOS presets short the QFG nodes |
+| the same with PMOS presets, gates from an inverter on VDD | tt: ceq_10hz_pf 188.4, ceq_1hz_pf 135.1. ff: 135 pF from 30 Hz to 1 kHz, ceq at 10 Hz 108 pF with the phase at -148 deg | 1.74 pA into each QFG node at ff, 1.54 pA of it through the preset's gate overlap. The K path's high-pass corner sits near 15 Hz, and below it the impedance turns negative-real |
+| VPR from eight 2u/1u replica diodes on 62 VBN units in series (about 0.55 nA), with chains of 32 units | tt and ss: no operating point, the transient fallback fails too. ff: ceq_10hz_pf 69.4 | 128 pA-level chain nodes break the operating point |
+| the same bias with five-unit chains | tt: corner 1.73 Hz, gap 1.83%, ceq_10hz_pf 186. ff: ceq_10hz 134 pF with the phase at -149 deg, fitted k 75.9. ss: no operating point | the bias now holds the unit conductance (24 / 172 / 13 pS per unit at tt / ff / ss), but the leakage shift at ff still sets the corner |
+| preset gates off at VBP, or at a follower level 0.3 V over VK | tt: no operating point. ff: ceq_10hz 62 pF | the lower off level cuts the tunnelling but the typical operating point then fails every stepping method; not found why |
+| the original VTR with VCM and the PMOS presets | tt unchanged (197.6 pF, 83.18 deg, k 99.17). ff: 37 pF | VTR 0.347 V at ff leaves SNA at 0.51 V |
+
+At ss_1v08_0c no variant with the presets open reaches an operating point. With the presets closed (WAKE high) it converges (VTR 0.782 V, VK 0.272 V, VPR 0.105 V with the series-stack bias), and the bias block alone converges at ss, so the missing point is in the QFG nodes. Nodesets of 0.25 V on the QFG nodes and a gmin of up to 1 pS did not help.
+
+So the ff row needs, together: a VTR line that does not sag under the samplers' tunnelling (and a K retrimmed at typical, or VTR held at 0.63 V there), the VCM line, presets whose off level is a few hundred mV over the node and whose operating point converges, and a leakage per QFG node near 0.15 pA (the input pair's share is 0.26 pA at ff, from 0.5 um2 at a VSG of about 0.3 V, so the presets must first come well under it) or coupling capacitors near 20 pF. The ss row needs the QFG operating point first.
 
 **One equilibrium.** No second equilibrium of the multiplier was found at typical. Each "dead state" met so far was the end of ngspice's pseudo-transient after a failed operating point, not a DC solution: in the whole-circuit start-up operating point the capacitors still carried nA (1.2 nA in the node capacitor, 2.2 nA in the coupling capacitors, 3.6 nA in the Miller capacitors). Plain operating points with no nodesets land at the working point:
 
@@ -165,6 +208,21 @@ The whole-circuit benches of the integration branch start from zero supply and w
 
 **Self-test agreement.** With the gap under 1% in every sample, the ramp's high-frequency Ceq and the ac Ceq at 10 Hz agree well inside the 3% row, but the whole self-test was not run.
 
-**Other.** The phase_lag row is met at the nominal point and in every sample (figures above). The idle loop trims the sinks under the followers rather than the feeds themselves, which has the same effect on the M1 idle and keeps the trim's conductance off XA. Power-down was not run with this cut; the new parking devices are on VTR, VCN, VCP, VFN, the rectifier's mirror and the error amplifier's nodes. The VTR start-up follower's gate is WAKE, which is low in power-down.
+**Other.** The phase_lag row is met at the nominal point and in every sample (figures above). The idle loop trims the sinks under the followers rather than the feeds themselves, which has the same effect on the M1 idle and keeps the trim's conductance off XA. The VTR start-up follower's gate is WAKE, which is high in power-down, so its drain is opened by ENB there.
 
-The whole-circuit benches (wake, startup, thd, power, pdown, selftest) were not run with this cut.
+**Power-down.** The multiplier drew about 10 nA in power-down at ff, 70 C. Three parks put a full VDD across an off NMOS: the VCP park over the VBN unit that pulls VCP down, the rectifier mirror's park over M18, and the push mirror's park over the M7 cascode and M7. An lv NMOS with VGS = 0 and VDS = 1.32 V leaks about 1 to 3 nA there. Each of these NMOS branches now hangs from its parked node through a PMOS switch gated by ENB (0.3u/1u, on in normal mode with at least 0.4 V of VSG). The switch is 1 um long because a minimum-length PMOS leaked 1.8 nA in the push path by itself. The gate tunnelling of the parks that are on is what is left.
+
+| Leaf | before (nA) | after (nA) |
+|---|---|---|
+| cmult_core | 0.40 | 0.41 |
+| cmult_ktune | 3.56 | 0.37 |
+| cmult_output | 2.39 | 0.35 |
+| cmult_erramp | 0.24 | 0.24 |
+| cmult_adapt | 3.41 | 0.19 |
+| multiplier | 10.0 | 1.56 |
+
+The leaf figures come from a scratch transient of the five leaves on their own supplies, with VBP at VDD, VBN, ENI at 0 and ENB, WAKE at VDD, 2 ms at ff_1v32_70c. The pdown bench (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c -j 1 --samples 0`, 2026-12-24, about 70 s) reads 94.38 nA, against 101.96 nA before the change, so the row is met by 5.6 nA. The rest is outside the multiplier.
+
+At typical the change leaves the multiplier's figures where they were (table above). The wake bench stops at 130 us with the timestep too small at LVLA with and without the change. The startup bench stopped at 413 us at EN before the change. With it, it runs to the end and misses its row (settle_us 1600, ERRA and ERRB end at 0.035 V against 0.168 V at the release, so the multiplier leaves its working point after the preset). Both runs are `signoff sim signoff/tidmul.toml BENCH --corner tt -j 1 --samples 0` on 2026-12-24. That start-up failure is open and belongs with the VTR start-up follower work.
+
+The whole-circuit benches thd, power and selftest were not run with this cut.
