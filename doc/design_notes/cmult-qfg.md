@@ -169,9 +169,9 @@ The attempts, in order:
 | preset gates off at VBP, or at a follower level 0.3 V over VK | tt: no operating point. ff: ceq_10hz 62 pF | the lower off level cuts the tunnelling but the typical operating point then fails every stepping method; not found why |
 | the original VTR with VCM and the PMOS presets | tt unchanged (197.6 pF, 83.18 deg, k 99.17). ff: 37 pF | VTR 0.347 V at ff leaves SNA at 0.51 V |
 
-At ss_1v08_0c no variant with the presets open reaches an operating point. With the presets closed (WAKE high) it converges (VTR 0.782 V, VK 0.272 V, VPR 0.105 V with the series-stack bias), and the bias block alone converges at ss, so the missing point is in the QFG nodes. Nodesets of 0.25 V on the QFG nodes and a gmin of up to 1 pS did not help.
+At ss_1v08_0c no variant with the presets open reaches an operating point. With the presets closed (WAKE high) it converges (VTR 0.782 V, VK 0.272 V, VPR 0.105 V with the series-stack bias), and the bias block alone converges at ss, so the missing point is in the QFG nodes. Nodesets of 0.25 V on the QFG nodes, a gmin of up to 1 pS and itl1 = 1000 did not help. With the preset gates tied to VDD and WAKE low (presets closed, start-up follower off) the ss point converges, so it is the open QFG nodes and not the VTR follower. In the amplifier alone (erramp_qfg) the ss point exists but sits 185 and 351 mV under its sources, so the minus input ends below VSS at the operating point.
 
-So the ff row needs, together: a VTR line that does not sag under the samplers' tunnelling (and a K retrimmed at typical, or VTR held at 0.63 V there), the VCM line, presets whose off level is a few hundred mV over the node and whose operating point converges, and a leakage per QFG node near 0.15 pA (the input pair's share is 0.26 pA at ff, from 0.5 um2 at a VSG of about 0.3 V, so the presets must first come well under it) or coupling capacitors near 20 pF. The ss row needs the QFG operating point first.
+So the ff row needs, together: a VTR line that does not sag under the samplers' tunnelling (and a K retrimmed at typical, or VTR held at 0.63 V there), the VCM line, presets whose off level is a few hundred mV over the node and whose operating point converges, and a leakage per QFG node near 0.15 pA (the input pair's share is 0.26 pA at ff, from 0.5 um2 at a VSG of about 0.3 V, so the presets must first come well under it) or coupling capacitors near 20 pF. The ss row needs the QFG operating point first. One way to get presets that are off at ff without any gate over VDD is to lift the QFG DC sources by about 0.2 V (matched followers on VK and ERRA), so the NMOS presets see a VGS of about -0.3 V. This costs tail headroom at ss and was not tried.
 
 **One equilibrium.** No second equilibrium of the multiplier was found at typical. Each "dead state" met so far was the end of ngspice's pseudo-transient after a failed operating point, not a DC solution: in the whole-circuit start-up operating point the capacitors still carried nA (1.2 nA in the node capacitor, 2.2 nA in the coupling capacitors, 3.6 nA in the Miller capacitors). Plain operating points with no nodesets land at the working point:
 
