@@ -67,11 +67,11 @@ All figures are from the schematic, run on 2026-12-24 with `signoff sim signoff/
 | cmult_ac | supply_na | 778 |
 | cmult_loop | pm_deg | 77.6 |
 | erramp_loop | pm_deg | 60.9 |
-| cmult_latch, 10 samples | latch_ratio | 0.333 nominal (not rerun after the power-down change) |
+| cmult_latch | latch_ratio | 0.333 nominal |
 | cmult_ramp | k_error_pct | -0.43 (limit 0.8) |
 | cmult_ramp | out_min_na, idle_na, cb_up_na, cb_down_na | 13.2, 43.1, 2.03, -2.00 |
-| cmult_rampup | ramp_vg1_v, ramp_err_v, ramp_sna_mv at 1 ms | 0.2108, 0.1867 (VK 0.1836), 75.46 (not rerun) |
-| cmult_dead | | stops at 5.5 us, timestep too small (see below, not rerun) |
+| cmult_rampup | ramp_vg1_v, ramp_err_v, ramp_sna_mv at 1 ms | 0.2108, 0.1868 (VK 0.1836), 75.48 |
+| cmult_dead | dead_left, dead_vg1_v, dead_err_v at 1 ms | 1, 0.2108, 0.1863 (it stopped at 5.5 us before the power-down change, see below) |
 | filter | gain, fc_hz | 5.047, 102.3 Hz |
 
 The table was rerun on 2026-12-24 after the power-down change below, with the same commands. The nominal figures moved in the last digit only. The mismatch samples are a new draw, because four devices were added to the netlist and the fixed-seed draws of every later device moved with them, so the spread is not comparable sample by sample with the earlier run. The worst sample's phase lag (80.09 deg) is close to its row and is worth watching on the next change.
@@ -182,7 +182,7 @@ So the ff row needs, together: a VTR line that does not sag under the samplers' 
 | cmult_rampup, op | 0.2108 | 0.1833 | 75.47 | | dynamic gmin stepping |
 | filter, transient operating point (step at -2 A) | 0.2095 | 0.1827 | 74.70 | 0.626 | dynamic gmin stepping |
 
-cmult_dead starts the multiplier (node held at 0.45 V) in the filter's pseudo-transient snapshot by .ic, holds the preset for 350 us and reads the state at 1 ms. cmult_rampup ramps the supply from zero in 50 us with the preset held to 350 us. With the final start-up follower cmult_rampup reaches VG1 = 0.2108 V, SNA = 75.46 mV and ERRA = 0.1867 V against VK = 0.1836 V at 1 ms. cmult_dead, which passed (dead_left = 1) with no start-up follower and ran to the end with the earlier followers, now stops at 5.5 us with the timestep too small at the bench reference; the node behind it was not found in this pass, so whether the multiplier leaves that snapshot with the final follower is open. The start-up follower took these tries:
+cmult_dead starts the multiplier (node held at 0.45 V) in the filter's pseudo-transient snapshot by .ic, holds the preset for 350 us and reads the state at 1 ms. cmult_rampup ramps the supply from zero in 50 us with the preset held to 350 us. With the final start-up follower cmult_rampup reaches VG1 = 0.2108 V, SNA = 75.46 mV and ERRA = 0.1867 V against VK = 0.1836 V at 1 ms. cmult_dead, which passed (dead_left = 1) with no start-up follower and ran to the end with the earlier followers, stopped at 5.5 us with the timestep too small at the bench reference with the final follower. With the power-down switches in it runs to the end again and leaves the snapshot (dead_left = 1, VG1 0.2108 V, ERRA 0.1863 V at 1 ms, 2026-12-24). Which node the switches relieved was not traced. The start-up follower took these tries:
 
 | Start-up follower | cmult_rampup ERRA at 1 ms against VK 0.184 V | cause |
 |---|---|---|
