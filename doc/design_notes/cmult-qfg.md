@@ -168,7 +168,7 @@ The attempts, in order:
 | the same bias with five-unit chains | tt: corner 1.73 Hz, gap 1.83%, ceq_10hz_pf 186. ff: ceq_10hz 134 pF with the phase at -149 deg, fitted k 75.9. ss: no operating point | the bias now holds the unit conductance (24 / 172 / 13 pS per unit at tt / ff / ss), but the leakage shift at ff still sets the corner |
 | preset gates off at VBP, or at a follower level 0.3 V over VK | tt: no operating point. ff: ceq_10hz 62 pF | the lower off level cuts the tunnelling but the typical operating point then fails every stepping method; not found why |
 | the original VTR with VCM and the PMOS presets | tt unchanged (197.6 pF, 83.18 deg, k 99.17). ff: 37 pF | VTR 0.347 V at ff leaves SNA at 0.51 V |
-| the eight-unit VTR line, VCM, the series-stack VPR bias with five-unit chains, minimum (0.15u/0.15u) PMOS presets gated from VDD and 20 pF coupling capacitors, with the power-down switches in | ff: ceq_1hz_pf -194.9, ceq_2p3hz_pf -76.2, ceq_10hz_pf 110.2, fitted corner 2.65 Hz, gap 17.9%, k 74.6, flat 134 pF from 30 Hz to 1 kHz. With VCM over ten sampler units instead of six, k 77.8 and ceq_10hz_pf 129.4. tt: no operating point | the larger C_c brought the corner down about fourfold, as the shift-corner product says. The multiplied part of Ceq at ff is still only 0.69 of typical. At ff DAA sits 0.16 V over VG1A (0.28 V at tt), so the M3 stack has little room and the follower loop does not take the whole Cb current into M1 (the same loss as the M3 failure in the table above). The typical operating point failed with this mix and with each of its parts undone in turn (C_c back at 5 pF, presets back at 0.6u/0.3u), so the combination does not converge robustly |
+| the eight-unit VTR line, VCM, the series-stack VPR bias with five-unit chains, minimum (0.15u/0.15u) PMOS presets gated from VDD and 20 pF coupling capacitors, with the power-down switches in | ff: ceq_1hz_pf -194.9, ceq_2p3hz_pf -76.2, ceq_10hz_pf 110.2, fitted corner 2.65 Hz, gap 17.9%, k 74.6, flat 134 pF from 30 Hz to 1 kHz. With VCM over ten sampler units instead of six, k 77.8 and ceq_10hz_pf 129.4. tt: no operating point | the larger C_c brought the corner down about fourfold, as the shift-corner product says. The multiplied part of Ceq at ff is still only 0.69 of typical. At ff the M3 cascode (gate on VSS) has its source at 0.253 V and its drain, VG1A, at 0.251 V, so it sits in deep triode (39 mV across it at tt), and the follower loop does not take the whole Cb current into M1 (the same loss as the M3 failure in the table above). VG1A is high at ff because SNA is (173 mV). A lower SNA at ff, or a cascode with a larger VSG, is needed there. The typical operating point failed with this mix and with each of its parts undone in turn (C_c back at 5 pF, presets back at 0.6u/0.3u), so the combination does not converge robustly |
 
 At ss_1v08_0c no variant with the presets open reaches an operating point. With the presets closed (WAKE high) it converges (VTR 0.782 V, VK 0.272 V, VPR 0.105 V with the series-stack bias), and the bias block alone converges at ss, so the missing point is in the QFG nodes. Nodesets of 0.25 V on the QFG nodes, a gmin of up to 1 pS and itl1 = 1000 did not help. With the preset gates tied to VDD and WAKE low (presets closed, start-up follower off) the ss point converges, so it is the open QFG nodes and not the VTR follower. In the amplifier alone (erramp_qfg) the ss point exists but sits 185 and 351 mV under its sources, so the minus input ends below VSS at the operating point.
 
