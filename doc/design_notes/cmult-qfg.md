@@ -92,10 +92,11 @@ From `signoff sim signoff/tidmul.toml erramp_qfg --corner C -j 1 --samples 0` on
 | tt, this pass | 38.96 / 39.13 | 0.17 | 0.67 |
 | ss_1v08_0c, first version | -183 / -255 | 71.5 | 3.5 |
 | ss_1v08_0c, this pass | -184.6 / -351.1 (0.12 / -5.71 after 10 ms) | 166.5 (5.84 after 10 ms) | 6.33 |
+| ss_1v08_0c, series-stack VPR bias (not kept) | -189.2 / -318.3 (0.12 / -0.36 after 10 ms) | 129.1 (0.47 after 10 ms) | 0.98 |
 | ff_1v32_70c, first version | 0.025 / 0.024 | 0.0006 | -2.4 |
 | ff_1v32_70c, this pass | 0.048 / 0.053 | 0.005 | 2.57 |
 
-The rows of this pass were rerun on 2026-12-24 with the power-down change in. The shift at typical grew about eight times this pass, because the pseudo-resistors conduct a third as much and the input pair's gate leakage now works against them. Plus and minus still shift alike, so the side mismatch (0.18 mV) stays well inside 1.5 mV.
+The rows of this pass were rerun on 2026-12-24 with the power-down change in. The series-stack row is the VPR bias of the second corner pass (below) in the amplifier alone. With 10 ms against an R_PR C_c of about 2 s at ss, the transient figures show how little the nodes move after the release rather than where they settle, and the operating point still puts both inputs far under their sources, which we have not explained. The shift at typical grew about eight times this pass, because the pseudo-resistors conduct a third as much and the input pair's gate leakage now works against them. Plus and minus still shift alike, so the side mismatch (0.18 mV) stays well inside 1.5 mV.
 
 At typical the mismatch is well inside 1.5 mV. At the corners the pseudo-resistor bias does not hold its conductance: at ss_1v08_0c the nodes are set by leakage, and at ff_1v32_70c the nodes are tied to their sources, but by the presets rather than the pseudo-resistors (see the corner attempts below), which is why the shift there is so small.
 
