@@ -164,7 +164,7 @@ The attempts, in order:
 | Attempt | Figure | Cause |
 |---|---|---|
 | VTR from eight sampler units in series on four VBP units (100 nA), and a new M1 cascode line VCM in cmult_core (two diodes over six sampler units at 25 nA) | tt: ceq_10hz_pf 188.9, k 94.78, esr_kohm 112.7, phase lag 82.39. ff: M1 gates 0.25 V, SNA 173 mV, but Ceq 36 to 39 pF from 10 to 100 Hz and a fit error of 5.2% | VTR rose from 0.628 to 0.713 V at tt, which lowered K and raised ESR. At ff the NMOS presets short the QFG nodes |
-| the same with PMOS presets, gates from an inverter on VDD | tt: ceq_10hz_pf 188.4, ceq_1hz_pf 135.1. ff: 135 pF from 30 Hz to 1 kHz, ceq at 10 Hz 108 pF with the phase at -148 deg | 1.74 pA into each QFG node at ff, 1.54 pA of it through the preset's gate overlap. The K path's high-pass corner sits near 15 Hz, and below it the impedance turns negative-real |
+| the same with PMOS presets, gates from an inverter on VDD | tt: ceq_10hz_pf 188.4, ceq_1hz_pf 135.1. ff: 135 pF from 30 Hz to 1 kHz, ceq at 10 Hz 108 pF with the phase at -148 deg | the preset's gate overlap tunnels into each QFG node at ff (2.5 pA for this preset on its own; with the gates at VBP instead, 1.74 pA was measured into a node in the multiplier, 1.54 pA of it from the preset). The K path's high-pass corner sits near 15 Hz, and below it the impedance turns negative-real |
 | VPR from eight 2u/1u replica diodes on 62 VBN units in series (about 0.55 nA), with chains of 32 units | tt and ss: no operating point, the transient fallback fails too. ff: ceq_10hz_pf 69.4 | 128 pA-level chain nodes break the operating point |
 | the same bias with five-unit chains | tt: corner 1.73 Hz, gap 1.83%, ceq_10hz_pf 186. ff: ceq_10hz 134 pF with the phase at -149 deg, fitted k 75.9. ss: no operating point | the bias now holds the unit conductance (24 / 172 / 13 pS per unit at tt / ff / ss), but the leakage shift at ff still sets the corner |
 | preset gates off at VBP, or at a follower level 0.3 V over VK | tt: no operating point. ff: ceq_10hz 62 pF | the lower off level cuts the tunnelling but the typical operating point then fails every stepping method; not found why |
