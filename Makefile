@@ -10,7 +10,7 @@ BLOCK ?= cmult
 SIM = signoff sim $(CONFIG)
 RUNS = build/signoff/tidmul.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv logic tran ac wake selftest check test core model datasheet corner-ok block-ok clean
+.PHONY: all venv logic flow tran ac wake selftest check test core model datasheet corner-ok block-ok clean
 
 all: venv logic
 
@@ -29,6 +29,10 @@ build/logic/selftest_cells.sp: rtl/selftest.sv flow/synth_logic.sh flow/synth_lo
 build/logic/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ rtl/selftest.sv rtl/selftest_cosim.sv
+
+# test logic through the stock ORFS flow into build/flow, and its figures
+flow: venv
+	$(SIM) flow
 
 corner-ok:
 	@if [[ " $(CORNERS) " != *" $(CORNER) "* ]]; then \
