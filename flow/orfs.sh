@@ -3,6 +3,7 @@
 set -eu
 
 root=$(pwd)
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
 work="$root/build/flow"
 
 # yosys-abc hangs under a long TMPDIR
@@ -13,7 +14,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # The flow's lvs target fails as installed, so we stop at the final report.
-make -C "$FLOW_HOME" \
+make -C "$flow_home" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_ROOT="$root" \
     WORK_HOME="$work" \
