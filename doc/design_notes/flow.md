@@ -41,7 +41,7 @@ The budgets are a fifth of the period and count from the mean clock arrival at t
 
 ## Results
 
-Run with `signoff sim signoff/tidmul.toml flow` on 2026-12-24, and again with `make flow` on the same day, both giving exactly these figures:
+Run with `signoff sim signoff/tidmul.toml flow` on 2026-12-24, and twice more with `make flow` on the same day, all three giving exactly these figures:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -56,7 +56,7 @@ The per-corner report of that run:
 | slow | 398.8018 (asynchronous group) | 0.3500 |
 | fast | 399.3835 | 0.1152 (output lvlsel) |
 
-Worst hold is the output path to lvlsel at the fast corner, which the 0.1 ns margin sets. The block has 402 standard cells (5632 µm² of cells in a 17088 µm² core, die 168 µm square), 45 clock sinks, 6 hold buffers from the repair after the tree, and the detailed router reached 0 violations after its fourth iteration with no antenna violations. The bench takes about 1 minute 55 seconds on two threads.
+Worst hold is the output path to lvlsel at the fast corner, which the 0.1 ns margin sets. The block has 402 standard cells (5632 µm² of cells in a 17088 µm² core, die 168 µm square), 45 clock sinks, 6 hold buffers from the repair after the tree, and the detailed router reached 0 violations after its fourth iteration with no antenna violations. The bench takes about 2 minutes on two threads (1 min 55 s to 2 min 9 s over three runs).
 
 Note that the CTS step's metrics in 4_1_cts.json show a hold slack of −0.387 ns. The flow records them before POST_CTS_TCL runs, so they are from before our hold repair, and the global-route step already shows +0.131 ns.
 
