@@ -59,7 +59,20 @@ check: venv logic test
 	signoff run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-core model datasheet:
+# Verilog-A models; the model bench compiles its own copy in its run folder
+MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
+build/models/%.osdi: models/%.va
+	@mkdir -p build/models
+	openvaf $< -o $@
+
+model: corner-ok venv $(MODELS)
+	$(SIM) model --corner $(CORNER)
+	@# a failed meas keeps its old value without an error exit, so the log is searched too
+	ngspice -b benches/model_filter.sp > build/models/model_filter.log 2>&1
+	@! grep -iE 'error|failed' build/models/model_filter.log
+	@grep -E '^[a-z_0-9]+ = ' build/models/model_filter.log
+
+core datasheet:
 	@echo "error: 'make $@' is not built yet; see signoff/pending" >&2; exit 1
 
 clean:
