@@ -101,3 +101,45 @@ def test_a_failed_model_run_fails(tmp_path):
     # no OSDI file behind the deck, so the model card is unknown
     with pytest.raises(MeasError):
         run(model_ac.model_deck(tmp_path / "absent.osdi", known_params(), tmp_path))
+
+
+def test_negative_plr_keeps_its_sign(tmp_path):
+    freq = sweep()
+    params = [150.0, 50.0, -0.2, 30.0, 0.0]
+    circuit_z = zfit.model(params, freq)
+    model_freq, model_z = run_model(tmp_path, model_ac.parameters(
+        {"ceq": 150e-12, "esr": 50e3, "g": -0.2e-9, "cap_ac": 30e-12, "corner_hz": 1.0}, 2e-12))
+    assert np.allclose(model_z, circuit_z, rtol=1e-4)
+    # the same element with the sign of PLR swapped must not match
+    assert not np.allclose(model_z, zfit.model([150.0, 50.0, 0.2, 30.0, 0.0], freq), rtol=1e-2)
+
+
+FILTER_DECK = """* tidmul model with both transconductors off, seen from its output pair
+n1 0 0 outp outn filter
+.model filter tidmul gm1=0 gm2=0 cb={cb} k={k} k_ac={k_ac} corner={corner} esr={esr} plr={plr}
+iin outn outp dc 0 ac 1
+.control
+pre_osdi OSDI
+op
+ac dec 20 0.1 100k
+let zre = real(v(outp)-v(outn))
+let zim = imag(v(outp)-v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata zfilter.txt zre zim
+.endc
+.end
+"""
+
+
+def test_filter_model_carries_the_same_multiplier(tmp_path):
+    """tidmul.va repeats the multiplier's equations, so the two copies must agree."""
+    params = known_params()
+    osdi = model_ac.compile_model(model_ac.MODEL_SOURCE.with_name("tidmul.va"), tmp_path)
+    settings = "\n".join(f".param {key}={value:.10g}" for key, value in params.items())
+    text = FILTER_DECK.replace("OSDI", str(osdi)).replace("\n", "\n" + settings + "\n", 1)
+    (tmp_path / "filter.sp").write_text(text)
+    run(tmp_path / "filter.sp")
+    _, filter_z = model_ac.impedance(tmp_path / "zfilter.txt")
+    _, circuit_z = known_circuit()
+    assert np.allclose(filter_z, circuit_z, rtol=1e-4)

@@ -34,7 +34,7 @@ The DC gain is Gm1/(Gm2 + 1/PLR) and the pole sits near (Gm2 + 1/PLR)/(2π·Ceq)
 
 Because both Ceq values come from the same fit band, the figure shows that the model equations carry the fitted impedance at 10 Hz. It says nothing about whether the multiplier itself is right. The multiplier's own rows judge that.
 
-The comparison code is meas/model_ac.py and its tests are tests/test_model.py. They run the compiled model against a synthetic impedance of known Ceq (198 pF, 88 pF of it coupled at 0.73 Hz), check that a factor of 2 in K shows as 50 % and 100 %, and check that a missing file, an unparsable or garbled sweep, an incomplete fit result and an absent OSDI file all fail. They need openvaf and ngspice on the PATH.
+The comparison code is meas/model_ac.py and its tests are tests/test_model.py. They run the compiled model against a synthetic impedance of known Ceq (198 pF, 88 pF of it coupled at 0.73 Hz), check that a factor of 2 in K shows as 50 % and 100 %, that a negative PLR keeps its sign, that the multiplier inside `tidmul` has the same impedance as `cmult`, and that a missing file, an unparsable or garbled sweep, an incomplete fit result and an absent OSDI file all fail. They need openvaf and ngspice on the PATH.
 
 ## Results
 
