@@ -76,7 +76,15 @@ model: corner-ok venv $(MODELS)
 	@! grep -iE 'error|failed' build/models/model_filter.log
 	@grep -E '^[a-z_0-9]+ = ' build/models/model_filter.log
 
-core datasheet:
+# datasheet from a finished sign-off folder; LABEL names its run (for example "CI run of 1af27e4")
+# and EXTRA lists signoff sim folders that hold the offset and cmult_area runs
+SIGNOFF_DIR ?= build/signoff/tidmul
+LABEL ?=
+EXTRA ?=
+datasheet: venv build/models/tidmul.osdi
+	$(PYTHON) -m meas.datasheet $(SIGNOFF_DIR) $(if $(LABEL),--label "$(LABEL)") $(foreach dir,$(EXTRA),--extra $(dir))
+
+core:
 	@echo "error: 'make $@' is not built yet; see signoff/pending" >&2; exit 1
 
 clean:
