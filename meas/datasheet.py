@@ -31,10 +31,15 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 
+# an offset run whose output common mode is further from 0.45 V than this sits in a dead state
+VCM_WORKING = 0.45
+VCM_WORKING_BAND = 0.05
+
 # plots: 600 x 400 px
 FIGURE_SIZE = (6.0, 4.0)
 DPI = 100
 MAX_POINTS = 1500
+PLOTS = ("step", "bode", "zin", "wake", "thd")
 
 PINS = [
     ("VDD, VSS", "supply", "1.08 to 1.32 V", "one supply for the whole IP"),
@@ -261,7 +266,11 @@ def collect(folders, bench, names, corners):
 # formatting
 
 def number(value):
-    return f"{value:.4g}"
+    """Four significant digits, without an exponent from 0.001 to a million."""
+    if value == 0 or not 1e-3 <= abs(value) < 1e6:
+        return f"{value:.4g}"
+    decimals = max(0, 3 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}".rstrip("0").rstrip(".") if decimals else f"{value:.0f}"
 
 
 def limit_text(row):
@@ -501,27 +510,48 @@ def results_section(rows, corners, values, pending):
     return "\n".join(lines)
 
 
+def working(figures):
+    """The offset run sat at the working point: output common mode near 0.45 V."""
+    return "vcm_out_v" in figures and abs(figures["vcm_out_v"] - VCM_WORKING) <= VCM_WORKING_BAND
+
+
 def offset_section(folders, corners):
-    found = collect(folders, "offset", ["offset_uv", "gain_dc"], corners)
+    found = collect(folders, "offset", ["offset_uv", "gain_dc", "vcm_out_v"], corners)
     if not found:
         return f"Input-referred offset: {NOT_RUN}."
     lines = []
     for corner in corners:
         nominal = next((figures for where, sample, figures in found if where == corner and sample is None), None)
-        samples = [figures["offset_uv"] for where, sample, figures in found
-                   if where == corner and sample is not None and "offset_uv" in figures]
-        if nominal is None and not samples:
+        runs = [figures for where, sample, figures in found if where == corner and sample is not None]
+        if nominal is None and not runs:
             continue
-        text = number(nominal["offset_uv"]) if nominal and "offset_uv" in nominal else NO_FIGURE
+
+        if not nominal or "offset_uv" not in nominal:
+            text = NO_FIGURE
+        elif working(nominal):
+            text = number(nominal["offset_uv"])
+        else:
+            text = f"{number(nominal['offset_uv'])}, {dead_text(nominal)}"
+
+        samples = [figures["offset_uv"] for figures in runs if "offset_uv" in figures and working(figures)]
+        left = len(runs) - len(samples)
         if len(samples) >= 2:
             spread = (f"{number(statistics.fmean(samples))} mean, {number(statistics.stdev(samples))} σ, "
                       f"{number(max(samples, key=abs))} largest ({len(samples)} samples)")
         elif samples:
             spread = f"{number(samples[0])} (1 sample)"
         else:
-            spread = NOT_RUN
+            spread = NOT_RUN if not runs else NO_FIGURE
+        if left:
+            spread += f", {left} of {len(runs)} samples left out (no figure or off the working point)"
         lines.append([corner, text, spread])
     return table(["Corner", "Offset without mismatch (µV)", "Mismatch samples (µV)"], lines)
+
+
+def dead_text(figures):
+    parts = [f"gain {number(figures['gain_dc'])}" if "gain_dc" in figures else "",
+             f"output common mode {number(figures['vcm_out_v'])} V" if "vcm_out_v" in figures else "no output common mode"]
+    return f"not valid, the run is off the working point ({', '.join(part for part in parts if part)})"
 
 
 def area_section(folders, corners):
@@ -546,6 +576,9 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     pending, others = read_pending()
     check_pins(top_ports())
     out.mkdir(parents=True, exist_ok=True)
+    # a plot left from an earlier run would stand beside a page that says it was not made
+    for name in PLOTS:
+        (out / f"{name}.png").unlink(missing_ok=True)
     work = Path(work) if work else ROOT / "build" / "datasheet"
     label = run_label(folder, report, label)
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -606,14 +639,16 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         page += [paragraph.replace("\n", " "), ""]
 
     page += ["## Results", ""]
-    page += ["Every figure names its run in the last column.", ""]
+    page += ["The Source column says whether a figure was simulated on the schematic, on the extracted multiplier core "
+             "(the other blocks as schematic) or on the Verilog-A model, and the Run column names its run.", ""]
     runs = [["R1", label, f"`{folder}`", verdict_text(report)],
             ["R2", f"{MODEL_DECK.relative_to(ROOT)} run by {GENERATOR} on {today}", f"`{shown(work)}`", "no verdict, the model deck has no limits"]]
     extra_runs = [f"`{path}`" for path in extras]
     if extra_runs:
         runs.append(["R3", "signoff sim of the offset and area benches", ", ".join(extra_runs), "no verdict, these benches have no rows"])
     page += [table(["Run", "What", "Folder", "Verdict"], runs), ""]
-    page += ["Rows marked * are open in the sign-off and stand in the next section. A range is the least and greatest value over the mismatch samples, and \"missed\" marks a value outside the limit.", ""]
+    page += ["Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest "
+             "value over the mismatch samples, and \"missed\" marks a value outside the limit.", ""]
     page += [results_section(rows, corners, values, pending), ""]
 
     page += ["### Filter model", ""]
@@ -625,7 +660,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
 
     page += ["### Offset and capacitor area", ""]
     page += ["Offset is input-referred with the inputs shorted at 40 mV common mode (bench `offset`, schematic). "
-             f"Area is the drawn cap_cmim of the multiplier (bench `cmult_area`). Both are from run R3{'' if extras else ', which was not given'}.", ""]
+             f"Area is the cap_cmim area in the multiplier's netlist (bench `cmult_area`). Both are from run R3{'' if extras else ', which was not given'}.", ""]
     page += [offset_section(extras, corners), "", area_section(extras, corners), ""]
 
     page += ["## Open rows", ""]

@@ -87,10 +87,10 @@ def test_run_figures(tmp_path):
     assert datasheet.run_figures(tmp_path) == {"outp_end": [0.4069404], "offset_uv": [-312.5], "gain": [5.047]}
 
 
-def offset_run(folder, name, offset):
+def offset_run(folder, name, offset, vcm=0.457):
     path = folder / "spec" / "offset" / name
     path.mkdir(parents=True)
-    (path / "run.log").write_text(f"gain_dc = 5.0\noffset_uv = {offset}\n")
+    (path / "run.log").write_text(f"gain_dc = 5.0\noffset_uv = {offset}\nvcm_out_v = {vcm}\n")
 
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
@@ -103,13 +103,22 @@ def test_offset_largest_in_both_orders(tmp_path, order):
     assert "| tt | 12.5 | -133.3 mean, 680.7 σ, -900 largest (3 samples) |" in text
 
 
+def test_offset_off_the_working_point(tmp_path):
+    offset_run(tmp_path, "tt", 18528.6, vcm=0.0566)
+    offset_run(tmp_path, "tt_sample_1", 300.0)
+    offset_run(tmp_path, "tt_sample_2", 5000.0, vcm=1.1)
+    row = datasheet.offset_section([tmp_path], CORNERS).splitlines()[-1]
+    assert row == ("| tt | 18529, not valid, the run is off the working point (gain 5, output common mode 0.0566 V) "
+                   "| 300 (1 sample), 1 of 2 samples left out (no figure or off the working point) |")
+
+
 def test_offset_and_area_not_run(tmp_path):
     assert datasheet.offset_section([tmp_path], CORNERS).endswith(f"{datasheet.NOT_RUN}.")
     assert datasheet.area_section([], CORNERS).endswith(f"{datasheet.NOT_RUN}.")
     path = tmp_path / "spec" / "cmult_area" / "tt"
     path.mkdir(parents=True)
     (path / "command.log").write_text("cmim_area_um2 = 2400.0\nplain_200pf_area_um2 = 133333.3\n")
-    assert datasheet.area_section([tmp_path], CORNERS).splitlines()[-1] == f"| 2400 | 1.333e+05 | {datasheet.NO_FIGURE} |"
+    assert datasheet.area_section([tmp_path], CORNERS).splitlines()[-1] == f"| 2400 | 133333 | {datasheet.NO_FIGURE} |"
 
 
 def test_pending(tmp_path):
@@ -197,9 +206,31 @@ def test_build(tmp_path, osdi):
         assert f"]({name}.png)" in page
 
 
+def test_build_drops_old_plots(tmp_path, osdi):
+    sign_off_folder(tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "spec" / "wake")
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "wake.png").write_bytes(b"old")
+    page = datasheet.build(tmp_path / "run", out, osdi=osdi, work=tmp_path / "work").read_text()
+    assert not (out / "wake.png").exists()
+    assert "No plot: no wake.txt" in page
+
+
 def test_build_without_values_fails(tmp_path, osdi):
     sign_off_folder(tmp_path / "run")
     (tmp_path / "run" / "spec" / "values.csv").unlink()
     with pytest.raises(MeasError, match="values"):
         datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
     assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_build_with_garbled_wave_fails(tmp_path, osdi):
+    sign_off_folder(tmp_path / "run")
+    step = tmp_path / "run" / "spec" / "filter" / "tt" / "filter.txt"
+    step.write_text(step.read_text().replace("e-03", "x-03", 5))
+    with pytest.raises(MeasError, match="unparsable"):
+        datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
+    (tmp_path / "run" / "spec" / "table.md").unlink()
+    with pytest.raises(MeasError, match="table"):
+        datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
