@@ -34,6 +34,7 @@ LOGS = ("run.log", "post.log", "command.log")
 # an offset run whose output common mode is further from 0.45 V than this sits in a dead state
 VCM_WORKING = 0.45
 VCM_WORKING_BAND = 0.05
+FALLBACK = "Transient op started"
 
 # plots: 600 x 400 px
 FIGURE_SIZE = (6.0, 4.0)
@@ -250,16 +251,16 @@ def run_folders(folder, bench, corners):
             continue
         sample = re.search(r"_sample_(\d+)$", path.name)
         found.append((corner, int(sample.group(1)) if sample else None, path))
-    return found
+    return sorted(found, key=lambda run: (corners.index(run[0]), run[1] or 0, run[2].name))
 
 
 def collect(folders, bench, names, corners):
-    """[(corner, sample, figures)] of a bench's runs over several folders, first value of each name."""
+    """[(corner, sample, figures, folder)] of a bench's runs over several folders, first value of each name."""
     found = []
     for folder in folders:
         for corner, sample, path in run_folders(folder, bench, corners):
             figures = run_figures(path)
-            found.append((corner, sample, {name: figures[name][0] for name in names if name in figures}))
+            found.append((corner, sample, {name: figures[name][0] for name in names if name in figures}, path))
     return found
 
 
@@ -405,7 +406,7 @@ def plot_step(runs, path):
     for corner, table_ in runs:
         time, vin, vout = thin(table_["scale"], table_["vin"], table_["vout"])
         axis.plot(time * 1e3, vout * 1e3, label=f"output, {corner}")
-    axis.plot(time * 1e3, vin * 1e3, "k--", label=f"input, {runs[-1][0]}")
+    axis.plot(time * 1e3, vin * 1e3, "k--", label="input")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("differential voltage (mV)")
     axis.set_title("Filter step, schematic")
@@ -510,9 +511,16 @@ def results_section(rows, corners, values, pending):
     return "\n".join(lines)
 
 
-def working(figures):
-    """The offset run sat at the working point: output common mode near 0.45 V."""
-    return "vcm_out_v" in figures and abs(figures["vcm_out_v"] - VCM_WORKING) <= VCM_WORKING_BAND
+def fell_back(folder):
+    """ngspice reached the operating point only through its transient fallback."""
+    log = Path(folder) / "run.log"
+    return log.is_file() and FALLBACK in log.read_text(errors="replace")
+
+
+def working(figures, folder):
+    """The offset run sat at the working point: output common mode near 0.45 V, reached without the fallback."""
+    return ("vcm_out_v" in figures and abs(figures["vcm_out_v"] - VCM_WORKING) <= VCM_WORKING_BAND
+            and not fell_back(folder))
 
 
 def offset_section(folders, corners):
@@ -521,19 +529,19 @@ def offset_section(folders, corners):
         return f"Input-referred offset: {NOT_RUN}."
     lines = []
     for corner in corners:
-        nominal = next((figures for where, sample, figures in found if where == corner and sample is None), None)
-        runs = [figures for where, sample, figures in found if where == corner and sample is not None]
+        nominal = next(((figures, path) for where, sample, figures, path in found if where == corner and sample is None), None)
+        runs = [(figures, path) for where, sample, figures, path in found if where == corner and sample is not None]
         if nominal is None and not runs:
             continue
 
-        if not nominal or "offset_uv" not in nominal:
+        if not nominal or "offset_uv" not in nominal[0]:
             text = NO_FIGURE
-        elif working(nominal):
-            text = number(nominal["offset_uv"])
+        elif working(*nominal):
+            text = number(nominal[0]["offset_uv"])
         else:
-            text = f"{number(nominal['offset_uv'])}, {dead_text(nominal)}"
+            text = f"{number(nominal[0]['offset_uv'])}, {dead_text(*nominal)}"
 
-        samples = [figures["offset_uv"] for figures in runs if "offset_uv" in figures and working(figures)]
+        samples = [figures["offset_uv"] for figures, path in runs if "offset_uv" in figures and working(figures, path)]
         left = len(runs) - len(samples)
         if len(samples) >= 2:
             spread = (f"{number(statistics.fmean(samples))} mean, {number(statistics.stdev(samples))} σ, "
@@ -543,15 +551,20 @@ def offset_section(folders, corners):
         else:
             spread = NOT_RUN if not runs else NO_FIGURE
         if left:
-            spread += f", {left} of {len(runs)} samples left out (no figure or off the working point)"
+            spread += f", {left} of {len(runs)} samples left out (no figure, off the working point or through the fallback)"
         lines.append([corner, text, spread])
     return table(["Corner", "Offset without mismatch (µV)", "Mismatch samples (µV)"], lines)
 
 
-def dead_text(figures):
-    parts = [f"gain {number(figures['gain_dc'])}" if "gain_dc" in figures else "",
-             f"output common mode {number(figures['vcm_out_v'])} V" if "vcm_out_v" in figures else "no output common mode"]
-    return f"not valid, the run is off the working point ({', '.join(part for part in parts if part)})"
+def dead_text(figures, folder):
+    parts = ["operating point only through the transient fallback" if fell_back(folder) else ""]
+    if "vcm_out_v" not in figures:
+        parts.append("no output common mode")
+    elif abs(figures["vcm_out_v"] - VCM_WORKING) > VCM_WORKING_BAND:
+        parts.append(f"output common mode {number(figures['vcm_out_v'])} V, off the working point")
+    if "gain_dc" in figures:
+        parts.append(f"gain {number(figures['gain_dc'])}")
+    return f"not valid ({', '.join(part for part in parts if part)})"
 
 
 def area_section(folders, corners):
@@ -620,7 +633,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         plots.append(("Wake-up", None, "no wake.txt in the sign-off folder (the wake bench did not run or did not finish)"))
 
     thd = collect(folders, "thd", ["amplitude_mv", "thd_pct"], corners)
-    points = [(corner, figures["amplitude_mv"], figures["thd_pct"]) for corner, sample, figures in thd
+    points = [(corner, figures["amplitude_mv"], figures["thd_pct"]) for corner, sample, figures, _ in thd
               if sample is None and {"amplitude_mv", "thd_pct"} <= figures.keys()]
     swept = [corner for corner in corners if len({amplitude for where, amplitude, _ in points if where == corner}) >= 2]
     if swept:

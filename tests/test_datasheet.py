@@ -107,9 +107,11 @@ def test_offset_off_the_working_point(tmp_path):
     offset_run(tmp_path, "tt", 18528.6, vcm=0.0566)
     offset_run(tmp_path, "tt_sample_1", 300.0)
     offset_run(tmp_path, "tt_sample_2", 5000.0, vcm=1.1)
+    offset_run(tmp_path, "tt_sample_3", 200.0)
+    (tmp_path / "spec" / "offset" / "tt_sample_3" / "run.log").open("a").write("Note: Transient op started\n")
     row = datasheet.offset_section([tmp_path], CORNERS).splitlines()[-1]
-    assert row == ("| tt | 18529, not valid, the run is off the working point (gain 5, output common mode 0.0566 V) "
-                   "| 300 (1 sample), 1 of 2 samples left out (no figure or off the working point) |")
+    assert row == ("| tt | 18529, not valid (output common mode 0.0566 V, off the working point, gain 5) "
+                   "| 300 (1 sample), 2 of 3 samples left out (no figure, off the working point or through the fallback) |")
 
 
 def test_offset_and_area_not_run(tmp_path):
