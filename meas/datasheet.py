@@ -8,7 +8,6 @@ import math
 import re
 import statistics
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -78,15 +77,15 @@ reference at IBIAS.
 """
 
 MODES = [
-    ("Normal", "high", "low", "the filter runs, output common mode 0.45 V"),
+    ("Normal", "high", "low", "the filter runs with its output common mode at 0.45 V, and the test logic is unpowered"),
     ("Power-down", "low", "any", "IBIAS is opened, every bias gate is parked at its rail, OUTP and OUTN are shorted together and the test logic is unpowered"),
     ("Wake-up", "rising", "low", "WAKE presets the multiplier's quasi-floating gates until the bias is ready and for a fixed hold after"),
-    ("Test mode", "high", "high", "the transconductors leave the node, OUTN is held at LVLA and the multiplier is timed by a 200 nA test current; the count leaves on SDO"),
+    ("Test mode", "high", "high", "the transconductors leave the node, OUTN is held at LVLA and the multiplier is timed by a 200 nA test current, and the count leaves on SDO"),
 ]
 
 MODES_TEXT = """\
-In normal operation EN is high and TM low. Pulling EN low powers the IP down. The filter then
-wakes with no differential charge on its output, because OUTP and OUTN are shorted in power-down.
+In normal operation EN is high and TM low. Pulling EN low powers the IP down, with OUTP and OUTN
+shorted so that the filter wakes with no differential charge on its output.
 On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every
 pseudo-resistor of the multiplier's error amplifier. It is released once READY shows every bias
 mirror near its final current, after a fixed hold that lets the shunt devices settle, so the
@@ -225,14 +224,16 @@ def check_pins(ports):
 
 def run_figures(folder):
     """{name: [values]} of every 'name = number' line in a run folder's logs."""
+    logs = [Path(folder) / log for log in LOGS]
+    return figures_in("\n".join(log.read_text(errors="replace") for log in logs if log.is_file()))
+
+
+def figures_in(text):
     figures = {}
-    for log in LOGS:
-        path = Path(folder) / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE_LINE.match(line)
-                if match:
-                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
 
@@ -361,17 +362,8 @@ def run_model_deck(folder, deck=MODEL_DECK, osdi=MODEL_OSDI):
     # a failed meas keeps its old value without an error exit, so the log is searched too
     if result.returncode != 0 or re.search(r"error|failed", output, re.IGNORECASE):
         raise MeasError(f"model deck failed, see {folder / 'model_filter.log'}")
-    figures = {name: values[-1] for name, values in run_figures_text(output).items()}
+    figures = {name: values[-1] for name, values in figures_in(output).items()}
     return figures, read_table(bode, ["gain", "phase_deg"], min_rows=50)
-
-
-def run_figures_text(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
 
 
 def deck_parameters(deck=MODEL_DECK):
@@ -612,7 +604,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         plots.append(("Filter step", "step.png", f"from spec/filter/CORNER/filter.txt of R1 at {', '.join(c for c, _ in steps)}"))
     else:
         plots.append(("Filter step", None, "no filter.txt in the sign-off folder"))
-    plots.append(("Filter model Bode plot", "bode.png", f"from {MODEL_DECK.relative_to(ROOT)} with the tt multiplier fit (R2)"))
+    plots.append(("Filter model Bode plot", "bode.png", f"from {shown(deck)} with the tt multiplier fit (R2)"))
 
     zins = [(corner, read_table(path / "zin.txt", ["zre", "zim"]))
             for corner, sample, path in run_folders(folder, "cmult_ac", corners)
@@ -655,7 +647,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     page += ["The Source column says whether a figure was simulated on the schematic, on the extracted multiplier core "
              "(the other blocks as schematic) or on the Verilog-A model, and the Run column names its run.", ""]
     runs = [["R1", label, f"`{folder}`", verdict_text(report)],
-            ["R2", f"{MODEL_DECK.relative_to(ROOT)} run by {GENERATOR} on {today}", f"`{shown(work)}`", "no verdict, the model deck has no limits"]]
+            ["R2", f"{shown(deck)} run by {GENERATOR} on {today}", f"`{shown(work)}`", "no verdict, the model deck has no limits"]]
     extra_runs = [f"`{path}`" for path in extras]
     if extra_runs:
         runs.append(["R3", "signoff sim of the offset and area benches", ", ".join(extra_runs), "no verdict, these benches have no rows"])
