@@ -20,9 +20,13 @@ iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt carrying a light load, 1 mV across it at 50 mV common mode
-vshp shp 0 50.5m
-vshn shn 0 49.5m
+* shunt carrying a light load, 5 mV across it at 50 mV common mode
+* At 1 or 2 mV the operating point with EN high failed every stepping method in one of the two
+* benches and fell back to the transient solver, which left the multiplier in a dead state.
+* 5 mV converges by dynamic gmin stepping in both, and the filter's own settling of this small
+* step stays small in the M1 and M5 gates.
+vshp shp 0 52.5m
+vshn shn 0 47.5m
 rinp shp inp 1k
 rinn shn inn 1k
 
@@ -36,6 +40,10 @@ rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
 csdo sdo 0 10p
 
+* The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
+* gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
+* in the filter bench and the multiplier's own benches.
+.option gmin=1e-15
 
 .control
 set wr_singlescale
@@ -61,10 +69,6 @@ wrdata startup.txt vdd vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
 * (op takes a PWL source at its first point, so the ramps are flattened for it)
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
-* Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
-* on high-impedance nodes and loses its way between the gmin steps. The transient is already
-* done, because it stalls on its edges with these tolerances.
-option abstol=1e-15 vntol=1e-8
 op
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2

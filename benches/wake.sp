@@ -24,9 +24,13 @@ iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt carrying a light load, 1 mV across it at 50 mV common mode
-vshp shp 0 50.5m
-vshn shn 0 49.5m
+* shunt carrying a light load, 5 mV across it at 50 mV common mode
+* At 1 or 2 mV the operating point with EN high failed every stepping method in one of the two
+* benches and fell back to the transient solver, which left the multiplier in a dead state.
+* 5 mV converges by dynamic gmin stepping in both, and the filter's own settling of this small
+* step stays small in the M1 and M5 gates.
+vshp shp 0 52.5m
+vshn shn 0 47.5m
 rinp shp inp 1k
 rinn shn inn 1k
 
@@ -41,10 +45,14 @@ rsdol sdol 0 1meg
 csdo sdo 0 10p
 
 
-* Power-down leaves many nodes held only by leakage, and the transient stalls at ss_1v08_0c
-* after the EN edge unless every node has a path of 1e15 ohm (1 fA per volt) to ground and the
-* step is held to 0.5 us.
+* The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
+* gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
+* in the filter bench and the multiplier's own benches.
+* Power-down leaves many nodes held only by leakage. Without a path of 1e15 ohm (1 fA per
+* volt) from every node to ground the wake transient ran away in the multiplier's hanging
+* leakage-copy chains after the EN edge.
 .option rshunt=1e15
+.option gmin=1e-15
 
 .control
 set wr_singlescale
@@ -74,10 +82,6 @@ alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vlvla[pwl] = [ 0 0.40 50u 0.40 ]
 alter @vlvlb[pwl] = [ 0 0.50 50u 0.50 ]
-* Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
-* on high-impedance nodes and loses its way between the gmin steps. The transient is already
-* done, because it stalls on its edges with these tolerances.
-option abstol=1e-15 vntol=1e-8
 op
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
