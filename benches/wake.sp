@@ -59,23 +59,9 @@ set wr_singlescale
 set wr_vecnames
 let vs = @vdd[dc]
 
-save v(vdd) v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
-+ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
-tran 2u 1.6m 0 0.5u
-let en = v(en)
-let vcm = (v(outp) + v(outn))/2
-let g_vbn = v(xdut.vbn)
-let g_vbp = v(xdut.vbp)
-let g_m1a = v(xdut.xcmult.vg1a)
-let g_m1b = v(xdut.xcmult.vg1b)
-let g_m5a = v(xdut.xcmult.erra)
-let g_m5b = v(xdut.xcmult.errb)
-let wake = v(xdut.wake)
-let ready = v(xdut.ready)
-wrdata wake.txt en vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
-
-* settled values with EN high and the presets open
-* (op takes a PWL source at its first point, so the ramps are flattened for it)
+* settled values first, at full supply with EN high and the presets open
+* (op takes a PWL source at its first point, so the ramps are flattened for it). Taken after
+* the transient, the same point fell back to the transient solver and landed on a dead state.
 alter @ven[dc] = $&vs
 alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
@@ -92,5 +78,27 @@ let g_m1b = v(xdut.xcmult.vg1b)
 let g_m5a = v(xdut.xcmult.erra)
 let g_m5b = v(xdut.xcmult.errb)
 wrdata wake_final.txt supply vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
+
+* supply ramp with EN low, EN rising at 100 us
+alter @ven[dc] = 0
+alter @ven[pwl] = [ 0 0 100u 0 100.1u $&vs ]
+alter @vdd[pwl] = [ 0 0 50u $&vs ]
+alter @vddref[pwl] = [ 0 0 50u $&vs ]
+alter @vlvla[pwl] = [ 0 0 50u 0.40 ]
+alter @vlvlb[pwl] = [ 0 0 50u 0.50 ]
+save v(vdd) v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
++ v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
+tran 2u 1.6m 0 0.5u
+let en = v(en)
+let vcm = (v(outp) + v(outn))/2
+let g_vbn = v(xdut.vbn)
+let g_vbp = v(xdut.vbp)
+let g_m1a = v(xdut.xcmult.vg1a)
+let g_m1b = v(xdut.xcmult.vg1b)
+let g_m5a = v(xdut.xcmult.erra)
+let g_m5b = v(xdut.xcmult.errb)
+let wake = v(xdut.wake)
+let ready = v(xdut.ready)
+wrdata wake.txt en vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
 .endc
 .end

@@ -148,12 +148,4 @@ XSERB1 DB TMB MB VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.2
 XSERB2 MB TMB OUTN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; minimum
 XSHUNTB MB TM LVLA VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; minimum
 
-* Midpoints of the series load stacks get capacitance of their own. A midpoint has only its
-* junction area, and in a power-up transient the Newton iteration ran away there first (to
-* several volts beyond the rails) before the whole solution went to NaN.
-XSTKBA BA VDD cap_cmim w=5.8u l=5.8u  ; 50 fF
-XSTKBB BB VDD cap_cmim w=5.8u l=5.8u  ; 50 fF
-XSTKLMA LMA VDD cap_cmim w=5.8u l=5.8u  ; 50 fF
-XSTKLMB LMB VDD cap_cmim w=5.8u l=5.8u  ; 50 fF
-
 .ends gm_feedback

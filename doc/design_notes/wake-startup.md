@@ -162,3 +162,46 @@ long one replaced) and 5.38 nA at tt (before the VDDLOK delay).
 With the QFG multiplier in place, the power-up version of the filter bench stopped with timestep too small at 69 us (`signoff sim signoff/tidmul.toml filter --corner tt`, 2026-12-24). The filter bench therefore starts again from its operating point with EN high, on the PMOS bench reference and with the -2 A to +2 A step. That operating point now converges by dynamic gmin stepping, because the comparator resets from RSTN and the multiplier has no latch `.ic` to fight. It gives a gain of 5.047 and fc of 102.4 Hz at tt. The wake, thd and dead-state benches still power up inside the transient and stop the same way (signoff/pending, power_up_transients).
 
 WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier.
+
+## The NaN in the power-up transients
+
+Every whole-circuit transient that powered the circuit up stopped with "timestep too small" and
+a NaN in every node (ngspice names the first free node, LVLA or EN, which is not the cause). The
+NaN is made inside the kit's PSP model, and it comes at the end of a Newton iteration that has
+already run away. The kit's OSDI models (PSP103 and r3_cmc) have no voltage limiting, so one
+Newton step on a subthreshold exponential can move a node by volts. A few iterations later the
+iterate stands at tens of megavolts and PSP returns NaN. ngspice then cuts the step, but OSDI
+devices take their voltages from the last iterate, so every retry starts from the NaN and the
+step shrinks to 1e-18 s.
+
+The first iterate to leave the rails was found with a small preload, flow/nan_trace.c, which
+traps floating-point invalid operations and prints the OSDI instance being evaluated with its
+terminal voltages, and from a given time on every evaluation that sees a terminal outside -3 to
+3 V. The wake bench at tt (the deck of `signoff sim signoff/tidmul.toml wake --corner tt`,
+rerun by hand on 2026-12-24 with `NAN_TRACE=1 NAN_TRACE_T=1.29e-4
+LD_PRELOAD=build/nan_trace.so ngspice -b run.sp`) gave:
+
+| Run | Last good point | First node to leave the rails | NaN made in |
+|---|---|---|---|
+| wake, tt | 129.81 us, 0.5 us step | BA and BB in gm_feedback (3.6 V), then GA, FA and the multiplier's CAA | PSP of xmfnoff in cmult_adapt and xenbn in wake, at -1.1e8 V and -6.4e7 V |
+| startup, tt | 413.2 us, at the WAKE release | WAKE (18 V), then the VTR follower's diodes and the Schmitt trigger | PSP |
+| startup with the boosted VBP line below, tt | 29.5 us, supply at 0.7 V | LMA and LMB in gm_feedback (-19 V) | PSP |
+| wake without rshunt, tt | 107.6 us | the hanging leakage-copy chains in cmult_adapt (sra, srb) | PSP |
+
+The runs away start at nodes that have almost no capacitance and sit between two subthreshold
+devices: the midpoints of two-unit load stacks, the hanging chains, and WAKE while the Schmitt
+trigger flips in a few ns under a 0.5 us step. As a debugging experiment, every rhigh was replaced by an
+ideal resistor, and both transients then finished. The runaways do not start at the resistors,
+though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
+
+Two changes in the circuit remove the runaways found so far:
+
+- The WAKE release is spread over about a microsecond: 0.2 pF on DONE, 0.3 pF on WAKE and a
+  weak pull-down (0.15u/4u) in the WAKE driver. The preset switches of one side still see one
+  edge. This also lowers the driver's off-state leakage in power-down.
+- The load-stack midpoints BA, BB (gm_input and gm_feedback) and LMA, LMB (gm_feedback) get
+  50 fF of cap_cmim each to VDD. They carry DC only, so the filter does not see them.
+
+With these the wake and startup transients run to their end at tt. Whether other nodes of the
+same kind run away at other corners or with other stimuli is not shown; each new failure can be
+located with the same preload in a minute or two.
