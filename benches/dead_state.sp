@@ -20,14 +20,14 @@ iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt carrying a light load, 1 mV across it at 50 mV common mode
-vshp shp 0 50.5m
-vshn shn 0 49.5m
+* shunt carrying a light load, 5 mV across it at 50 mV common mode, as in the wake bench
+vshp shp 0 52.5m
+vshn shn 0 47.5m
 rinp shp inp 1k
 rinn shn inn 1k
 
-* low: the state the operating point found at tt with EN high, M1 off with its gates near
-* 20 mV, the follower sinks in triode and the node pulled to 0.06 V by the output sinks
+* low: where ngspice's transient fallback leaves the operating point with EN high at tt, node
+* near 0.058 V, M1 gates near 0.3 mV, ERRA and ERRB near 34 mV and VTR near 0.31 V
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
 + vddl rstn cmp injup injdn lvlsel sdol tidmul
 
@@ -53,11 +53,10 @@ csdo2 sdo2 0 10p
 * The values are held only for the operating point and released at the start of the transient.
 * Where the operating point needs ngspice's transient fallback the values are not held exactly,
 * so the bench prints where each case starts.
-.ic v(outp)=0.061 v(outn)=0.062
-+ v(xdut.xcmult.xa)=0.347 v(xdut.xcmult.xb)=0.348
-+ v(xdut.xcmult.vg1a)=0.0196 v(xdut.xcmult.vg1b)=0.0193
-+ v(xdut.xcmult.xinput.da)=0.0181 v(xdut.xcmult.xinput.db)=0.0179
-+ v(xdut.xcmult.erra)=0.115 v(xdut.xcmult.errb)=0.129
+.ic v(outp)=0.0576 v(outn)=0.0576
++ v(xdut.xcmult.vg1a)=0.0003 v(xdut.xcmult.vg1b)=0.0003
++ v(xdut.xcmult.erra)=0.0339 v(xdut.xcmult.errb)=0.0339
++ v(xdut.xcmult.vtr)=0.310
 .ic v(outp2)=1.258 v(outn2)=1.258
 + v(xdut2.xcmult.vg1a)=0.0045 v(xdut2.xcmult.vg1b)=0.0045
 + v(xdut2.xcmult.erra)=0.446 v(xdut2.xcmult.errb)=0.446

@@ -21,10 +21,7 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * shunt carrying a light load, 5 mV across it at 50 mV common mode
-* At 1 or 2 mV the operating point with EN high failed every stepping method in one of the two
-* benches and fell back to the transient solver, which left the multiplier in a dead state.
-* 5 mV converges by dynamic gmin stepping in both, and the filter's own settling of this small
-* step stays small in the M1 and M5 gates.
+* The filter's own settling of this step shows in the M1 and M5 gates, so it is kept small.
 vshp shp 0 52.5m
 vshn shn 0 47.5m
 rinp shp inp 1k
@@ -51,11 +48,14 @@ set wr_vecnames
 let vs = @vdd[dc]
 
 * settled values first, at full supply with EN high and the presets open
-* (op takes a PWL source at its first point, so the ramps are flattened for it). Taken after
-* the transient, the same point fell back to the transient solver and landed on a dead state.
+* (dc takes a PWL source at its first point, so the ramps are flattened for it)
+* A direct operating point at this load (or at 1 or 2 mV) fell back to the transient solver in
+* some runs and landed on a dead state, while 20 mV converged by gmin stepping. So the load is
+* swept from 20 mV down to its 5 mV, each point starting from the one before, and the sweep's
+* last row is the settled point.
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
-op
+dc vshp 0.0675 0.0525 -0.0025
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)

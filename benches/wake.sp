@@ -25,10 +25,7 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * shunt carrying a light load, 5 mV across it at 50 mV common mode
-* At 1 or 2 mV the operating point with EN high failed every stepping method in one of the two
-* benches and fell back to the transient solver, which left the multiplier in a dead state.
-* 5 mV converges by dynamic gmin stepping in both, and the filter's own settling of this small
-* step stays small in the M1 and M5 gates.
+* The filter's own settling of this step shows in the M1 and M5 gates, so it is kept small.
 vshp shp 0 52.5m
 vshn shn 0 47.5m
 rinp shp inp 1k
@@ -48,10 +45,6 @@ csdo sdo 0 10p
 * The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
 * gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
 * in the filter bench and the multiplier's own benches.
-* Power-down leaves many nodes held only by leakage. Without a path of 1e15 ohm (1 fA per
-* volt) from every node to ground the wake transient ran away in the multiplier's hanging
-* leakage-copy chains after the EN edge.
-.option rshunt=1e15
 .option gmin=1e-15
 
 .control
@@ -60,15 +53,18 @@ set wr_vecnames
 let vs = @vdd[dc]
 
 * settled values first, at full supply with EN high and the presets open
-* (op takes a PWL source at its first point, so the ramps are flattened for it). Taken after
-* the transient, the same point fell back to the transient solver and landed on a dead state.
+* (dc takes a PWL source at its first point, so the ramps are flattened for it)
+* A direct operating point at this load (or at 1 or 2 mV) fell back to the transient solver in
+* some runs and landed on a dead state, while 20 mV converged by gmin stepping. So the load is
+* swept from 20 mV down to its 5 mV, each point starting from the one before, and the sweep's
+* last row is the settled point.
 alter @ven[dc] = $&vs
 alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vlvla[pwl] = [ 0 0.40 50u 0.40 ]
 alter @vlvlb[pwl] = [ 0 0.50 50u 0.50 ]
-op
+dc vshp 0.0675 0.0525 -0.0025
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)

@@ -2,7 +2,8 @@
 
 The deck writes NAME.txt (the transient: vcm, the gate nets g_* of the multiplier's bias
 devices, WAKE, READY, and en for wake or vdd for startup) and NAME_final.txt (the same nets
-and the supply from an operating point with EN high and the presets open). Gate nets are judged against the
+and the supply at EN high with the presets open, from a dc sweep whose last row is the
+settled point). Gate nets are judged against the
 voltage that moves the device current by 5% in subthreshold, vcm against 5 mV.
 """
 
@@ -80,9 +81,9 @@ def main(argv):
     # settled values taken at any other supply (a PWL source left at its first point) are void
     final = read_table(folder / f"{name}_final.txt", nets + ["supply"], min_rows=1)
     supply_set = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not abs(final["supply"][0] - supply_set) <= 1e-3 * supply_set:
-        raise MeasError(f"{name}_final.txt: operating point at {final['supply'][0]:.4g} V, not at {supply_set} V")
-    finals = {net: float(final[net][0]) for net in nets}
+    if not abs(final["supply"][-1] - supply_set) <= 1e-3 * supply_set:
+        raise MeasError(f"{name}_final.txt: operating point at {final['supply'][-1]:.4g} V, not at {supply_set} V")
+    finals = {net: float(final[net][-1]) for net in nets}
     tolerances = {net: VCM_TOLERANCE if net == "vcm" else gate_tolerance(temp) for net in nets}
 
     time = run["scale"]

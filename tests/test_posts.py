@@ -77,6 +77,29 @@ def test_wake_post_takes_the_slower_net(tmp_path, capsys, monkeypatch):
     assert printed["end_vs_op_band"] < 0.1
 
 
+def test_wake_post_takes_the_last_row_of_the_sweep(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time = np.linspace(0, 2e-3, 20001)
+    en, ready, wake, vcm, m1, out = wake_waves(time)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    # the sweep starts at a point off the settled one and ends on it
+    write(tmp_path / "wake_final.txt", FINAL_NAMES,
+          [[0, 1], [1.2, 1.2], [0.30, 0.45], [0.25, 0.22], [0.25, 0.22], [0.15, 0.19], [0.15, 0.19]])
+    assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["vcm_op_v"] == pytest.approx(0.45)
+    assert printed["op_dead"] == 0
+    assert printed["erra_final_v"] == pytest.approx(0.19)
+    # the same rows the other way round end on the dead point
+    write(tmp_path / "wake_final.txt", FINAL_NAMES,
+          [[0, 1], [1.2, 1.2], [0.45, 0.30], [0.22, 0.25], [0.22, 0.25], [0.19, 0.15], [0.19, 0.15]])
+    assert settle_post.main(["settle_post", "wake", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["vcm_op_v"] == pytest.approx(0.30)
+    assert printed["op_dead"] == 1
+
+
 def test_wake_post_reports_an_end_away_from_the_operating_point(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

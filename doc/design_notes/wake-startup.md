@@ -141,6 +141,12 @@ nodes of the sampler segments in cmult_output float with VTR parked at ground, a
 | EN edge of 1 us in the wake bench | timestep too small at 100.3 us | the slow edge through the EN buffers, a 100 ns edge runs | EN edges of 100 ns |
 | Benches with the logic cells (power, reset_after_vddl) with steps of 10 us, 2 us and 0.5 us | timestep too small at 396 to 479 us at tt | the Schmitt trigger flips on a ramp of 2.6 mV/us at the WAKE release while hundreds of logic nodes are held only by leakage | rshunt of 1e15 ohm on every node with a step of 0.2 us (reset_after_vddl) or 0.5 us (power, 2.582 uW at tt). At ss_1v08_0c reset_after_vddl still stops, at the TM edge where the logic powers up |
 | Settled values from a dc sweep of the supply with EN high | every step fell back to the transient operating point at ss | the same leakage-held nodes | abandoned |
+| WAKE release with the old driver (1u/0.13u and 0.5u/0.13u, no capacitance) | startup stopped at 413 us at tt, timestep too small | the Schmitt trigger flips in ns under a 0.5 us step and the Newton iterate on WAKE ran to 18 V, then to NaN (no voltage limiting in the kit's OSDI models) | 0.2 pF on DONE, 0.3 pF on WAKE, 0.15u/4u pull-down: startup runs to its end at tt |
+| Start-up pull on VBP, eight VBN units switched by VRDYB until READY | startup stopped at 29.5 us and wake at 107.6 us at tt | the runaways moved to the gm_feedback load stacks and to the hanging chains of cmult_adapt | removed |
+| 50 fF on the load-stack midpoints of gm_input and gm_feedback | wake passed 129.8 us once, then ran away at 133.8 us in the sampler chains; the operating point with EN high fell back at 5 and 10 mV | the runaway only moves to the next weak node, and the operating point is sensitive to any change | removed |
+| Every rhigh an ideal resistor (debugging only) | wake and startup ran to their ends at tt | not established; the runaways start at MOS nodes | not a design change |
+| Settled operating point after the transient, with abstol 1e-15 and vntol 1e-8 | fell back to the transient solver at tt in wake and startup, dead state (node at 0.058 V) | | operating point first, default tolerances, gmin of 1 fS, 5 mV input: converges by dynamic gmin stepping in startup (node at 0.456 V) |
+| Operating point with EN high at 1 mV and 2 mV of input | fell back in one bench or the other | convergence of the gmin steps depends on small details of the circuit and stimulus | 5 mV |
 | Settled operating point at tt with the default tolerances, after a transient from power-down | 7.3 mV below the transient's end on the M1 gates, although the transient was flat to 30 uV/ms | not established, the same point came out of an operating point with tight tolerances before the transient | with tight tolerances after the transient from zero supply the gap is 0.07 mV, which may be luck with the present multiplier |
 
 The rshunt path (1 fA per volt) is kept only in the benches that needed it (wake, thd, power,
@@ -185,23 +191,28 @@ LD_PRELOAD=build/nan_trace.so ngspice -b run.sp`) gave:
 |---|---|---|---|
 | wake, tt | 129.81 us, 0.5 us step | BA and BB in gm_feedback (3.6 V), then GA, FA and the multiplier's CAA | PSP of xmfnoff in cmult_adapt and xenbn in wake, at -1.1e8 V and -6.4e7 V |
 | startup, tt | 413.2 us, at the WAKE release | WAKE (18 V), then the VTR follower's diodes and the Schmitt trigger | PSP |
-| startup with the boosted VBP line below, tt | 29.5 us, supply at 0.7 V | LMA and LMB in gm_feedback (-19 V) | PSP |
+| startup with a start-up pull on VBP (see the attempts), tt | 29.5 us, supply at 0.7 V | LMA and LMB in gm_feedback (-19 V) | PSP |
 | wake without rshunt, tt | 107.6 us | the hanging leakage-copy chains in cmult_adapt (sra, srb) | PSP |
+| wake with load-stack capacitors, operating point first, tt | 133.8 us | the input sampler chains of cmult_core (SNA, SNB side) and the rectifier node vx in cmult_adapt (10.9 V) | PSP |
 
-The runs away start at nodes that have almost no capacitance and sit between two subthreshold
+The runaways start at nodes that have almost no capacitance and sit between two subthreshold
 devices: the midpoints of two-unit load stacks, the hanging chains, and WAKE while the Schmitt
 trigger flips in a few ns under a 0.5 us step. As a debugging experiment, every rhigh was replaced by an
 ideal resistor, and both transients then finished. The runaways do not start at the resistors,
 though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
 
-Two changes in the circuit remove the runaways found so far:
+The WAKE release is now spread over about a microsecond: 0.2 pF on DONE, 0.3 pF on WAKE and a
+weak pull-down (0.15u/4u) in the WAKE driver. The preset switches of one side still see one
+edge, and the driver's off-state leakage in power-down is lower than before. With it the
+startup transient runs through the release and to its end at tt.
 
-- The WAKE release is spread over about a microsecond: 0.2 pF on DONE, 0.3 pF on WAKE and a
-  weak pull-down (0.15u/4u) in the WAKE driver. The preset switches of one side still see one
-  edge. This also lowers the driver's off-state leakage in power-down.
-- The load-stack midpoints BA, BB (gm_input and gm_feedback) and LMA, LMB (gm_feedback) get
-  50 fF of cap_cmim each to VDD. They carry DC only, so the filter does not see them.
-
-With these the wake and startup transients run to their end at tt. Whether other nodes of the
-same kind run away at other corners or with other stimuli is not shown; each new failure can be
-located with the same preload in a minute or two.
+The runaways inside the blocks were not removed. 50 fF of cap_cmim on BA, BB, LMA and LMB let
+the wake transient pass 129.8 us once, but the next run of the same bench (with its operating
+point taken first) ran away at 133.8 us in the input sampler chains of cmult_core and in the
+rectifier of cmult_adapt, and with the capacitors the operating point with EN high fell back to
+the transient solver at 5 and 10 mV of input in the startup bench. They were taken out again.
+The nodes that run away are the internal nodes of long subthreshold stacks while their gate
+lines are still coming up (VBP falls over about 40 us after EN, VTR rises over about 30 us), so
+the lasting cure is in those blocks: stack nodes that keep some capacitance, and gate lines that
+come up together. Whether a given power-up transient finishes is a matter of its exact
+trajectory until then, so one finished run says little about the next.
