@@ -194,10 +194,12 @@ LD_PRELOAD=build/nan_trace.so ngspice -b run.sp`) gave:
 | startup with a start-up pull on VBP (see the attempts), tt | 29.5 us, supply at 0.7 V | LMA and LMB in gm_feedback (-19 V) | PSP |
 | wake without rshunt, tt | 107.6 us | the hanging leakage-copy chains in cmult_adapt (sra, srb) | PSP |
 | wake with load-stack capacitors, operating point first, tt | 133.8 us | the input sampler chains of cmult_core (SNA, SNB side) and the rectifier node vx in cmult_adapt (10.9 V) | PSP |
+| dead_state, tt | 6.9 us | BB in gm_feedback of the copy started high, then the M1 drains of its multiplier | PSP |
+| thd, ss_1v08_0c | 115.7 us | CAB, the feed node under the follower cascode in cmult_core (7.6 V) | PSP |
 
 The runaways start at nodes that have almost no capacitance and sit between two subthreshold
-devices: the midpoints of two-unit load stacks, the hanging chains, and WAKE while the Schmitt
-trigger flips in a few ns under a 0.5 us step. As a debugging experiment, every rhigh was replaced by an
+devices: the midpoints of two-unit load stacks, cascode source nodes, the hanging chains, and
+WAKE while the Schmitt trigger flips in a few ns under a 0.5 us step. As a debugging experiment, every rhigh was replaced by an
 ideal resistor, and both transients then finished. The runaways do not start at the resistors,
 though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
 
@@ -216,3 +218,56 @@ lines are still coming up (VBP falls over about 40 us after EN, VTR rises over a
 the lasting cure is in those blocks: stack nodes that keep some capacitance, and gate lines that
 come up together. Whether a given power-up transient finishes is a matter of its exact
 trajectory until then, so one finished run says little about the next.
+
+## The settled point
+
+The settled values of wake and startup are now taken before the transient, and from a dc sweep
+rather than a plain operating point. With EN high at full supply the load across the bench
+shunt is swept from 20 mV down to the bench's 5 mV, each point starting from the one before,
+and the last row is the settled point. The first point converges by dynamic gmin stepping, the
+rest follow by plain Newton steps, and none needs the transient fallback at tt. A plain operating
+point at 1, 2, 5 or 10 mV converged in some runs and fell back in others after changes as small
+as a few added capacitors, and every fallback landed on the low dead state (node at 0.058 V, M1
+gates at 0.3 mV, ERRA at 34 mV). The benches also take gmin of 1 fS, as the filter bench does,
+and the wake bench no longer needs rshunt. The power bench's operating point converges by
+dynamic gmin stepping at 5 mV.
+
+## Figures with the QFG multiplier
+
+From `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`, run on
+2026-12-24 with the circuits as committed here. "Stops" means timestep too small after a NaN.
+
+| Figure | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| wake transient | to its end | to its end | to its end |
+| settled point of wake (node common mode), V | 0.4558 | 0.1326, fell back (dead) | 0.4557 |
+| READY after EN (wake), us | 31.9 | 36.3 | 27.3 |
+| fixed hold after READY (wake), us | 357.3 | 384.6 | 429.7 |
+| WAKE release after EN (wake), us | 389.2 | 420.9 | 456.9 |
+| M1 current change from the release to the settled point (wake), % | 16.6 | no figure (dead point) | 2.4e5 (M1 gates at the rail) |
+| ERRA at the release and settled (wake), V | 0.1807, 0.1832 | 0.2709, no figure | 0.0886, 0.0961 |
+| largest gap of the run's end to the settled point (wake), mV | 4.4 (ERRA) | no figure | 3.0 |
+| wake_us, the row's figure | not settled | not settled | not settled |
+| startup transient | to its end | stops at 341 us | STARTUP_FF |
+| WAKE release after the supply is up (startup), us | 366.4 | | |
+| M1 current change from the release to the settled point (startup), % | 19.6 | | |
+| largest gap of the run's end to the settled point (startup), mV | 6.4 (ERRA) | | |
+| filter gain, fc | 5.047, 102.4 Hz | stops at 23.1 us | 5.13, 674 Hz |
+| thd | not run | stops at 115.7 us | stops at 124.4 us |
+| active power (power), uW | 2.135 | not run | not run |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 | RESET_SS | RESET_FF |
+| VDDL at the RSTN release, % of VDD | 100.0 | | |
+| highest RSTN before VDDL reaches 90%, V | 0.032 | | |
+| dead_state | stops at 6.9 us | DEAD_SS | DEAD_FF |
+| pdown, nA | not run | not run | PDOWN_FF |
+
+At tt the settled point is the working point and the transients end near it, but neither wake
+nor startup settles within the 1.6 ms run. At the release the M1 gates of the two sides are
+1.1 mV and 0.2 mV off their settled values (wake), and the gap closes by only about 0.05 mV per
+0.2 ms. After the release ERRA and ERRB first rise together by about 3 mV, which is the M1
+error passed on by the K path (finding N4), and then drift apart by about 2 mV per ms. The
+M1 idle is still 16 to 20% off when the presets open, against the 0.5% that N4 asks for, so
+the hold is not the limit: the multiplier's M1 idle takes longer than the run to settle after
+the excursions of the hold (the M1 gates swing to 0.83 V 50 us after EN, to 0 V at 100 us,
+and are back near 0.21 V at 200 us). At ss_1v08_0c the multiplier has no working operating point of its own, and at
+ff_1v32_70c its M1 gates sit at the rail, both as in the multiplier's notes.
