@@ -142,6 +142,9 @@ nodes of the sampler segments in cmult_output float with VTR parked at ground, a
 | Benches with the logic cells (power, reset_after_vddl) with steps of 10 us, 2 us and 0.5 us | timestep too small at 396 to 479 us at tt | the Schmitt trigger flips on a ramp of 2.6 mV/us at the WAKE release while hundreds of logic nodes are held only by leakage | rshunt of 1e15 ohm on every node with a step of 0.2 us (reset_after_vddl) or 0.5 us (power, 2.582 uW at tt). At ss_1v08_0c reset_after_vddl still stops, at the TM edge where the logic powers up |
 | Settled values from a dc sweep of the supply with EN high | every step fell back to the transient operating point at ss | the same leakage-held nodes | abandoned |
 | WAKE release with the old driver (1u/0.13u and 0.5u/0.13u, no capacitance) | startup stopped at 413 us at tt, timestep too small | the Schmitt trigger flips in ns under a 0.5 us step and the Newton iterate on WAKE ran to 18 V, then to NaN (no voltage limiting in the kit's OSDI models) | 0.2 pF on DONE, 0.3 pF on WAKE, 0.15u/4u pull-down: startup runs to its end at tt |
+| WAKE pull-down of one 0.15u/4u NMOS | pdown 103.51 nA at ff_1v32_70c (101.96 nA before) | the long off device leaks more in power-down; not analysed further | stack of two minimum NMOS |
+| WAKE pull-down of two minimum NMOS in series, no resistor | pdown 101.53 nA, but startup stopped at 413.2 us at tt | the release took tens of ns and the iterate on WAKE ran away again | four rhigh unit segments in series with the stack: startup runs to its end, pdown 101.53 nA |
+| 50 fF on the load-stack midpoints, with the settled point from the load sweep | dead_state still stops at 7.1 us at tt, thd at 115.7 us at ss_1v08_0c, wake unchanged at tt | the runaways there start elsewhere (the copy started high, CAB) | not kept |
 | Start-up pull on VBP, eight VBN units switched by VRDYB until READY | startup stopped at 29.5 us and wake at 107.6 us at tt | the runaways moved to the gm_feedback load stacks and to the hanging chains of cmult_adapt | removed |
 | 50 fF on the load-stack midpoints of gm_input and gm_feedback | wake passed 129.8 us once, then ran away at 133.8 us in the sampler chains; the operating point with EN high fell back at 5 and 10 mV | the runaway only moves to the next weak node, and the operating point is sensitive to any change | removed |
 | Every rhigh an ideal resistor (debugging only) | wake and startup ran to their ends at tt | not established; the runaways start at MOS nodes | not a design change |
@@ -203,10 +206,14 @@ WAKE while the Schmitt trigger flips in a few ns under a 0.5 us step. As a debug
 ideal resistor, and both transients then finished. The runaways do not start at the resistors,
 though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
 
-The WAKE release is now spread over about a microsecond: 0.2 pF on DONE, 0.3 pF on WAKE and a
-weak pull-down (0.15u/4u) in the WAKE driver. The preset switches of one side still see one
-edge, and the driver's off-state leakage in power-down is lower than before. With it the
-startup transient runs through the release and to its end at tt.
+The WAKE release is now spread over about a microsecond: 0.2 pF on DONE, and the WAKE
+pull-down runs from 0.3 pF on WAKE through four rhigh unit segments (about 1 Mohm) and a stack
+of two minimum NMOS. The preset switches of one side still see one edge. With it the startup
+transient runs through the release and to its end at tt. A single 0.15u/4u NMOS as the weak
+pull-down did the same, but raised pdown at ff_1v32_70c from 101.96 nA to 103.51 nA, and the
+stack without the resistor kept pdown at 101.53 nA but released within tens of ns, and the
+startup transient ran away on WAKE again at 413 us. With the final driver pdown reads
+101.53 nA at ff_1v32_70c.
 
 The runaways inside the blocks were not removed. 50 fF of cap_cmim on BA, BB, LMA and LMB let
 the wake transient pass 129.8 us once, but the next run of the same bench (with its operating
@@ -235,7 +242,10 @@ dynamic gmin stepping at 5 mV.
 ## Figures with the QFG multiplier
 
 From `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`, run on
-2026-12-24 with the circuits as committed here. "Stops" means timestep too small after a NaN.
+2026-12-24. "Stops" means timestep too small after a NaN. Every run in this table except pdown
+used the single 0.15u/4u pull-down for WAKE, the version before the final driver, and the tt
+filter run also had the load-stack capacitors in. The runs with the final driver are listed
+after the table.
 
 | Figure | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|
@@ -248,18 +258,25 @@ From `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`, r
 | ERRA at the release and settled (wake), V | 0.1807, 0.1832 | 0.2709, no figure | 0.0886, 0.0961 |
 | largest gap of the run's end to the settled point (wake), mV | 4.4 (ERRA) | no figure | 3.0 |
 | wake_us, the row's figure | not settled | not settled | not settled |
-| startup transient | to its end | stops at 341 us | STARTUP_FF |
-| WAKE release after the supply is up (startup), us | 366.4 | | |
-| M1 current change from the release to the settled point (startup), % | 19.6 | | |
-| largest gap of the run's end to the settled point (startup), mV | 6.4 (ERRA) | | |
+| startup transient | to its end | stops at 341 us | to its end |
+| settled point of startup (node common mode), V | 0.4558 | | 0.4557 |
+| WAKE release after the supply is up (startup), us | 366.4 | | 376.1 |
+| M1 current change from the release to the settled point (startup), % | 19.6 | | 2.4e5 (M1 gates at the rail) |
+| largest gap of the run's end to the settled point (startup), mV | 6.4 (ERRA) | | 1.4 |
+| settle_us, the row's figure | not settled | | 1540 |
 | filter gain, fc | 5.047, 102.4 Hz | stops at 23.1 us | 5.13, 674 Hz |
 | thd | not run | stops at 115.7 us | stops at 124.4 us |
 | active power (power), uW | 2.135 | not run | not run |
-| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 | RESET_SS | RESET_FF |
-| VDDL at the RSTN release, % of VDD | 100.0 | | |
-| highest RSTN before VDDL reaches 90%, V | 0.032 | | |
-| dead_state | stops at 6.9 us | DEAD_SS | DEAD_FF |
-| pdown, nA | not run | not run | PDOWN_FF |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 | stops at 650.1 us, at the TM edge | 18.2 |
+| VDDL at the RSTN release, % of VDD | 100.0 | | 100.0 |
+| highest RSTN before VDDL reaches 90%, V | 0.032 | | 0.043 |
+| dead_state | stops at 6.9 us | stops at 23.3 us | not run |
+| pdown, nA | not run | not run | 101.53 (final driver) |
+
+With the final WAKE driver (the same command, 2026-12-24), the startup transient at tt runs to
+its end with the release 366.6 us after the supply is up, but in that run the first point of
+the load sweep failed every stepping method and the settled point fell back to the low dead
+state (node at 0.058 V). WAKE_FINAL pdown at ff_1v32_70c reads 101.53 nA.
 
 At tt the settled point is the working point and the transients end near it, but neither wake
 nor startup settles within the 1.6 ms run. At the release the M1 gates of the two sides are
