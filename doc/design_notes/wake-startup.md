@@ -104,6 +104,9 @@ dead state. At ff_1v32_70c the held operating point failed altogether.
 
 ## Operating points
 
+This section is about the first multiplier. How the settled point is taken now is under The
+settled point below.
+
 With the present multiplier the operating point of the whole circuit with EN high mostly needs
 ngspice's transient fallback, and then lands on a dead state. The benches therefore start where
 the operating point is easy and let EN rise in the transient. The table gives how the
@@ -143,7 +146,10 @@ nodes of the sampler segments in cmult_output float with VTR parked at ground, a
 | Settled values from a dc sweep of the supply with EN high | every step fell back to the transient operating point at ss | the same leakage-held nodes | abandoned |
 | WAKE release with the old driver (1u/0.13u and 0.5u/0.13u, no capacitance) | startup stopped at 413 us at tt, timestep too small | the Schmitt trigger flips in ns under a 0.5 us step and the Newton iterate on WAKE ran to 18 V, then to NaN (no voltage limiting in the kit's OSDI models) | 0.2 pF on DONE, 0.3 pF on WAKE, 0.15u/4u pull-down: startup runs to its end at tt |
 | WAKE pull-down of one 0.15u/4u NMOS | pdown 103.51 nA at ff_1v32_70c (101.96 nA before) | the long off device leaks more in power-down; not analysed further | stack of two minimum NMOS |
-| WAKE pull-down of two minimum NMOS in series, no resistor | pdown 101.53 nA, but startup stopped at 413.2 us at tt | the release took tens of ns and the iterate on WAKE ran away again | four rhigh unit segments in series with the stack: startup runs to its end, pdown 101.53 nA |
+| WAKE pull-down of two minimum NMOS in series on 0.3 pF | pdown 101.53 nA, but startup stopped at 413.2 us at tt | the release took tens of ns and the iterate on WAKE ran away again | |
+| The same stack behind four rhigh unit segments (about 1 Mohm) | pdown 101.53 nA, startup ran to its end, but the first point of the load sweep failed every stepping method in wake and in startup (dead state) | not established | |
+| Two 0.15u/1u NMOS in series on 0.3 pF | pdown 103.03 nA, startup stopped at 60.5 us at tt | | |
+| Two minimum NMOS in series on 4 pF | startup runs to its end at tt with its settled point on the working state | | kept |
 | 50 fF on the load-stack midpoints, with the settled point from the load sweep | dead_state still stops at 7.1 us at tt, thd at 115.7 us at ss_1v08_0c, wake unchanged at tt | the runaways there start elsewhere (the copy started high, CAB) | not kept |
 | Start-up pull on VBP, eight VBN units switched by VRDYB until READY | startup stopped at 29.5 us and wake at 107.6 us at tt | the runaways moved to the gm_feedback load stacks and to the hanging chains of cmult_adapt | removed |
 | 50 fF on the load-stack midpoints of gm_input and gm_feedback | wake passed 129.8 us once, then ran away at 133.8 us in the sampler chains; the operating point with EN high fell back at 5 and 10 mV | the runaway only moves to the next weak node, and the operating point is sensitive to any change | removed |
@@ -170,7 +176,9 @@ long one replaced) and 5.38 nA at tt (before the VDDLOK delay).
 
 With the QFG multiplier in place, the power-up version of the filter bench stopped with timestep too small at 69 us (`signoff sim signoff/tidmul.toml filter --corner tt`, 2026-12-24). The filter bench therefore starts again from its operating point with EN high, on the PMOS bench reference and with the -2 A to +2 A step. That operating point now converges by dynamic gmin stepping, because the comparator resets from RSTN and the multiplier has no latch `.ic` to fight. It gives a gain of 5.047 and fc of 102.4 Hz at tt. The wake, thd and dead-state benches still power up inside the transient and stop the same way (signoff/pending, power_up_transients).
 
-WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier.
+WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier. With the WAKE driver
+of the NaN section below (two minimum NMOS in series and capacitors, which leak nothing) it
+reads 101.53 nA (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c`, 2026-12-24).
 
 ## The NaN in the power-up transients
 
@@ -202,18 +210,18 @@ LD_PRELOAD=build/nan_trace.so ngspice -b run.sp`) gave:
 
 The runaways start at nodes that have almost no capacitance and sit between two subthreshold
 devices: the midpoints of two-unit load stacks, cascode source nodes, the hanging chains, and
-WAKE while the Schmitt trigger flips in a few ns under a 0.5 us step. As a debugging experiment, every rhigh was replaced by an
-ideal resistor, and both transients then finished. The runaways do not start at the resistors,
+WAKE while the Schmitt trigger flips in a few ns under a 0.5 us step. As a debugging
+experiment, every rhigh was replaced by an ideal resistor, and both transients then finished. The runaways do not start at the resistors,
 though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
 
-The WAKE release is now spread over about a microsecond: 0.2 pF on DONE, and the WAKE
-pull-down runs from 0.3 pF on WAKE through four rhigh unit segments (about 1 Mohm) and a stack
-of two minimum NMOS. The preset switches of one side still see one edge. With it the startup
-transient runs through the release and to its end at tt. A single 0.15u/4u NMOS as the weak
-pull-down did the same, but raised pdown at ff_1v32_70c from 101.96 nA to 103.51 nA, and the
-stack without the resistor kept pdown at 101.53 nA but released within tens of ns, and the
-startup transient ran away on WAKE again at 413 us. With the final driver pdown reads
-101.53 nA at ff_1v32_70c.
+The WAKE release is now spread out: 0.2 pF on DONE slows the Schmitt trigger's flip, and WAKE
+falls from 4 pF through a stack of two minimum NMOS, in about 0.2 us. The preset switches of
+one side still see one edge. With it the startup transient runs through the release and to its
+end at tt. The driver took several tries, because the power-down current at ff_1v32_70c moved
+with it (see the attempts): a weak long NMOS on 0.3 pF raised pdown by 1 to 1.5 nA, the
+minimum stack on 0.3 pF released within tens of ns and the transient ran away on WAKE again,
+and a 1 Mohm rhigh string in series with that stack kept pdown but the settled point of both
+benches then fell back to the transient solver. With the final driver pdown reads 101.53 nA.
 
 The runaways inside the blocks were not removed. 50 fF of cap_cmim on BA, BB, LMA and LMB let
 the wake transient pass 129.8 us once, but the next run of the same bench (with its operating
@@ -232,11 +240,12 @@ The settled values of wake and startup are now taken before the transient, and f
 rather than a plain operating point. With EN high at full supply the load across the bench
 shunt is swept from 20 mV down to the bench's 5 mV, each point starting from the one before,
 and the last row is the settled point. The first point converges by dynamic gmin stepping, the
-rest follow by plain Newton steps, and none needs the transient fallback at tt. A plain operating
+rest follow by plain Newton steps, and none needs the transient fallback at tt or ff_1v32_70c.
+At ss_1v08_0c the first point fell back. A plain operating
 point at 1, 2, 5 or 10 mV converged in some runs and fell back in others after changes as small
 as a few added capacitors, and every fallback landed on the low dead state (node at 0.058 V, M1
 gates at 0.3 mV, ERRA at 34 mV). The benches also take gmin of 1 fS, as the filter bench does,
-and the wake bench no longer needs rshunt. The power bench's operating point converges by
+and the wake bench runs without rshunt. The power bench's operating point converges by
 dynamic gmin stepping at 5 mV.
 
 ## Figures with the QFG multiplier
@@ -273,10 +282,14 @@ after the table.
 | dead_state | stops at 6.9 us | stops at 23.3 us | not run |
 | pdown, nA | not run | not run | 101.53 (final driver) |
 
-With the final WAKE driver (the same command, 2026-12-24), the startup transient at tt runs to
-its end with the release 366.6 us after the supply is up, but in that run the first point of
-the load sweep failed every stepping method and the settled point fell back to the low dead
-state (node at 0.058 V). WAKE_FINAL pdown at ff_1v32_70c reads 101.53 nA.
+With the final WAKE driver (the same command, 2026-12-24) the startup bench at tt runs to its
+end with its settled point on the working state (node at 0.4558 V, converged by dynamic gmin
+stepping): release 366.4 us after the supply is up, M1 current 18.1% off at the release, ERRA
+6.3 mV from its settled value at the end, not settled in the run. The wake bench's settled
+point also converges on the working state, but its transient stopped at 129.8 us, where the
+runaway starts at BA and BB of gm_feedback (the first row of the trace table). The filter reads
+a gain of 5.047 and fc of 102.4 Hz at tt, its operating point converging by dynamic gmin
+stepping.
 
 At tt the settled point is the working point and the transients end near it, but neither wake
 nor startup settles within the 1.6 ms run. At the release the M1 gates of the two sides are
@@ -286,5 +299,6 @@ error passed on by the K path (finding N4), and then drift apart by about 2 mV p
 M1 idle is still 16 to 20% off when the presets open, against the 0.5% that N4 asks for, so
 the hold is not the limit: the multiplier's M1 idle takes longer than the run to settle after
 the excursions of the hold (the M1 gates swing to 0.83 V 50 us after EN, to 0 V at 100 us,
-and are back near 0.21 V at 200 us). At ss_1v08_0c the multiplier has no working operating point of its own, and at
-ff_1v32_70c its M1 gates sit at the rail, both as in the multiplier's notes.
+and are back near 0.21 V at 200 us). At ss_1v08_0c the multiplier has no working operating
+point of its own, and at ff_1v32_70c its M1 gates sit at the rail, both as in the multiplier's
+notes.
