@@ -85,7 +85,7 @@ XSTFN STNM DONE VDD VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u 
 * The flip is regenerative and would otherwise take a few ns. The transient's Newton steps
 * cannot follow an edge that fast from 0.5 us steps, and with the kit's MOS model (no voltage
 * limiting) a diverging step ends in NaN, so DONE and WAKE get capacitance that spreads the
-* release over about a microsecond.
+* release over a few hundred ns.
 XDONEC DONE VSS cap_cmim w=11.5u l=11.5u  ; 0.2 pF, no gate leakage
 
 * WAKE driver
