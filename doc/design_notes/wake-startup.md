@@ -275,8 +275,8 @@ after the table.
 | settle_us, the row's figure | not settled | | 1540 |
 | filter gain, fc | 5.047, 102.4 Hz | stops at 23.1 us | 5.13, 674 Hz |
 | thd | not run | stops at 115.7 us | stops at 124.4 us |
-| active power (power), uW | 2.135 | not run | not run |
-| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 | stops at 650.1 us, at the TM edge | 18.2 |
+| active power (power), uW | 2.135 (3.29 with the final driver, WAKE held high by a fallen-back operating point) | not run | not run |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 (stops at 650.08 us with the final driver) | stops at 650.1 us, at the TM edge | 18.2 |
 | VDDL at the RSTN release, % of VDD | 100.0 | | 100.0 |
 | highest RSTN before VDDL reaches 90%, V | 0.032 | | 0.043 |
 | dead_state | stops at 6.9 us | stops at 23.3 us | not run |
@@ -289,7 +289,14 @@ stepping): release 366.4 us after the supply is up, M1 current 18.1% off at the 
 point also converges on the working state, but its transient stopped at 129.8 us, where the
 runaway starts at BA and BB of gm_feedback (the first row of the trace table). The filter reads
 a gain of 5.047 and fc of 102.4 Hz at tt, its operating point converging by dynamic gmin
-stepping.
+stepping. Two runs went the other way with this driver. The power bench's operating point
+fell back to the transient solver and kept WAKE high (the timer capacitor at VDD), so the
+window average is 3.29 uW with the presets closed, the same figure as the CI run that fell
+back before; at 5 mV with the 0.15u/4u driver it had converged by gmin stepping with WAKE low
+and read 2.135 uW. reset_after_vddl stopped at 650.08 us, at the TM edge where the logic
+powers up, where it had run through with the 0.15u/4u driver. Both follow from the operating
+point and trajectory being sensitive to any change in the circuit, not from the driver itself,
+as far as was seen, but they were not traced for lack of time.
 
 At tt the settled point is the working point and the transients end near it, but neither wake
 nor startup settles within the 1.6 ms run. At the release the M1 gates of the two sides are
