@@ -24,9 +24,10 @@ iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt carrying a light load, 1 mV across it at 50 mV common mode
-vshp shp 0 50.5m
-vshn shn 0 49.5m
+* shunt carrying a light load, 5 mV across it at 50 mV common mode
+* The filter's own settling of this step shows in the M1 and M5 gates, so it is kept small.
+vshp shp 0 52.5m
+vshn shn 0 47.5m
 rinp shp inp 1k
 rinn shn inn 1k
 
@@ -41,16 +42,46 @@ rsdol sdol 0 1meg
 csdo sdo 0 10p
 
 
-* Power-down leaves many nodes held only by leakage, and the transient stalls at ss_1v08_0c
-* after the EN edge unless every node has a path of 1e15 ohm (1 fA per volt) to ground and the
-* step is held to 0.5 us.
-.option rshunt=1e15
+* The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default
+* gmin of 1 pS across each of their junctions would carry more than that, so gmin is 1 fS as
+* in the filter bench and the multiplier's own benches.
+.option gmin=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
 let vs = @vdd[dc]
 
+* settled values first, at full supply with EN high and the presets open
+* (dc takes a PWL source at its first point, so the ramps are flattened for it)
+* A direct operating point at this load (or at 1 or 2 mV) fell back to the transient solver in
+* some runs and landed on a dead state, while 20 mV converged by gmin stepping. So the load is
+* swept from 20 mV down to its 5 mV, each point starting from the one before, and the sweep's
+* last row is the settled point.
+alter @ven[dc] = $&vs
+alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
+alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
+alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
+alter @vlvla[pwl] = [ 0 0.40 50u 0.40 ]
+alter @vlvlb[pwl] = [ 0 0.50 50u 0.50 ]
+dc vshp 0.0675 0.0525 -0.0025
+let supply = v(vdd)
+let vcm = (v(outp) + v(outn))/2
+let g_vbn = v(xdut.vbn)
+let g_vbp = v(xdut.vbp)
+let g_m1a = v(xdut.xcmult.vg1a)
+let g_m1b = v(xdut.xcmult.vg1b)
+let g_m5a = v(xdut.xcmult.erra)
+let g_m5b = v(xdut.xcmult.errb)
+wrdata wake_final.txt supply vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
+
+* supply ramp with EN low, EN rising at 100 us
+alter @ven[dc] = 0
+alter @ven[pwl] = [ 0 0 100u 0 100.1u $&vs ]
+alter @vdd[pwl] = [ 0 0 50u $&vs ]
+alter @vddref[pwl] = [ 0 0 50u $&vs ]
+alter @vlvla[pwl] = [ 0 0 50u 0.40 ]
+alter @vlvlb[pwl] = [ 0 0 50u 0.50 ]
 save v(vdd) v(en) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
 + v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
 tran 2u 1.6m 0 0.5u
@@ -65,28 +96,5 @@ let g_m5b = v(xdut.xcmult.errb)
 let wake = v(xdut.wake)
 let ready = v(xdut.ready)
 wrdata wake.txt en vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b wake ready
-
-* settled values with EN high and the presets open
-* (op takes a PWL source at its first point, so the ramps are flattened for it)
-alter @ven[dc] = $&vs
-alter @ven[pwl] = [ 0 $&vs 100u $&vs ]
-alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
-alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
-alter @vlvla[pwl] = [ 0 0.40 50u 0.40 ]
-alter @vlvlb[pwl] = [ 0 0.50 50u 0.50 ]
-* Subthreshold nodes carry pA, so with the default 1 pA current tolerance this point stops short
-* on high-impedance nodes and loses its way between the gmin steps. The transient is already
-* done, because it stalls on its edges with these tolerances.
-option abstol=1e-15 vntol=1e-8
-op
-let supply = v(vdd)
-let vcm = (v(outp) + v(outn))/2
-let g_vbn = v(xdut.vbn)
-let g_vbp = v(xdut.vbp)
-let g_m1a = v(xdut.xcmult.vg1a)
-let g_m1b = v(xdut.xcmult.vg1b)
-let g_m5a = v(xdut.xcmult.erra)
-let g_m5b = v(xdut.xcmult.errb)
-wrdata wake_final.txt supply vcm g_vbn g_vbp g_m1a g_m1b g_m5a g_m5b
 .endc
 .end

@@ -104,6 +104,9 @@ dead state. At ff_1v32_70c the held operating point failed altogether.
 
 ## Operating points
 
+This section is about the first multiplier. How the settled point is taken now is under The
+settled point below.
+
 With the present multiplier the operating point of the whole circuit with EN high mostly needs
 ngspice's transient fallback, and then lands on a dead state. The benches therefore start where
 the operating point is easy and let EN rise in the transient. The table gives how the
@@ -141,6 +144,18 @@ nodes of the sampler segments in cmult_output float with VTR parked at ground, a
 | EN edge of 1 us in the wake bench | timestep too small at 100.3 us | the slow edge through the EN buffers, a 100 ns edge runs | EN edges of 100 ns |
 | Benches with the logic cells (power, reset_after_vddl) with steps of 10 us, 2 us and 0.5 us | timestep too small at 396 to 479 us at tt | the Schmitt trigger flips on a ramp of 2.6 mV/us at the WAKE release while hundreds of logic nodes are held only by leakage | rshunt of 1e15 ohm on every node with a step of 0.2 us (reset_after_vddl) or 0.5 us (power, 2.582 uW at tt). At ss_1v08_0c reset_after_vddl still stops, at the TM edge where the logic powers up |
 | Settled values from a dc sweep of the supply with EN high | every step fell back to the transient operating point at ss | the same leakage-held nodes | abandoned |
+| WAKE release with the old driver (1u/0.13u and 0.5u/0.13u, no capacitance) | startup stopped at 413 us at tt, timestep too small | the Schmitt trigger flips in ns under a 0.5 us step and the Newton iterate on WAKE ran to 18 V, then to NaN (no voltage limiting in the kit's OSDI models) | 0.2 pF on DONE, 0.3 pF on WAKE, 0.15u/4u pull-down: startup runs to its end at tt |
+| WAKE pull-down of one 0.15u/4u NMOS | pdown 103.51 nA at ff_1v32_70c (101.96 nA before) | the long off device leaks more in power-down; not analysed further | stack of two minimum NMOS |
+| WAKE pull-down of two minimum NMOS in series on 0.3 pF | pdown 101.53 nA, but startup stopped at 413.2 us at tt | the release took tens of ns and the iterate on WAKE ran away again | |
+| The same stack behind four rhigh unit segments (about 1 Mohm) | pdown 101.53 nA, startup ran to its end, but the first point of the load sweep failed every stepping method in wake and in startup (dead state) | not established | |
+| Two 0.15u/1u NMOS in series on 0.3 pF | pdown 103.03 nA, startup stopped at 60.5 us at tt | | |
+| Two minimum NMOS in series on 4 pF | startup runs to its end at tt with its settled point on the working state | | kept |
+| 50 fF on the load-stack midpoints, with the settled point from the load sweep | dead_state still stops at 7.1 us at tt, thd at 115.7 us at ss_1v08_0c, wake unchanged at tt | the runaways there start elsewhere (the copy started high, CAB) | not kept |
+| Start-up pull on VBP, eight VBN units switched by VRDYB until READY | startup stopped at 29.5 us and wake at 107.6 us at tt | the runaways moved to the gm_feedback load stacks and to the hanging chains of cmult_adapt | removed |
+| 50 fF on the load-stack midpoints of gm_input and gm_feedback | wake passed 129.8 us once, then ran away at 133.8 us in the sampler chains; the operating point with EN high fell back at 5 and 10 mV | the runaway only moves to the next weak node, and the operating point is sensitive to any change | removed |
+| Every rhigh an ideal resistor (debugging only) | wake and startup ran to their ends at tt | not established; the runaways start at MOS nodes | not a design change |
+| Settled operating point after the transient, with abstol 1e-15 and vntol 1e-8 | fell back to the transient solver at tt in wake and startup, dead state (node at 0.058 V) | | operating point first, default tolerances, gmin of 1 fS, 5 mV input: converges by dynamic gmin stepping in startup (node at 0.456 V) |
+| Operating point with EN high at 1 mV and 2 mV of input | fell back in one bench or the other | convergence of the gmin steps depends on small details of the circuit and stimulus | 5 mV |
 | Settled operating point at tt with the default tolerances, after a transient from power-down | 7.3 mV below the transient's end on the M1 gates, although the transient was flat to 30 uV/ms | not established, the same point came out of an operating point with tight tolerances before the transient | with tight tolerances after the transient from zero supply the gap is 0.07 mV, which may be luck with the present multiplier |
 
 The rshunt path (1 fA per volt) is kept only in the benches that needed it (wake, thd, power,
@@ -161,4 +176,136 @@ long one replaced) and 5.38 nA at tt (before the VDDLOK delay).
 
 With the QFG multiplier in place, the power-up version of the filter bench stopped with timestep too small at 69 us (`signoff sim signoff/tidmul.toml filter --corner tt`, 2026-12-24). The filter bench therefore starts again from its operating point with EN high, on the PMOS bench reference and with the -2 A to +2 A step. That operating point now converges by dynamic gmin stepping, because the comparator resets from RSTN and the multiplier has no latch `.ic` to fight. It gives a gain of 5.047 and fc of 102.4 Hz at tt. The wake, thd and dead-state benches still power up inside the transient and stop the same way (signoff/pending, power_up_transients).
 
-WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier.
+WAKE is high in power-down, and the VTR start-up follower of the QFG multiplier ran from VDD into the parked VTR line through it. That put pdown at 300 nA at ff_1v32_70c in the merged sign-off run. A PMOS switch on ENB now opens the follower's drain, and pdown reads 101.96 nA, still above the 94.41 nA of the first multiplier. With the WAKE driver
+of the NaN section below (two minimum NMOS in series and capacitors, which leak nothing) it
+reads 101.53 nA (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c`, 2026-12-24).
+
+## The NaN in the power-up transients
+
+Every whole-circuit transient that powered the circuit up stopped with "timestep too small" and
+a NaN in every node (ngspice names the first free node, LVLA or EN, which is not the cause). The
+NaN is made inside the kit's PSP model, and it comes at the end of a Newton iteration that has
+already run away. The kit's OSDI models (PSP103 and r3_cmc) have no voltage limiting, so one
+Newton step on a subthreshold exponential can move a node by volts. A few iterations later the
+iterate stands at tens of megavolts and PSP returns NaN. ngspice then cuts the step, but OSDI
+devices take their voltages from the last iterate, so every retry starts from the NaN and the
+step shrinks to 1e-18 s.
+
+The first iterate to leave the rails was found with a small preload, flow/nan_trace.c, which
+traps floating-point invalid operations and prints the OSDI instance being evaluated with its
+terminal voltages, and from a given time on every evaluation that sees a terminal outside -3 to
+3 V. The wake bench at tt (the deck of `signoff sim signoff/tidmul.toml wake --corner tt`,
+rerun by hand on 2026-12-24 with `NAN_TRACE=1 NAN_TRACE_T=1.29e-4
+LD_PRELOAD=build/nan_trace.so ngspice -b run.sp`) gave:
+
+| Run | Last good point | First node to leave the rails | NaN made in |
+|---|---|---|---|
+| wake, tt | 129.81 us, 0.5 us step | BA and BB in gm_feedback (3.6 V), then GA, FA and the multiplier's CAA | PSP of xmfnoff in cmult_adapt and xenbn in wake, at -1.1e8 V and -6.4e7 V |
+| startup, tt | 413.2 us, at the WAKE release | WAKE (18 V), then the VTR follower's diodes and the Schmitt trigger | PSP |
+| startup with a start-up pull on VBP (see the attempts), tt | 29.5 us, supply at 0.7 V | LMA and LMB in gm_feedback (-19 V) | PSP |
+| wake without rshunt, tt | 107.6 us | the hanging leakage-copy chains in cmult_adapt (sra, srb) | PSP |
+| wake with load-stack capacitors, operating point first, tt | 133.8 us | the input sampler chains of cmult_core (SNA, SNB side) and the rectifier node vx in cmult_adapt (10.9 V) | PSP |
+| dead_state, tt | 6.9 us | BB in gm_feedback of the copy started high, then the M1 drains of its multiplier | PSP |
+| thd, ss_1v08_0c | 115.7 us | CAB, the feed node under the follower cascode in cmult_core (7.6 V) | PSP |
+
+The runaways start at nodes that have almost no capacitance and sit between two subthreshold
+devices: the midpoints of two-unit load stacks, cascode source nodes, the hanging chains, and
+WAKE while the Schmitt trigger flips in a few ns under a 0.5 us step. As a debugging
+experiment, every rhigh was replaced by an ideal resistor, and both transients then finished. The runaways do not start at the resistors,
+though, and a lone r3_cmc unit stays finite even at 1e10 V, so the resistors were left alone.
+
+The WAKE release is now spread out: 0.2 pF on DONE slows the Schmitt trigger's flip, and WAKE
+falls from 4 pF through a stack of two minimum NMOS, in about 0.2 us. The preset switches of
+one side still see one edge. With it the startup transient runs through the release and to its
+end at tt. The driver took several tries, because the power-down current at ff_1v32_70c moved
+with it (see the attempts): a weak long NMOS on 0.3 pF raised pdown by 1 to 1.5 nA, the
+minimum stack on 0.3 pF released within tens of ns and the transient ran away on WAKE again,
+and a 1 Mohm rhigh string in series with that stack kept pdown but the settled point of both
+benches then fell back to the transient solver. With the final driver pdown reads 101.53 nA.
+
+The runaways inside the blocks were not removed. 50 fF of cap_cmim on BA, BB, LMA and LMB let
+the wake transient pass 129.8 us once, but the next run of the same bench (with its operating
+point taken first) ran away at 133.8 us in the input sampler chains of cmult_core and in the
+rectifier of cmult_adapt, and with the capacitors the operating point with EN high fell back to
+the transient solver at 5 and 10 mV of input in the startup bench. They were taken out again.
+The nodes that run away are the internal nodes of long subthreshold stacks while their gate
+lines are still coming up (VBP falls over about 40 us after EN, VTR rises over about 30 us), so
+the lasting cure is in those blocks: stack nodes that keep some capacitance, and gate lines that
+come up together. Whether a given power-up transient finishes is a matter of its exact
+trajectory until then, so one finished run says little about the next.
+
+## The settled point
+
+The settled values of wake and startup are now taken before the transient, and from a dc sweep
+rather than a plain operating point. With EN high at full supply the load across the bench
+shunt is swept from 20 mV down to the bench's 5 mV, each point starting from the one before,
+and the last row is the settled point. The first point converges by dynamic gmin stepping, the
+rest follow by plain Newton steps, and none needs the transient fallback at tt or ff_1v32_70c.
+At ss_1v08_0c the first point fell back. A plain operating
+point at 1, 2, 5 or 10 mV converged in some runs and fell back in others after changes as small
+as a few added capacitors, and every fallback landed on the low dead state (node at 0.058 V, M1
+gates at 0.3 mV, ERRA at 34 mV). The benches also take gmin of 1 fS, as the filter bench does,
+and the wake bench runs without rshunt. The power bench's operating point converges by
+dynamic gmin stepping at 5 mV.
+
+## Figures with the QFG multiplier
+
+From `signoff sim signoff/tidmul.toml BENCH --corner CORNER -j 1 --samples 0`, run on
+2026-12-24. "Stops" means timestep too small after a NaN. Every run in this table except pdown
+used the single 0.15u/4u pull-down for WAKE, the version before the final driver, and the tt
+filter run also had the load-stack capacitors in. The runs with the final driver are listed
+after the table.
+
+| Figure | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| wake transient | to its end | to its end | to its end |
+| settled point of wake (node common mode), V | 0.4558 | 0.1326, fell back (dead) | 0.4557 |
+| READY after EN (wake), us | 31.9 | 36.3 | 27.3 |
+| fixed hold after READY (wake), us | 357.3 | 384.6 | 429.7 |
+| WAKE release after EN (wake), us | 389.2 | 420.9 | 456.9 |
+| M1 current change from the release to the settled point (wake), % | 16.6 | no figure (dead point) | 2.4e5 (M1 gates at the rail) |
+| ERRA at the release and settled (wake), V | 0.1807, 0.1832 | 0.2709, no figure | 0.0886, 0.0961 |
+| largest gap of the run's end to the settled point (wake), mV | 4.4 (ERRA) | no figure | 3.0 |
+| wake_us, the row's figure | not settled | not settled | not settled |
+| startup transient | to its end | stops at 341 us | to its end |
+| settled point of startup (node common mode), V | 0.4558 | | 0.4557 |
+| WAKE release after the supply is up (startup), us | 366.4 | | 376.1 |
+| M1 current change from the release to the settled point (startup), % | 19.6 | | 2.4e5 (M1 gates at the rail) |
+| largest gap of the run's end to the settled point (startup), mV | 6.4 (ERRA) | | 1.4 |
+| settle_us, the row's figure | not settled | | 1540 |
+| filter gain, fc | 5.047, 102.4 Hz | stops at 23.1 us | 5.13, 674 Hz |
+| thd | not run | stops at 115.7 us | stops at 124.4 us |
+| active power (power), uW | 2.135 (3.29 with the final driver, WAKE held high by a fallen-back operating point) | not run | not run |
+| RSTN release after VDDL reaches 90% (reset_after_vddl), ns | 22.5 (stops at 650.08 us with the final driver) | stops at 650.1 us, at the TM edge | 18.2 |
+| VDDL at the RSTN release, % of VDD | 100.0 | | 100.0 |
+| highest RSTN before VDDL reaches 90%, V | 0.032 | | 0.043 |
+| dead_state | stops at 6.9 us | stops at 23.3 us | not run |
+| pdown, nA | not run | not run | 101.53 (final driver) |
+
+With the final WAKE driver (the same command, 2026-12-24) the startup bench at tt runs to its
+end with its settled point on the working state (node at 0.4558 V, converged by dynamic gmin
+stepping): release 366.4 us after the supply is up, M1 current 18.1% off at the release, ERRA
+6.3 mV from its settled value at the end, not settled in the run. The wake bench's settled
+point also converges on the working state, but its transient stopped at 129.8 us, where the
+runaway starts at BA and BB of gm_feedback (the first row of the trace table). The filter reads
+a gain of 5.047 and fc of 102.4 Hz at tt, its operating point converging by dynamic gmin
+stepping. Two runs went the other way with this driver. The power bench's operating point
+fell back to the transient solver and kept WAKE high (the timer capacitor at VDD), so the
+window average is 3.29 uW with the presets closed, the same figure as the CI run that fell
+back before; at 5 mV with the 0.15u/4u driver it had converged by gmin stepping with WAKE low
+and read 2.135 uW. reset_after_vddl stopped at 650.08 us, at the TM edge where the logic
+powers up, where it had run through with the 0.15u/4u driver. Both follow from the operating
+point and trajectory being sensitive to any change in the circuit, not from the driver itself,
+as far as was seen, but they were not traced for lack of time.
+
+At tt the settled point is the working point and the transients end near it, but neither wake
+nor startup settles within the 1.6 ms run. At the release the M1 gates of the two sides are
+1.1 mV and 0.2 mV off their settled values (wake), and the gap closes by only about 0.05 mV per
+0.2 ms. After the release ERRA and ERRB first rise together by about 3 mV, which is the M1
+error passed on by the K path (finding N4), and then drift apart by about 2 mV per ms. The
+M1 idle is still 16 to 20% off when the presets open, against the 0.5% that N4 asks for, so
+the hold is not the limit: the multiplier's M1 idle takes longer than the run to settle after
+the excursions of the hold (the M1 gates swing to 0.83 V 50 us after EN, to 0 V at 100 us,
+and are back near 0.21 V at 200 us). At ss_1v08_0c the multiplier has no working operating
+point of its own, and at ff_1v32_70c its M1 gates sit at the rail, both as in the multiplier's
+notes.
