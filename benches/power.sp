@@ -55,7 +55,13 @@ meas tran iavg avg i(vdd) from=0.2m to=0.34m
 meas tran vsup avg v(vdd) from=0.2m to=0.34m
 meas tran wake_min min v(xdut.wake) from=0.2m to=0.34m
 let active_uw = -iavg*vsup*1e6
-echo "active_uw = $&active_uw"
+* With WAKE high the presets are closed, so the window does not hold the active state and no
+* figure is printed.
+if wake_min > vsup/2
+  echo "power: WAKE is high in the averaging window, no active figure"
+else
+  echo "active_uw = $&active_uw"
+end
 let vddl_end = v(vddl)[length(v(vddl))-1]
 echo "vddl_off_v = $&vddl_end"
 echo "wake_in_window_v = $&wake_min"
