@@ -50,22 +50,31 @@ adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 * within one clock.
 .option xtrtol=7
 
-* The multiplier still has a second equilibrium with the node near 0.07 V, and without these
-* hints the operating point fell back to a pseudo-transient that found it.
-.nodeset v(outp)=0.45 v(outn)=0.45 v(xdut.xcmult.xa)=0.77 v(xdut.xcmult.xb)=0.77
-.nodeset v(xdut.xcmult.vg1a)=0.21 v(xdut.xcmult.vg1b)=0.21
-.nodeset v(xdut.xcmult.erra)=0.185 v(xdut.xcmult.errb)=0.185
+* the pseudo-resistor bias runs pA through diode units, which a gmin of 1 pS would swamp
+.option gmin=1e-15
 
 .control
 save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel)
 
-* stop on the start bit of the SDO frame, then run out the frame
+* The run is bounded by simulated time and by a count of accepted time points, about three
+* times what a whole sequence needs. A run that stops on the count has no frame and fails.
+set point_limit = 200000
+stop after $point_limit
 stop when v(sdo) > 0.5
 tran 0.5u 700u
-let frame_end = time[length(time) - 1] + 8u
-delete all
-stop when time > $&frame_end
-resume
+
+* from the start bit, run out the frame
+let sdo_last = v(sdo)[length(time) - 1]
+if sdo_last > 0.5
+  let frame_end = time[length(time) - 1] + 8u
+  delete all
+  stop after $point_limit
+  stop when time > $&frame_end
+  resume
+end
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
+echo "tran_point_limit = $point_limit"
 
 let clk = v(clk)
 let sdo = v(sdo)

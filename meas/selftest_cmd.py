@@ -6,7 +6,6 @@ bodies in benches/, run them in SIGNOFF_DIR and compare Ceq from the count with 
 from the impedance fit at 10 Hz.
 """
 
-import argparse
 import math
 import os
 import re
@@ -19,8 +18,8 @@ from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sampl
 from meas.table import MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SIM_LIMIT_S = 420
 LVLA_SOURCE_OHM = 500.0
+TRAN_END_S = 700e-6
 
 # Failures that ngspice reports without a non-zero exit
 LOG_FAILURES = {
@@ -66,14 +65,12 @@ def deck(body_path, env, name, extra=(), control=None):
     return path
 
 
-def run(path, limit=SIM_LIMIT_S):
+def run(path):
+    """ngspice in batch on one deck. Every deck ends by count (an operating point, an ac sweep, or a
+    transient bounded by simulated time and accepted time points), so there is no wall-clock limit."""
     folder = path.parent
     started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise MeasError(f"{path.name}: ngspice did not finish within {limit} s") from None
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{path.stem}.log").write_text(log)
     if result.returncode != 0:
@@ -82,6 +79,29 @@ def run(path, limit=SIM_LIMIT_S):
         if re.search(pattern, log, re.MULTILINE):
             raise MeasError(f"{path.name}: {meaning}, see {path.stem}.log")
     return log, time.monotonic() - started
+
+
+def echoed(log, name):
+    """A number the deck echoed as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasError(f"{name}: printed {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasError(f"{name}: unreadable value {found[0]!r}") from None
+
+
+def check_tran_end(log, times, frame_seen):
+    """Fail with the reason when the transient ended on one of its count limits before the frame."""
+    points = echoed(log, "tran_points")
+    limit = echoed(log, "tran_point_limit")
+    if points >= limit:
+        raise MeasError(f"the transient reached its limit of {limit:.0f} accepted time points at "
+                        f"{times[-1] * 1e6:.1f} us, before the SDO frame")
+    if not frame_seen:
+        raise MeasError(f"no SDO frame by {times[-1] * 1e6:.1f} us of simulated time "
+                        f"(end {TRAN_END_S * 1e6:.0f} us)")
 
 
 def nodesets(log, skip):
@@ -103,10 +123,6 @@ def nodesets(log, skip):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--limit", type=float, default=SIM_LIMIT_S, help="time limit of each ngspice run, s")
-    args = parser.parse_args()
-
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder)
@@ -119,30 +135,30 @@ def main():
     params = [f".param rlvla={lvla_ohm:g}"]
 
     # ac fit of the multiplier alone
-    run(deck("benches/cmult_ac.sp", env, "selftest_ac"), args.limit)
+    run(deck("benches/cmult_ac.sp", env, "selftest_ac"))
     table = read_table(folder / "zin.txt", ["zre", "zim"])
     ceq_ac = zfit.ceq_at(table["scale"], table["zre"] + 1j * table["zim"], 10.0)
 
-    # Operating point of the test-mode deck on its own first, handed to the transient as
-    # nodesets. The transient's own operating point failed every stepping method even with the
-    # bench's nodesets and fell back to a pseudo-transient. The
-    # plain operating point is taken with the nominal LVLA source, because at 25.5 kohm it
-    # failed outright, and in normal mode the pin carries almost no current.
-    op_log, _ = run(deck("benches/selftest_tran.sp", env, "selftest_op", [f".param rlvla={LVLA_SOURCE_OHM:g}"],
-                         ".control\nop\nprint all\n.endc"), args.limit)
-    # the latch takes its state from RSTN, so its nodes get no hint
-    skip = {"xdut.xcomp.q", "xdut.xcomp.qb"}
+    # Normal-mode operating point of the filter bench, handed to the transient as nodesets.
+    # The test-mode deck's own operating point, with the bench shunt at 1 mV, failed every
+    # stepping method and fell back to the pseudo-transient. The filter bench's converges by gmin
+    # stepping, and from its node voltages the transient's operating point converges by Newton.
+    op_log, _ = run(deck("benches/filter.sp", env, "selftest_op", control=".control\nop\nprint all\n.endc"))
+    # the latch takes its state from RSTN, and the shunt nodes differ between the benches
+    skip = {"xdut.xcomp.q", "xdut.xcomp.qb", "shp", "shn", "inp", "inn"}
     (folder / "selftest_nodeset.inc").write_text("\n".join(nodesets(op_log, skip)) + "\n")
 
     # test mode on the whole circuit, logic in Icarus through d_cosim
-    _, seconds = run(deck("benches/selftest_tran.sp", env, "selftest_tran",
-                          [*params, f".include {folder / 'selftest_nodeset.inc'}"]), args.limit)
+    tran_log, seconds = run(deck("benches/selftest_tran.sp", env, "selftest_tran",
+                                 [*params, f".include {folder / 'selftest_nodeset.inc'}"]))
     wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel"],
                       min_rows=100)
     vdd = float(env["SIGNOFF_VDD"])
+    check_tran_end(tran_log, wave["scale"], bool((wave["sdo"] > vdd / 2).any()))
     total = decode_frame(sample_on_edges(wave["scale"], wave["clk"], wave["sdo"], vdd / 2, edge="falling"))
     print(f"count_sum = {total}")
     print(f"tran_s = {seconds:.0f}")
+    print(f"tran_points = {echoed(tran_log, 'tran_points'):.0f}")
 
     # Ceq seen by each ramp between the levels, to tell a node fault from a count fault
     for name, drive, sign in (("up", wave["injup"], 1), ("down", wave["injdn"], -1)):

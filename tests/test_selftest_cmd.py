@@ -1,6 +1,6 @@
 import pytest
 
-from meas.selftest_cmd import deck, nodesets
+from meas.selftest_cmd import check_tran_end, deck, echoed, nodesets
 from meas.table import MeasError
 
 
@@ -35,3 +35,28 @@ def test_deck_swaps_includes_and_control(tmp_path, monkeypatch):
     assert "circuits/tidmul.sp" not in text
     assert ".param vdd=1.08" in text and ".param rlvla=500" in text
     assert "\nop\n" in text and "tran " not in text and text.rstrip().endswith(".end")
+
+
+def tran_log(points, limit=200000):
+    return f"stop condition met\ntran_points = {points}\ntran_point_limit = {limit}\n"
+
+
+def test_tran_end_passes_a_finished_frame():
+    check_tran_end(tran_log(61000), [0.0, 300e-6], frame_seen=True)
+
+
+def test_tran_end_fails_on_the_point_limit_or_a_missing_frame():
+    with pytest.raises(MeasError, match="limit of 200000"):
+        check_tran_end(tran_log(200000), [0.0, 250e-6], frame_seen=False)
+    with pytest.raises(MeasError, match="no SDO frame"):
+        check_tran_end(tran_log(90000), [0.0, 700e-6], frame_seen=False)
+
+
+def test_echoed_reads_once_and_fails_on_missing_duplicate_or_garbled():
+    assert echoed(tran_log(1234), "tran_points") == 1234
+    with pytest.raises(MeasError):
+        echoed("tran_point_limit = 5\n", "tran_points")
+    with pytest.raises(MeasError):
+        echoed(tran_log(1) + tran_log(2), "tran_points")
+    with pytest.raises(MeasError):
+        echoed("tran_points = many\n", "tran_points")
