@@ -9,6 +9,8 @@ vtm tm 0 dc 0 pwl(0 0 20u 0 20.005u {vdd})
 * 2 MHz tester clock through 50 ohm and the pad, idle low until test mode
 * Keep the pad capacitance. Without it the first time step of an edge now and then found the
 * comparator's output latch in its other state for 2 ns, and the logic read that as a crossing.
+* With 1 ns edges the transient at tt stopped with the timestep too small in the multiplier when
+* the drain current switched on, and 3 ns edges ran through, so the edges stay at 3 ns.
 vclk clk_src 0 pulse(0 {vdd} 25u 3n 3n 247n 500n)
 rclk clk_src clk 50
 cclk clk 0 2p

@@ -145,7 +145,7 @@ def main():
     # stepping, and from its node voltages the transient's operating point converges by Newton.
     op_log, _ = run(deck("benches/filter.sp", env, "selftest_op", control=".control\nop\nprint all\n.endc"))
     # the latch takes its state from RSTN, and the shunt nodes differ between the benches
-    skip = {"xdut.xcomp.q", "xdut.xcomp.qb", "shp", "shn", "inp", "inn"}
+    skip = {"xdut.xcomp.a", "xdut.xcomp.b", "shp", "shn", "inp", "inn"}
     (folder / "selftest_nodeset.inc").write_text("\n".join(nodesets(op_log, skip)) + "\n")
 
     # test mode on the whole circuit, logic in Icarus through d_cosim

@@ -10,11 +10,11 @@ def op_log(count, extra=""):
 
 
 def test_nodesets_keep_nodes_and_drop_branches_and_skipped():
-    log = op_log(120, "vdd#branch = -2.7e-06\nxdut.xcomp.q = 5.8e-01\n")
-    lines = nodesets(log, {"xdut.xcomp.q"})
+    log = op_log(120, "vdd#branch = -2.7e-06\nxdut.xcomp.a = 5.8e-01\n")
+    lines = nodesets(log, {"xdut.xcomp.a"})
     assert len(lines) == 120
     assert ".nodeset v(xdut.n3)=3.0000e-01" in lines
-    assert not any("#" in line or "xcomp.q" in line for line in lines)
+    assert not any("#" in line or "xcomp.a" in line for line in lines)
 
 
 def test_nodesets_fail_on_garbled_or_short_output():

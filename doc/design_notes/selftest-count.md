@@ -2,7 +2,44 @@
 
 The selftest bench runs the test mode on the whole transistor circuit with the logic in d_cosim and compares Ceq from the SDO count with the multiplier's ac fit at 10 Hz. The multiplier is the present one (adaptive bias not instantiated), at tt and without mismatch. Besides the count, the command prints the Ceq that OUTP's slope gives between 0.41 and 0.49 V on each ramp, to tell a node fault from a count fault.
 
-## Results
+## Results with the rebuilt multiplier
+
+These runs use the multiplier with all five parts (doc/design_notes/cmult-qfg.md), the comparator's NOR latch (doc/design_notes/comparator.md) and the command with its limits by count, at tt without mismatch, on 2026-12-24.
+
+| Run | Count | Ceq from count | Ramp Ceq, up / down | Ceq, ac fit | Error | Limit |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0` | 376 (189 up, 187 down) | 188.0 pF | 188.1 / 188.2 pF | 197.7 pF | 4.91% | 3% |
+| the same with `--at lvla_ohm=25500` and 1 ns clock edges | 399 (180 up, 219 down) | 199.5 pF | 187.5 / 187.1 pF | 197.7 pF | 0.90% | 3% |
+
+No fault code was reported in either run. The split into up and down counts is read from the waveforms (LVLSEL and INJ_DN edges).
+
+### Where the 4.9% comes from
+
+The count agrees with the node. Ceq from the slope of OUTP between 0.41 and 0.49 V is 188.1 and 188.2 pF on the two ramps, against 188.0 pF from the count, and the comparator read every crossing within 1 mV of its level. The error therefore lies in the ramp itself, and it splits in two.
+
+The test current is 1.8% high. A scratch copy of the run with a zero-volt source in series with the sink switch read 203.7 nA while draining at OUTP = 0.376 V (`ngspice -b`, 2026-12-24). The count assumes 200 nA, so it reads Ceq 1.8% low. The architecture allows ±0.7% for the test current mirror, so the test current is outside its share of the budget. The source current is the sink current copied by the reflector, so it is high by about as much.
+
+With 203.7 nA the ramps give 191.6 pF, which is 3.1% under the ac fit at 10 Hz. cmult_ramp gives K at 2 nA through Cb within 0.44% of small signal on the multiplier alone, and the coupling gap is 0.22%, so neither explains it. Both ramps also ring after each reversal of the current. For the first 5 µs the node moves at 7 to 9 mV/µs, which is 22 to 28 pF, so only the node capacitor takes the current while the K path catches up. The node then swings back against the ramp and rings with a period of about 10 µs. The ring is still there 60 µs after the reversal (slope from 0.83 to 1.40 mV/µs over 5 µs windows), so it runs through most of each counted ramp. The counted ramps started 44 µs (up) and 28.5 µs (down) after their reversal. What remains of the 3.1% is the multiplier's large-signal behaviour at the test current in the whole circuit, which these runs can't separate further.
+
+| Event | Time | OUTP |
+|---|---|---|
+| drain starts, CMP reads below LVLA | 34.5, 36.0 µs | 0.405 V |
+| reversal to source | 103.0 µs | 0.319 V |
+| LVLA crossing read | 147.0 µs | 0.400 V |
+| LVLB crossing read | 241.5 µs | 0.501 V |
+| reversal to sink | 307.0 µs | 0.569 V |
+| LVLB crossing read | 335.5 µs | 0.500 V |
+| LVLA crossing read, end of count | 429.0 µs | 0.400 V |
+
+### With 25.5 kΩ behind LVLA
+
+With 25.5 kΩ more at the LVLA source (the high source resistance case of the reversal step) the count came out at 399, 0.9% from the ac fit, but this agreement is a coincidence. The node's own slopes give 187.5 and 187.1 pF, or about 375 counts, so the count is 6% above its own node, and it lands near the ac fit only because the node ramps 5% low. After the reversal to sink (302.0 µs, OUTP 0.570 V) the node fell 53 mV in 5 µs and crossed LVLB during that fast part, 8.5 µs after the reversal, then went back above LVLB for several microseconds. The logic had already switched to LVLA and counted the falling ramp from that early crossing, 219 clocks against about 187 from the slope. The rising ramp counted 180 against about 188, because its LVLA crossing came 44 µs after the reversal while the node still rang, and LVLA itself sat about 6 mV high with the clamp current through 25.5 kΩ (the comparator read OUTP 5.5 mV above 0.40 V as below). No arming fault was raised, because the node was still above LVLB at the DOWN_ARM check, 4 clocks after the reversal, and only the fast part that followed reached past it. This run used 1 ns clock edges, because the 3 ns deck was not ready when it started.
+
+### What is needed
+
+The node has to follow the test current at its small-signal Ceq within a few microseconds of a 400 nA reversal, without ringing. At present the K path lags by about 5 µs, during which the node covers 40 to 55 mV of the 64 mV of room that 128 clocks of overshoot give, and it then rings for more than 60 µs. A case in the multiplier's own benches with the test current reversing (2 nA through Cb changing sign) would show this, with the settled slope and the settling time as figures. On the inject side the sink has to come within 0.7% of 200 nA, which it now misses by 1.8%.
+
+## Results with the first multiplier
 
 Both runs were made on 2026-12-24 with the command's ngspice time limit lifted to 2400 s (`--limit 2400` added to the bench's command in signoff/tidmul.toml for these runs only), because the transient takes about 1000 s (see selftest-runtime.md).
 

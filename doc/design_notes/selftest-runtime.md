@@ -1,29 +1,63 @@
 # Self-test run time
 
-The `selftest` command bench (meas/selftest_cmd.py) runs three ngspice decks at each corner. The first is the multiplier's ac deck, which gives the fitted Ceq at 10 Hz in about 2 s. The second is an operating point of the test-mode deck (benches/selftest_tran.sp), whose node voltages are written out as nodesets. The third is the test-mode transient on the whole transistor circuit, with rtl/selftest.sv in Icarus through d_cosim. It stops on the start bit of the SDO frame and runs 8 µs more, so a sequence that ends early on a fault code costs no more than it needs.
+The `selftest` command bench (meas/selftest_cmd.py) runs three ngspice decks at each corner. The first is the multiplier's ac deck, which gives the fitted Ceq at 10 Hz. The second is the operating point of the filter bench (benches/filter.sp), whose node voltages are written out as nodesets. The third is the test-mode transient on the whole transistor circuit (benches/selftest_tran.sp), with rtl/selftest.sv in Icarus through d_cosim. It stops on the start bit of the SDO frame and runs 8 µs more, so a sequence that ends early on a fault code costs no more than it needs.
 
 The transient is set up as follows.
 
 | Item | Setting | Why |
 |---|---|---|
 | CLK | 3 ns edges through 50 Ω, 2 pF of pad at the pin | real source and edges; the pad also keeps the latch clean (below) |
-| bridges | adc 1 ns, dac 5 ns edges | as before |
+| bridges | adc 1 ns, dac 5 ns edges | |
 | xtrtol | 7 | XSPICE drops trtol to 1 when any A device is present |
 | reltol | 1e-4 (the project's) | 1e-3 moves the comparator's decisions by 4 mV |
-| operating point | `op` of the same deck, then every node as a nodeset | the transient's own operating point fails (below) |
-| end | 8 µs after the SDO start bit, at most 700 µs | |
+| gmin | 1 fS | as in the multiplier's benches, 1 pS would swamp the pA of the pseudo-resistor bias |
+| operating point | nodesets from the filter bench's `op`, except the comparator latch | the deck's own operating point fails (below) |
+| end | 8 µs after the SDO start bit, at most 700 µs of simulated time and 200000 accepted time points | limits by count |
+
+## Limits
+
+Every ngspice run of the command ends by count. The ac sweep and the operating points are finite by nature, and the transient stops at 700 µs of simulated time or after 200000 accepted time points (`stop after`), about three times what a whole sequence needs. The deck echoes the number of accepted points and the limit, and the command fails with the reason when the transient ended on either limit before the SDO frame, or when ngspice reports an error, an aborted run, the transient fallback of an operating point or "XSPICE time is behind vtime". The command has no wall-clock limit of its own. signoff stops any bench after 30 minutes unless the bench sets `minutes`, so the selftest bench sets 60, which lets the row print its figure however long the tt run takes.
 
 ## Where the time goes
 
-Almost all of it goes into the clock edges. Each 500 ns cycle has a rising edge, on which the StrongARM evaluates and regenerates, and a falling edge, on which it precharges. At reltol = 1e-4 a cycle took 60 to 90 accepted time points: about 14 inside the 3 ns rising ramp, 17 to climb from the 30 ps step that ngspice restarts with after the corner of the pulse back to 100 ns, and 25 around the falling edge. The 2 pF at the pin adds about 12 steps of 25 ps on the RC tail after the falling corner. Between edges the step reaches 80 to 110 ns. Each time point took 3.7 to 4.6 Newton iterations, and each iteration 2.4 to 3.0 ms for the 621 PSP transistors and 64 rhigh resistors (2619 equations).
+Almost all of it goes into the clock edges. Each 500 ns cycle has a rising edge, on which the StrongARM evaluates and regenerates, and a falling edge, on which it precharges. The circuit now has 855 PSP transistors and 3471 equations. In a 60 µs cut of the transient (3 ns edges, the comparator before this pass, 2026-12-24) 87% of the time went into loading the matrix, that is evaluating the devices, 7% into factoring it and 2% into solving. Each Newton iteration took 5.3 ms, and each time point tried took 3.8 iterations. Accepted points per cycle fell into the parts of the cycle as follows.
 
-The whole bench at tt (`signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0`, 2026-12-24, with the command's ngspice time limit lifted to 2400 s for this run) took 16 min 56 s. The transient took 1001 s for 359 µs, which is 668 clock cycles: 60574 accepted and 12704 rejected time points, 259687 Newton iterations, 1.5 s a cycle. The sequence ended at 359 µs only because the node ran through most of each overshoot in its recovery from the reversal (see selftest-count.md). With a multiplier that ramps at 200 pF from the reversal on, the sequence is about 950 cycles after the first 35 µs, or about 24 minutes.
+| Part of the cycle | Accepted points |
+|---|---|
+| rising ramp, 0 to 3 ns | 17.8 |
+| regeneration and settling, 3 to 10 ns | 13.5 |
+| high phase, 10 to 250 ns | 6.2 |
+| falling ramp, 250 to 253 ns | 13.2 |
+| precharge and the pad's RC tail, 253 to 260 ns | 28.7 |
+| low phase, 260 to 500 ns | 7.5 |
+| whole cycle | 86.9 |
 
-So the bench misses its 5-minute budget by a factor of three to five, and the command's own 420 s limit stops it at tt (the same command as committed, 2026-12-24: "ngspice did not finish within 420 s" after 7 min 14 s). We left that limit as it is. ngspice evaluates all 685 devices at every time point, so the slow multiplier pays for every step that the comparator's edges need. What is left to gain lies outside the bench: a comparator that settles in fewer time points at the same tolerance, or a sequence of fewer clock cycles.
+About 20 of the points after the falling corner sit on the 100 ps RC tail of the pad, at steps of 20 to 40 ps. Besides these, 19% of the points tried were rejected.
+
+The run time of the whole bench at tt (`signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0`) was:
+
+| Run, 2026-12-24 | Whole bench | Transient | Clock cycles | Accepted, rejected points | Per cycle |
+|---|---|---|---|---|---|
+| first QFG multiplier, 3 ns edges, command limit lifted | 22 min 33 s | 1337 s | about 750 | | 1.8 s |
+| rebuilt multiplier, 3 ns edges, comparator before this pass | 18 min 51 s, stopped at 244.5 µs | about 1060 s | 439 | 39529, 8376 | 2.4 s |
+| rebuilt multiplier, 3 ns edges, comparator of this pass | 36 min 38 s | 2154 s | 827 | 82718, 19129 | 2.6 s |
+| the same with 1 ns edges | 1 min 51 s, stopped at 34.5 µs | | 19 | | |
+| 1 ns edges, 25.5 kΩ behind LVLA (`--at lvla_ohm=25500`) | 33 min 54 s | 1981 s | 809 | 81759, 17253 | 2.4 s |
+
+So the bench misses its 5-minute budget by a factor of about seven. The new comparator latch costs about 10 more points a cycle (100 against 87 to 90), and the rebuilt multiplier about 60% more per Newton iteration than the first QFG cut (3471 equations against 2619). ngspice evaluates every device at every time point, so the slow multiplier pays for every step that the comparator's edges need, and device evaluation is what a time point costs.
 
 ## Attempts
 
-Each row is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt, run with `ngspice -b` on the deck that the bench command writes, one thread, 2026-12-24. "Decisions" compares CMP 100 ns after each rising edge with OUTP against LVLA at that edge (outside ±2 mV), and "latch spikes" counts CMP pulses inside a rising edge while CMP read low before and after.
+Each row of this pass is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt with the rebuilt multiplier, run with `ngspice -b` on the deck that the bench command writes, one thread, 2026-12-24. The reference is the deck as committed at the start of this pass (3 ns edges, 178 s, 6272 accepted and 1501 rejected points). "Decisions" compares CMP 100 ns after each rising edge with OUTP against LVLA at that edge, outside ±2 mV, and the edge at which the drain's LVLA crossing was read.
+
+| Change | Transient s | Points (accepted, rejected) | Decisions | Result |
+|---|---|---|---|---|
+| abstol 1e-11 | 178 | 6293, 1490 | same | no gain, the charge tolerance binds, not abstol |
+| CLK edges 10 ns | stopped at 25.006 µs | | | timestep too small in the first rising edge |
+| chgtol 1e-13 | stopped at 21.5 µs | | | timestep too small when TM rose |
+| trapezoidal integration, pad kept | 165 | 4942, 1009 | the drain crossing read one clock late, at −3.1 mV | dropped |
+
+The earlier attempts below were made with the first QFG multiplier (60 µs cut, 2619 equations). The kept setting then was a 3 ns pulse through 50 Ω and 2 pF with xtrtol 7, at 90 s.
 
 | Change | Transient s | Points (accepted, rejected) | Decisions | Result |
 |---|---|---|---|---|
@@ -41,16 +75,20 @@ Each row is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt,
 | tanh clock with no breakpoints, 100 ns step limit, reltol 1e-3 | 45 | 1663, 912 | CMP wrong | one 30 ns step crossed a rising edge and left the StrongARM at its balance point |
 | KLU, reltol 1e-3 (40 µs only) | 17 | 1056, 123 | | KLU refuses nodesets ("cannot create a new element"), and its own operating point converged in one netlist and not in the next |
 
-The setting that was kept, xtrtol = 7, was checked against trtol = 1 on the first 122 µs of the whole sequence (435 s of transient, 2026-12-24). CMP read the drain crossing at the same edge, and the first LVLA crossing one clock earlier (116.0 against 116.5 µs), in the recovery after the reversal where OUTP moves 1.5 mV a clock. That is one count in 400, inside the 0.3% allowed for counting, and the only difference.
+xtrtol = 7 was checked against trtol = 1 on the first 122 µs of the whole sequence with the first QFG multiplier (435 s of transient). CMP read the drain crossing at the same edge, and the first LVLA crossing one clock earlier (116.0 against 116.5 µs), in the recovery after the reversal where OUTP moves 1.5 mV a clock. That is one count in 400, inside the 0.3% allowed for counting.
 
-Loosening the tolerances is what would have made the budget, and every such attempt made the comparator decide wrongly. The count depends on decisions within half a millivolt, so these were all dropped.
+Loosening a tolerance is what would make the budget, and every such attempt either made the comparator decide wrongly or stopped the transient, so none was kept. The count depends on decisions within half a millivolt. With device evaluation at 87% of the time, KLU or another solver has little to give, and the d_cosim bridges add no breakpoints that cost points (the adc event inside the rising ramp falls between steps that the comparator needs anyway).
 
-The latch spikes are a numerical effect of the sharp corner at the start of a clock edge with no pad capacitance. The first step after that breakpoint (0.3 ns, first order) now and then found the comparator's NAND latch in its other state, and the StrongARM's decision flipped it back 2 ns later. A whole run without the pad (`signoff sim signoff/tidmul.toml selftest --corner tt`, 2026-12-24, 378 s of transient for 223 µs) had one such spike at 148.0 µs exactly when the logic sampled CMP. The logic took it as the LVLB crossing 60 µs early, so the up overshoot ran out while OUTP was still short of LVLB, and the sequence ended with code 1022. No spike appeared with the 2 pF in place in any run.
+The latch spikes are an effect of the sharp corner at the start of a clock edge with no pad capacitance. The first step after that breakpoint now and then found the comparator's NAND latch in its other state, and the StrongARM's decision flipped it back 2 ns later. A whole run without the pad had one such spike at 148.0 µs exactly when the logic sampled CMP, and the logic took it as the LVLB crossing 60 µs early. No spike appeared with the 2 pF in place in any run.
+
+## Timestep too small
+
+With the rebuilt multiplier the transient at tt stopped with the timestep too small at 244.5 µs, during the rising ramp at the clock edge where the comparator was about to read the LVLB crossing (OUTP 4.1 mV above LVLB, read as below for eight clocks). The comparator alone, swept slowly across each level, showed the same kind of stop ("trouble with node clk" about 2 ns into a rising edge) in some sweeps, and it showed 8 to 11 mV of hysteresis from its NAND latch. The latch was rebuilt (doc/design_notes/comparator.md). With the new latch the whole bench stopped with 1 ns edges at 34.5 µs, when the drain current switched on ("trouble with node xdut.xcmult.xcore.m1a"), and ran through with 3 ns edges. The same deck with 1 ns edges and 25.5 kΩ behind LVLA also ran through. These stops move with the edge rate and the LVLA source, so they come from the step sequence at fast events rather than from a state of the circuit, and any change to the circuit or the deck can bring one back. The command reports such a stop as a failure with ngspice's message.
 
 ## Operating point
 
-The transient's own operating point, with the comparator latch held by `.ic`, failed dynamic gmin, true gmin and source stepping in every variant with the default solver and fell back to the pseudo-transient. That took 30 to 40 s and landed wherever the ramp happened to go: with the node at 0.07 V (the multiplier's second equilibrium) in the deck as found, and at 0.456 V in a deck that differed only by a nodeset on VDDL. A plain `op` of the same deck converged in some netlists and not in others (a 2 pF capacitor on CLK, which does nothing at DC, was enough to send it to the fallback). The multiplier's second equilibrium is the likely cause, and it is being removed in the multiplier itself.
+The transient's own operating point at the working state (EN high, TM low, the bench shunt at 1 mV) fails with the rebuilt multiplier. With gmin at 1 pS or 1 fS, with or without the bench's nodesets, with or without the d_cosim devices, and with itl1 = 1000, gminfactor = 3, gminsteps = 100, abstol = 1e-15 with vntol = 1e-8, or KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed and ngspice fell back to the pseudo-transient, which landed on a snapshot with VTR at 0.31 V, the M1 gates at 0.3 mV and the node at 0.06 V (all `ngspice -b` on the command's op deck at tt, 2026-12-24). With the d_cosim devices replaced by the filter bench's pull-downs, the deck converged by dynamic gmin stepping with the filter bench's shunt network at 20 mV and failed at 1 mV. With the d_cosim devices in place it failed at 1, 5, 20 and −20 mV. Whether gmin stepping finds its way therefore depends on details that do not change the working point. Nodesets from the multiplier's own ac deck on the multiplier's nodes alone, or from a converged point on every node except the multiplier's, were not enough. The cause lies in the node loop as a whole, filter and multiplier together, and within that most likely in the multiplier's quasi-floating and integrating nodes, which carry pA.
 
-Until then the bench gives nodesets at the intended equilibrium on OUTP, OUTN, XA, XB, VG1A, VG1B, ERRA and ERRB, after which `op` converged by dynamic gmin stepping in 11 s. These nodesets alone are not enough for the transient's operating point, which still fell back. The command passes that operating point to the transient as nodesets on every node except the two latch nodes, and the transient's operating point then converges by plain Newton in about 3 s. This holds at tt only. The same `op` deck with the models, supply and temperature of ss_1v08_0c and ff_1v32_70c (`ngspice -b`, 2026-12-24) failed every stepping method and fell back, landing on dead states with the node at 0.15 V (ss) and 1.26 V (ff). Without the bench's nodesets, ss fell back to the same state, and ff converged by source stepping, but to the same dead state at 1.26 V. The bench therefore stops at its operating point at those corners until the multiplier has one equilibrium.
+The command therefore takes the operating point of the filter bench (`op`, EN high, TM low, which converges by dynamic gmin stepping at tt) and passes every node voltage to the transient as a nodeset, except the shunt nodes, which differ between the two benches, and the comparator's latch nodes A and B, which RSTN resets. From there the transient's own operating point converges by plain Newton in about 3 s, with no stepping and no fallback, and lands at the working point (VG1A 0.2106 V, ERRA 0.1832 V, VTR 0.6275 V, OUTP 0.4582 V, OUTN 0.4533 V). The bench's own hints on eight multiplier nodes were dropped.
 
-The command fails if any deck reports the transient fallback or "XSPICE time is behind vtime" (d_cosim cannot step back when ngspice rejects a time point).
+At the slow and fast corners the multiplier has no operating point of its own yet (doc/design_notes/cmult-qfg.md), so the filter bench's op and with it the selftest stop there.

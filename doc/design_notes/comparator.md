@@ -1,0 +1,39 @@
+# Comparator latch
+
+The comparator is a StrongARM with NMOS inputs, OUTP against REF (LVLA or LVLB through a transmission gate, with 1 pF on REF). It evaluates while CLK is high and precharges OM and OP to VDD while CLK is low. The decision is held through the low phase by an SR latch, and CMP is high when OUTP is above the selected level.
+
+The latch now hangs off OM and OP through a pair of inverters with a low threshold (NMOS 1u/0.13u against PMOS 0.3u/0.5u), and it is a NOR latch:
+
+| Node | Function |
+|---|---|
+| SM, SP | inverted OM and OP, low while precharged, one of them pulses high on a decision |
+| A | NOR of SM, B and a tied-off input |
+| B | NOR of SP, A and RST |
+| RST | inverted RSTN |
+| CMP | inverted A |
+
+A high SM (OUTP above) sets A low and B high, so CMP goes high, and a high SP does the opposite. While RSTN is low, RST holds B low and A high, so CMP starts low as before. The tied-off third input on the A side and a dummy inverter on B keep the loads of the two sides equal. CLK idle low leaves everything static, as before.
+
+## Why the NAND latch went
+
+The first latch was a NAND latch fed straight from OM and OP. Swept slowly across a level, that comparator switched 3.5 to 4.8 mV above the level on the way up and 4.5 to 6.1 mV below it on the way down, 8 to 11 mV of hysteresis (table below), and on the whole circuit it read OUTP 4.1 mV above LVLB as below for eight clocks. Two things go wrong with a latch on OM and OP. The input capacitance of a NAND gate follows its output state, so the StrongARM's two outputs are loaded unequally depending on the last decision. And near balance OM and OP fall a long way together before they part, so both NAND inputs can go low at once and the latch is left to race. The inverters' low threshold keeps SM and SP quiet until one side has clearly lost, and their input capacitance is the same on both sides at the start of every evaluation.
+
+## Results
+
+From `signoff sim signoff/tidmul.toml comparator --corner tt -j 1`, 2026-12-24. OUTP is swept 10 mV either side of the level and back at 0.2 mV/µs (0.1 mV a clock) through 500 Ω and 10 pF, with CLK at 2 MHz with 1 ns edges through 50 Ω and 2 pF. Thresholds are OUTP against the level at the edge where CMP changed, so they read up to 0.1 mV high on the rising sweep and low on the falling one.
+
+| Figure | NOR latch (this pass) | NAND latch (before) |
+|---|---|---|
+| threshold at LVLA, rising / falling (mV) | −0.54 / −0.66 | +3.45 / −4.47 |
+| threshold at LVLB, rising / falling (mV) | −0.68 / −0.79 | +4.81 / −6.10 |
+| hysteresis at LVLA / LVLB (mV) | 0.12 / 0.11 | 7.92 / 10.92 |
+| CMP changes per sweep | one rise, one fall | one rise, one fall |
+| supply current, clock running, at LVLA / LVLB (nA) | 54.7 / 55.3 | 36.3 / 39.0 |
+
+The NAND latch's column comes from the same deck run with `ngspice -b` on the previous circuits/comparator.sp. A hysteresis of 0.1 mV is the sweep's resolution. The span between the levels is now 99.86 mV at both crossings of a ramp, where the NAND latch gave 101.4 mV on the rising ramp and 101.6 mV on the falling one, so it inflated every count by about 1.5%.
+
+The new latch draws about 17 nA more while the clock runs, because the low-threshold buffers conduct while OM or OP passes slowly through their threshold. This is test-mode current only. With CLK idle low in normal mode and power-down nothing switches, and the added devices only leak. With 3 ns edges the same deck read the same thresholds within 0.1 mV and 62 to 68 nA.
+
+## Timestep too small
+
+In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24) the comparator alone stopped with the timestep too small about 2 ns into a rising edge ("trouble with node clk") in some sweeps near 0.5 V with 3 ns edges, with either latch, and with OUTP several millivolts from the level. The same sweeps with 1 ns edges ran through, a cshunt of 1e-18 F let one failing sweep through and 1e-17 F did not. The committed deck ran through with both edge rates. The stop depends on the step sequence rather than on a property of the circuit (see selftest-runtime.md for the whole circuit).
