@@ -58,8 +58,8 @@ adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 .control
 save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel)
 
-* The run is bounded by simulated time and by a count of accepted time points, about three
-* times what a whole sequence needs. A run that stops on the count has no frame and fails.
+* The run is bounded by simulated time and by a count of accepted time points, about two and a
+* half times what a whole sequence needs. A run that stops on the count has no frame and fails.
 set point_limit = 200000
 stop after $point_limit
 stop when v(sdo) > 0.5

@@ -32,7 +32,7 @@ From `signoff sim signoff/tidmul.toml comparator --corner tt -j 1`, 2026-12-24. 
 
 The NAND latch's column comes from the same deck run with `ngspice -b` on the previous circuits/comparator.sp. A hysteresis of 0.1 mV is the sweep's resolution. The span between the levels is now 99.86 mV at both crossings of a ramp, where the NAND latch gave 101.4 mV on the rising ramp and 101.6 mV on the falling one, so it inflated every count by about 1.5%.
 
-The new latch draws about 17 nA more while the clock runs, because the low-threshold buffers conduct while OM or OP passes slowly through their threshold. This is test-mode current only. With CLK idle low in normal mode and power-down nothing switches, and the added devices only leak. With 3 ns edges the same deck read the same thresholds within 0.1 mV and 62 to 68 nA.
+The new latch draws about 17 nA more while the clock runs, because the low-threshold buffers conduct while OM or OP passes slowly through their threshold. This is test-mode current only. With CLK idle low in normal mode and power-down nothing switches, and the added devices only leak. The power bench reads 2.1345 µW at tt as before, and the pdown bench at ff_1v32_70c reads 100.11 nA against 101.96 nA with the NAND latch (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c -j 1 --samples 0`, both latches, 2026-12-24), so the new latch leaks 1.85 nA less. That row is still missed by 0.11 nA. With 3 ns edges the same deck read the same thresholds within 0.1 mV and 62 to 68 nA.
 
 ## Timestep too small
 

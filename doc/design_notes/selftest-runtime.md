@@ -16,7 +16,7 @@ The transient is set up as follows.
 
 ## Limits
 
-Every ngspice run of the command ends by count. The ac sweep and the operating points are finite by nature, and the transient stops at 700 µs of simulated time or after 200000 accepted time points (`stop after`), about three times what a whole sequence needs. The deck echoes the number of accepted points and the limit, and the command fails with the reason when the transient ended on either limit before the SDO frame, or when ngspice reports an error, an aborted run, the transient fallback of an operating point or "XSPICE time is behind vtime". The command has no wall-clock limit of its own. signoff stops any bench after 30 minutes unless the bench sets `minutes`, so the selftest bench sets 60, which lets the row print its figure however long the tt run takes.
+Every ngspice run of the command ends by count. The ac sweep and the operating points are finite by nature, and the transient stops at 700 µs of simulated time or after 200000 accepted time points (`stop after`), about two and a half times what a whole sequence needs (82718 at tt). The deck echoes the number of accepted points and the limit, and the command fails with the reason when the transient ended on either limit before the SDO frame, or when ngspice reports an error, an aborted run, the transient fallback of an operating point or "XSPICE time is behind vtime". The command has no wall-clock limit of its own. signoff stops any bench after 30 minutes unless the bench sets `minutes`, so the selftest bench sets 60, which lets the row print its figure however long the tt run takes.
 
 ## Where the time goes
 
@@ -38,13 +38,13 @@ The run time of the whole bench at tt (`signoff sim signoff/tidmul.toml selftest
 
 | Run, 2026-12-24 | Whole bench | Transient | Clock cycles | Accepted, rejected points | Per cycle |
 |---|---|---|---|---|---|
-| first QFG multiplier, 3 ns edges, command limit lifted | 22 min 33 s | 1337 s | about 750 | | 1.8 s |
+| first QFG multiplier, 3 ns edges, command limit lifted | 22 min 33 s | 1337 s | | | |
 | rebuilt multiplier, 3 ns edges, comparator before this pass | 18 min 51 s, stopped at 244.5 µs | about 1060 s | 439 | 39529, 8376 | 2.4 s |
 | rebuilt multiplier, 3 ns edges, comparator of this pass | 36 min 38 s | 2154 s | 827 | 82718, 19129 | 2.6 s |
 | the same with 1 ns edges | 1 min 51 s, stopped at 34.5 µs | | 19 | | |
 | 1 ns edges, 25.5 kΩ behind LVLA (`--at lvla_ohm=25500`) | 33 min 54 s | 1981 s | 809 | 81759, 17253 | 2.4 s |
 
-So the bench misses its 5-minute budget by a factor of about seven. The new comparator latch costs about 10 more points a cycle (100 against 87 to 90), and the rebuilt multiplier about 60% more per Newton iteration than the first QFG cut (3471 equations against 2619). ngspice evaluates every device at every time point, so the slow multiplier pays for every step that the comparator's edges need, and device evaluation is what a time point costs.
+So the bench misses its 5-minute budget by a factor of about seven. The new comparator latch costs about 7% more points: between 160 and 230 µs (the rising count) a cycle took 97.0 accepted points against 90.4 with the NAND latch, most of the difference in the falling ramp (20.0 against 14.7), where the precharged side passes the buffers' threshold. The rebuilt multiplier costs about 60% more per Newton iteration than the first QFG cut (3471 equations against 2619). ngspice evaluates every device at every time point, so the slow multiplier pays for every step that the comparator's edges need, and device evaluation is what a time point costs.
 
 ## Attempts
 
@@ -89,6 +89,6 @@ With the rebuilt multiplier the transient at tt stopped with the timestep too sm
 
 The transient's own operating point at the working state (EN high, TM low, the bench shunt at 1 mV) fails with the rebuilt multiplier. With gmin at 1 pS or 1 fS, with or without the bench's nodesets, with or without the d_cosim devices, and with itl1 = 1000, gminfactor = 3, gminsteps = 100, abstol = 1e-15 with vntol = 1e-8, or KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed and ngspice fell back to the pseudo-transient, which landed on a snapshot with VTR at 0.31 V, the M1 gates at 0.3 mV and the node at 0.06 V (all `ngspice -b` on the command's op deck at tt, 2026-12-24). With the d_cosim devices replaced by the filter bench's pull-downs, the deck converged by dynamic gmin stepping with the filter bench's shunt network at 20 mV and failed at 1 mV. With the d_cosim devices in place it failed at 1, 5, 20 and −20 mV. Whether gmin stepping finds its way therefore depends on details that do not change the working point. Nodesets from the multiplier's own ac deck on the multiplier's nodes alone, or from a converged point on every node except the multiplier's, were not enough. The cause lies in the node loop as a whole, filter and multiplier together, and within that most likely in the multiplier's quasi-floating and integrating nodes, which carry pA.
 
-The command therefore takes the operating point of the filter bench (`op`, EN high, TM low, which converges by dynamic gmin stepping at tt) and passes every node voltage to the transient as a nodeset, except the shunt nodes, which differ between the two benches, and the comparator's latch nodes A and B, which RSTN resets. From there the transient's own operating point converges by plain Newton in about 3 s, with no stepping and no fallback, and lands at the working point (VG1A 0.2106 V, ERRA 0.1832 V, VTR 0.6275 V, OUTP 0.4582 V, OUTN 0.4533 V). The bench's own hints on eight multiplier nodes were dropped.
+The command therefore takes the operating point of the filter bench (`op`, EN high, TM low, which converges by dynamic gmin stepping at tt) and passes every node voltage to the transient as a nodeset, except the shunt nodes, which differ between the two benches, and the comparator's latch nodes A and B, which RSTN resets. From there the transient's own operating point converged by plain Newton, with no stepping and no fallback, in every run of this pass, and in the 60 µs cut it took about 3 s and landed at the working point (VG1A 0.2106 V, ERRA 0.1832 V, VTR 0.6275 V, OUTP 0.4582 V, OUTN 0.4533 V). The bench's own hints on eight multiplier nodes were dropped. The run with 25.5 kΩ behind LVLA was started before the latch nodes were left out, so its nodesets also held A and B at the values that RSTN forces at that point (A high, B low).
 
-At the slow and fast corners the multiplier has no operating point of its own yet (doc/design_notes/cmult-qfg.md), so the filter bench's op and with it the selftest stop there.
+The slow and fast corners were not run in this pass. The multiplier has no working operating point of its own there yet (doc/design_notes/cmult-qfg.md), so the selftest can't be expected to get past its first two decks at those corners.
