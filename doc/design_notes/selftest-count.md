@@ -1,6 +1,6 @@
 # Self-test count on the whole circuit
 
-The selftest bench runs the test mode on the whole transistor circuit with the logic in d_cosim and compares Ceq from the SDO count with the multiplier's ac fit at 10 Hz. The multiplier is the present one (adaptive bias not instantiated), at tt and without mismatch. Besides the count, the command prints the Ceq that OUTP's slope gives between 0.41 and 0.49 V on each ramp, to tell a node fault from a count fault.
+The selftest bench runs the test mode on the whole transistor circuit with the logic in d_cosim and compares Ceq from the SDO count with the multiplier's ac fit at 10 Hz. The runs are at tt without mismatch. Besides the count, the command prints the Ceq that OUTP's slope gives between 0.41 and 0.49 V on each ramp, to tell a node fault from a count fault.
 
 ## Results with the rebuilt multiplier
 
@@ -37,11 +37,11 @@ With 25.5 kΩ more at the LVLA source (the high source resistance case of the re
 
 ### What is needed
 
-The node has to follow the test current at its small-signal Ceq within a few microseconds of a 400 nA reversal, without ringing. At present the K path lags by about 5 µs, during which the node covers 40 to 55 mV of the 64 mV of room that 128 clocks of overshoot give, and it then rings for more than 60 µs. A case in the multiplier's own benches with the test current reversing (2 nA through Cb changing sign) would show this, with the settled slope and the settling time as figures. On the inject side the sink has to come within 0.7% of 200 nA, which it now misses by 1.8%.
+The node has to follow the test current at its small-signal Ceq within a few microseconds of a 400 nA reversal, without ringing. At present the K path lags by about 5 µs, and in the first 10 µs the node covers 50 to 70 mV, about the whole 64 mV of room that 128 clocks of overshoot give at 200 pF. It then rings for more than 60 µs. A case in the multiplier's own benches with the test current reversing (2 nA through Cb changing sign) would show this, with the settled slope and the settling time as figures. On the inject side the sink has to come within 0.7% of 200 nA, which it now misses by 1.8%.
 
 ## Results with the first multiplier
 
-Both runs were made on 2026-12-24 with the command's ngspice time limit lifted to 2400 s (`--limit 2400` added to the bench's command in signoff/tidmul.toml for these runs only), because the transient takes about 1000 s (see selftest-runtime.md).
+These are the earlier runs, kept for comparison. Both were made on 2026-12-24 with the command's ngspice time limit lifted to 2400 s (`--limit 2400` added to the bench's command in signoff/tidmul.toml for these runs only), because the transient takes about 1000 s (see selftest-runtime.md).
 
 | Run | Count | Ceq from count | Ceq, ac fit | Error | Limit |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Both runs were made on 2026-12-24 with the command's ngspice time limit lifted t
 
 No fault code was reported in either run, so the arming checks passed.
 
-## Why the count is low
+### Why the count was low
 
 The logic counted what the comparator showed. The CMP edges in the waveform give 187 clocks on the rising ramp and 133 on the falling one, 320 in all, exactly the count on SDO. The error is in the node.
 
@@ -76,11 +76,11 @@ The comparator read the levels 3 to 5 mV late in the direction of travel. This c
 
 With 25.5 kΩ behind LVLA the counts were 178 and 124. The clamp's current through that resistance moves LVLA itself, which is both the clamp level and the comparator's reference, by a few millivolts in opposite directions on the two ramps (crossings read at 0.408 V rising and 0.391 V falling). The recovery again dominates.
 
-## What would fix it
+### What would fix it
 
 The node has to ramp at its small-signal Ceq within well under 32 mV of the reversal. That is a property of the multiplier's K path under a 200 nA reversal (slew of the error amplifier and the class-AB output, with the adaptive bias in place), and it belongs in the multiplier's own benches as a case with the test current reversing. A longer overshoot only buys room at the cost of test time, and does nothing for the 5% in the settled ramp.
 
-## With the QFG multiplier
+## Results with the first QFG cut
 
 The same bench was run once more with the first QFG cut of the multiplier (doc/design_notes/cmult-qfg.md, before its second pass) and the 420 s limit lifted: `signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0` with `--limit 2400` on the command, 2026-12-24. It took 22 min 33 s, of which the transient was 1337 s.
 
