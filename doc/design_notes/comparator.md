@@ -34,6 +34,19 @@ The NAND latch's column comes from the same deck run with `ngspice -b` on the pr
 
 The new latch draws about 17 nA more while the clock runs, because the low-threshold buffers conduct while OM or OP passes slowly through their threshold. This is test-mode current only. With CLK idle low in normal mode and power-down nothing switches, and the added devices only leak. The power bench reads 2.1345 µW at tt as before, and the pdown bench at ff_1v32_70c reads 100.11 nA against 101.96 nA with the NAND latch (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c -j 1 --samples 0`, both latches, 2026-12-24), so the new latch leaks 1.85 nA less. That row is still missed by 0.11 nA. With 3 ns edges the same deck read the same thresholds within 0.1 mV and 62 to 68 nA.
 
+## Corners
+
+The same bench at the corners (`signoff sim signoff/tidmul.toml comparator --corner ss_1v08_0c,ff_1v32_70c -j 1`, 2026-12-24):
+
+| Figure | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|
+| threshold at LVLA, rising / falling (mV) | −1.50 / −1.32, with 7 rises and 7 falls | −0.68 / −0.79 |
+| threshold at LVLB, rising / falling (mV) | −0.45 / −0.56 | −0.92 / −1.02 |
+| hysteresis at LVLB (mV) | 0.11 | 0.11 |
+| supply current, clock running, at LVLA / LVLB (nA) | 67.5 / 39.8 | 95.7 / 111.7 |
+
+At ss_1v08_0c and LVLA the comparator is not clean. On the way up CMP changed seven times between −1.50 and +0.90 mV, and on the way down between +0.29 and −1.62 mV, so its decisions wander over a band of about 2.5 mV there. LVLB at the same corner is clean. The cause was not found in this pass. At LVLA the common mode is lowest, and at ss and 0 °C the input pair and the tail have the least overdrive, so the StrongARM's decision is slowest there; a memory from incomplete precharge of XP and XR or from REF's kickback is the first thing to check. The NAND latch was not run at the corners.
+
 ## Timestep too small
 
 In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24) the comparator alone stopped with the timestep too small about 2 ns into a rising edge ("trouble with node clk") in some sweeps near 0.5 V with 3 ns edges, with either latch, and with OUTP several millivolts from the level. The same sweeps with 1 ns edges ran through, a cshunt of 1e-18 F let one failing sweep through and 1e-17 F did not. The committed deck ran through with both edge rates. The stop depends on the step sequence rather than on a property of the circuit (see selftest-runtime.md for the whole circuit).
