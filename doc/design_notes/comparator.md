@@ -45,7 +45,7 @@ The same bench at the corners (`signoff sim signoff/tidmul.toml comparator --cor
 | hysteresis at LVLB (mV) | 0.11 | 0.11 |
 | supply current, clock running, at LVLA / LVLB (nA) | 67.5 / 39.8 | 95.7 / 111.7 |
 
-At ss_1v08_0c and LVLA the comparator is not clean. On the way up CMP changed seven times between −1.50 and +0.90 mV, and on the way down between +0.29 and −1.62 mV, so its decisions wander over a band of about 2.5 mV there. LVLB at the same corner is clean. The cause was not found in this pass. At LVLA the common mode is lowest, and at ss and 0 °C the input pair and the tail have the least overdrive, so the StrongARM's decision is slowest there; a memory from one decision to the next is the likely mechanism. A four times wider level mux (2 µm devices, so REF recovers faster from kickback) left the chatter as it was in a scratch run, so REF is not the memory. The NAND latch, run with `ngspice -b` on the same ss deck at LVLA, switched once each way, at +1.39 and −2.82 mV (4.2 mV of hysteresis), so the chatter comes with the new latch and is open. At LVLB and at ff_1v32_70c the NAND latch was not run.
+At ss_1v08_0c and LVLA the comparator is not clean. On the way up CMP changed seven times between −1.50 and +0.90 mV, and on the way down between +0.29 and −1.62 mV, so its decisions wander over a band of about 2.5 mV there. LVLB at the same corner is clean. The cause was not found in this pass. At LVLA the common mode is lowest, and at ss and 0 °C the input pair and the tail have the least overdrive, so the StrongARM's decision is slowest there; a memory from one decision to the next is the likely mechanism. A four times wider level mux (2 µm devices, so REF recovers faster from kickback) left the chatter as it was in a scratch run (which stopped with the timestep too small at 72.5 µs, after the band), so REF's recovery does not explain it. The NAND latch, run with `ngspice -b` on the same ss deck at LVLA, switched once each way, at +1.39 and −2.82 mV (4.2 mV of hysteresis), so the chatter comes with the new latch and is open. At LVLB and at ff_1v32_70c the NAND latch was not run.
 
 ## Timestep too small
 
