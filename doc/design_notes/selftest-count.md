@@ -33,7 +33,7 @@ With 203.7 nA the ramps give 191.6 pF, which is 3.1% under the ac fit at 10 Hz. 
 
 ### With 25.5 kΩ behind LVLA
 
-With 25.5 kΩ more at the LVLA source (the high source resistance case of the reversal step) the count came out at 399, 0.9% from the ac fit, but this agreement is a coincidence. The node's own slopes give 187.5 and 187.1 pF, or about 375 counts, so the count is 6% above its own node, and it lands near the ac fit only because the node ramps 5% low. After the reversal to sink (302.0 µs, OUTP 0.570 V) the node fell 53 mV in 5 µs and crossed LVLB during that fast part, 8.5 µs after the reversal, then went back above LVLB for several microseconds. The logic had already switched to LVLA and counted the falling ramp from that early crossing, 219 clocks against about 187 from the slope. The rising ramp counted 180 against about 188, because its LVLA crossing came 44 µs after the reversal while the node still rang, and LVLA itself sat about 6 mV high with the clamp current through 25.5 kΩ (the comparator read OUTP 5.5 mV above 0.40 V as below). No arming fault was raised, because the node was still above LVLB at the DOWN_ARM check, 4 clocks after the reversal, and only the fast part that followed reached past it. This run used 1 ns clock edges, because the 3 ns deck was not ready when it started.
+With 25.5 kΩ more at the LVLA source (the high source resistance case of the reversal step) the count came out at 399, 0.9% from the ac fit, but this agreement is a coincidence. The node's own slopes give 187.5 and 187.1 pF, or about 375 counts, so the count is 6% above its own node, and it lands near the ac fit only because the node ramps 5% low. After the reversal to sink (302.0 µs, OUTP 0.570 V) the node fell 53 mV in 5 µs and crossed LVLB during that fast part, 8.5 µs after the reversal, then went back above LVLB for several microseconds. The logic had already switched to LVLA and counted the falling ramp from that early crossing, 219 clocks against about 187 from the slope. The rising ramp counted 180 against about 188, because its LVLA crossing came 44 µs after the reversal while the node still rang, and LVLA itself sat about 6 mV high with the clamp current through 25.5 kΩ (the comparator read OUTP 5.5 mV above 0.40 V as below). No arming fault was raised, because the node was still above LVLB at the DOWN_ARM check, 4 clocks after the reversal, and only the fast part that followed reached past it. This run used 1 ns clock edges, because the 3 ns deck was not ready when it started. The same case with the committed 3 ns deck (`signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0 --at lvla_ohm=25500`, 2026-12-24) stopped with the timestep too small at 205.75 µs, in the rising count, so it gave no count.
 
 ### What is needed
 

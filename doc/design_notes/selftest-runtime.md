@@ -43,6 +43,7 @@ The run time of the whole bench at tt (`signoff sim signoff/tidmul.toml selftest
 | rebuilt multiplier, 3 ns edges, comparator of this pass | 36 min 38 s | 2154 s | 827 | 82718, 19129 | 2.6 s |
 | the same with 1 ns edges | 1 min 51 s, stopped at 34.5 µs | | 19 | | |
 | 1 ns edges, 25.5 kΩ behind LVLA (`--at lvla_ohm=25500`) | 33 min 54 s | 1981 s | 809 | 81759, 17253 | 2.4 s |
+| 3 ns edges (as committed), 25.5 kΩ behind LVLA | 14 min 4 s, stopped at 205.75 µs | | 361 | | |
 
 So the bench misses its 5-minute budget by a factor of about seven. The new comparator latch costs about 7% more points: between 160 and 230 µs (the rising count) a cycle took 97.0 accepted points against 90.4 with the NAND latch, most of the difference in the falling ramp (20.0 against 14.7), where the precharged side passes the buffers' threshold. The rebuilt multiplier costs about 60% more per Newton iteration than the first QFG cut (3471 equations against 2619). ngspice evaluates every device at every time point, so the slow multiplier pays for every step that the comparator's edges need, and device evaluation is what a time point costs.
 
@@ -83,7 +84,7 @@ The latch spikes are an effect of the sharp corner at the start of a clock edge 
 
 ## Timestep too small
 
-With the rebuilt multiplier the transient at tt stopped with the timestep too small at 244.5 µs, during the rising ramp at the clock edge where the comparator was about to read the LVLB crossing (OUTP 4.1 mV above LVLB, read as below for eight clocks). The comparator alone, swept slowly across each level, showed the same kind of stop ("trouble with node clk" about 2 ns into a rising edge) in some sweeps, and it showed 8 to 11 mV of hysteresis from its NAND latch. The latch was rebuilt (doc/design_notes/comparator.md). With the new latch the whole bench stopped with 1 ns edges at 34.5 µs, when the drain current switched on ("trouble with node xdut.xcmult.xcore.m1a"), and ran through with 3 ns edges. The same deck with 1 ns edges and 25.5 kΩ behind LVLA also ran through. These stops move with the edge rate and the LVLA source, so they come from the step sequence at fast events rather than from a state of the circuit, and any change to the circuit or the deck can bring one back. The command reports such a stop as a failure with ngspice's message.
+With the rebuilt multiplier the transient at tt stopped with the timestep too small at 244.5 µs, during the rising ramp at the clock edge where the comparator was about to read the LVLB crossing (OUTP 4.1 mV above LVLB, read as below for eight clocks). The comparator alone, swept slowly across each level, showed the same kind of stop ("trouble with node clk" about 2 ns into a rising edge) in some sweeps, and it showed 8 to 11 mV of hysteresis from its NAND latch. The latch was rebuilt (doc/design_notes/comparator.md). With the new latch the whole bench stopped with 1 ns edges at 34.5 µs, when the drain current switched on ("trouble with node xdut.xcmult.xcore.m1a"), and ran through with 3 ns edges. The same deck with 1 ns edges and 25.5 kΩ behind LVLA ran through, and with 3 ns edges and 25.5 kΩ it stopped at 205.75 µs, at the start of a falling clock edge in the rising count ("cause unrecorded"). These stops move with the edge rate and the LVLA source, so they come from the step sequence at fast events rather than from a state of the circuit, and any change to the circuit or the deck can bring one back. The command reports such a stop as a failure with ngspice's message.
 
 ## Operating point
 
