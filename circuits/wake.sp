@@ -85,13 +85,17 @@ XSTFN STNM DONE VDD VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u 
 * The flip is regenerative and would otherwise take a few ns. The transient's Newton steps
 * cannot follow an edge that fast from 0.5 us steps, and with the kit's MOS model (no voltage
 * limiting) a diverging step ends in NaN, so DONE and WAKE get capacitance that spreads the
-* release over about a microsecond.
+* release over a few hundred ns.
 XDONEC DONE VSS cap_cmim w=11.5u l=11.5u  ; 0.2 pF, no gate leakage
 
 * WAKE driver
 XWKP WAKE DONE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the cmult preset gates
-XWKN WAKE DONE VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, the release takes about 1 us
-XWKC WAKE VSS cap_cmim w=14u l=14u  ; 0.3 pF, sets the release edge with XWKN
+* The release runs from 4 pF through a stacked pull-down, about 0.2 us. A weak long NMOS
+* here leaked 1 to 1.5 nA more in power-down at ff_1v32_70c, and the stack on 0.3 pF released
+* in tens of ns, fast enough for the transient to run away on WAKE again.
+XWKN1 WAKE DONE WKS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum, stacked for low leakage
+XWKN2 WKS DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+XWKC WAKE VSS cap_cmim w=51.6u l=51.6u  ; 4 pF, sets the release edge
 
 * logic reset, RSTN = EN and TM and DONE and VDDLOK
 XRSP1 RSTB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum

@@ -149,8 +149,8 @@ nodes of the sampler segments in cmult_output float with VTR parked at ground, a
 | WAKE pull-down of two minimum NMOS in series on 0.3 pF | pdown 101.53 nA, but startup stopped at 413.2 us at tt | the release took tens of ns and the iterate on WAKE ran away again | |
 | The same stack behind four rhigh unit segments (about 1 Mohm) | pdown 101.53 nA, startup ran to its end, but the first point of the load sweep failed every stepping method in wake and in startup (dead state) | not established | |
 | Two 0.15u/1u NMOS in series on 0.3 pF | pdown 103.03 nA, startup stopped at 60.5 us at tt | | |
-| Two minimum NMOS in series on 4 pF | startup runs to its end at tt with its settled point on the working state | power's operating point fell back (3.29 uW, WAKE held high) and reset_after_vddl stopped at the TM edge at tt | replaced, see below |
-| One 0.15u/4u NMOS on 0.3 pF again, with the multiplier's power-down switches in | pdown 95.94 nA at ff_1v32_70c; startup runs to its end at tt (settle_us 1600, not settled); wake stops at 129.8 us at tt | the multiplier's park fix took about 7.6 nA off pdown, which leaves room for the long device | kept |
+| Two minimum NMOS in series on 4 pF | startup runs to its end at tt with its settled point on the working state | power's operating point fell back (3.29 uW, WAKE held high) and reset_after_vddl stopped at the TM edge at tt | kept, see below |
+| One 0.15u/4u NMOS on 0.3 pF again, with the multiplier's power-down switches and the rebuilt comparator latch in | pdown 95.94 nA at ff_1v32_70c; startup runs to its end at tt (settle_us 1600, not settled); wake stops at 129.8 us at tt; but the filter bench's operating point at tt fell back to the transient solver and its transient stopped at 7.27 us (signoff run, 2026-12-24) | operating points of the whole circuit with EN high converge or not on small changes; with the stack on 4 pF (or with the old comparator latch) the same filter bench converged and read 5.047 and 102.3 Hz | dropped |
 | 50 fF on the load-stack midpoints, with the settled point from the load sweep | dead_state still stops at 7.1 us at tt, thd at 115.7 us at ss_1v08_0c, wake unchanged at tt | the runaways there start elsewhere (the copy started high, CAB) | not kept |
 | Start-up pull on VBP, eight VBN units switched by VRDYB until READY | startup stopped at 29.5 us and wake at 107.6 us at tt | the runaways moved to the gm_feedback load stacks and to the hanging chains of cmult_adapt | removed |
 | 50 fF on the load-stack midpoints of gm_input and gm_feedback | wake passed 129.8 us once, then ran away at 133.8 us in the sampler chains; the operating point with EN high fell back at 5 and 10 mV | the runaway only moves to the next weak node, and the operating point is sensitive to any change | removed |
@@ -223,12 +223,11 @@ with it (see the attempts): a weak long NMOS on 0.3 pF raised pdown by 1 to 1.5 
 minimum stack on 0.3 pF released within tens of ns and the transient ran away on WAKE again,
 and a 1 Mohm rhigh string in series with that stack kept pdown but the settled point of both
 benches then fell back to the transient solver. With the stack on 4 pF pdown read 101.53 nA,
-but the power bench's operating point fell back and reset_after_vddl stopped at the TM edge.
-Once the multiplier's parks no longer held the supply across off NMOS branches, the single
-0.15u/4u pull-down on 0.3 pF fitted the power-down budget again (95.94 nA at ff_1v32_70c,
-`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c`, 2026-12-24), and it is the
-driver in the circuit now. With it the startup bench at tt runs to its end, and the wake bench
-at tt still stops at 129.8 us in gm_feedback.
+and it stays in the circuit. After the merge with the multiplier's power-down switches and the
+rebuilt comparator latch, the single 0.15u/4u pull-down was tried again, since the switches took
+about 7.6 nA off pdown (95.94 nA at ff_1v32_70c). With it the whole-circuit operating point of
+the filter bench at tt fell back to the transient solver and the transient stopped at 7.27 us
+(signoff run signoff/tidmul.toml, 2026-12-24), so the stack on 4 pF was put back.
 
 The runaways inside the blocks were not removed. 50 fF of cap_cmim on BA, BB, LMA and LMB let
 the wake transient pass 129.8 us once, but the next run of the same bench (with its operating
