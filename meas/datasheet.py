@@ -63,7 +63,8 @@ LOGIC_PORTS = [
 ]
 
 # signoff's netlist column: "configured" is the extracted core in the whole circuit, "layout" a block run alone
-SOURCES = {"schematic": "schematic", "layout": "extracted core", "configured": "extracted core"}
+SOURCES = {"schematic": "schematic", "layout": "extracted core", "configured": "extracted core",
+           "run log": "schematic, from the run logs of a row that is not complete"}
 BENCH_SOURCES = {"logic": "RTL simulation", "flow": "test logic layout (stock flow)"}
 
 DESCRIPTION = """\
@@ -161,6 +162,26 @@ def read_values(path, corners):
     if not values:
         raise MeasError(f"{path}: holds no figure")
     return values
+
+
+def values_from_runs(folder, rows, corners, values):
+    """Figures of rows that values.csv leaves out, read from each run's own logs.
+
+    signoff writes a row to values.csv only when every run of it gave a value, so a row with one
+    failed corner loses the figures of the corners that did run.
+    """
+    listed = {entry["row"] for entry in values}
+    found = []
+    for row in rows:
+        if row["name"] in listed:
+            continue
+        bench, name = row["figure"].split(".", 1)
+        for corner, sample, path in run_folders(folder, bench, corners):
+            figures = run_figures(path)
+            if name in figures and corner in row["corners"]:
+                found.append({"row": row["name"], "corner": corner, "sample": sample, "conditions": "",
+                              "value": figures[name][0], "unit": row.get("unit", ""), "netlist": "run log"})
+    return found
 
 
 def read_report(folder):
@@ -575,6 +596,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         raise MeasError(f"{folder}: no sign-off folder")
     corners, rows = read_limits()
     values = read_values(folder / "spec" / "values.csv", corners)
+    values += values_from_runs(folder, rows, corners, values)
     if not (folder / "spec" / "table.md").is_file():
         raise MeasError(f"{folder / 'spec' / 'table.md'}: no spec table (is this a finished sign-off folder?)")
     report = read_report(folder)
@@ -598,7 +620,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     plots = []
     steps = [(corner, read_table(path / "filter.txt", ["vin", "vout"], min_rows=50))
              for corner, sample, path in run_folders(folder, "filter", corners)
-             if sample is None and (path / "filter.txt").is_file()]
+             if sample is None and (path / "filter.txt").is_file() and "gain" in run_figures(path)]
     if steps:
         plot_step(steps, out / "step.png")
         plots.append(("Filter step", "step.png", f"from spec/filter/CORNER/filter.txt of R1 at {', '.join(c for c, _ in steps)}"))
@@ -606,9 +628,10 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         plots.append(("Filter step", None, "no filter.txt in the sign-off folder"))
     plots.append(("Filter model Bode plot", "bode.png", f"from {shown(deck)} with the tt multiplier fit (R2)"))
 
+    # a run that stopped can leave a cut table behind, so only runs that printed their figure are plotted
     zins = [(corner, read_table(path / "zin.txt", ["zre", "zim"]))
             for corner, sample, path in run_folders(folder, "cmult_ac", corners)
-            if sample is None and (path / "zin.txt").is_file()]
+            if sample is None and (path / "zin.txt").is_file() and "ceq_10hz_pf" in run_figures(path)]
     if zins:
         plot_zin(zins, out / "zin.png")
         plots.append(("Multiplier input impedance", "zin.png", f"from spec/cmult_ac/CORNER/zin.txt of R1 at {', '.join(c for c, _ in zins)}"))
@@ -617,7 +640,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
 
     wakes = [(corner, read_table(path / "wake.txt", ["en", "vcm", "g_m1a", "wake", "ready"]))
              for corner, sample, path in run_folders(folder, "wake", corners)
-             if sample is None and (path / "wake.txt").is_file()]
+             if sample is None and (path / "wake.txt").is_file() and "wake_us" in run_figures(path)]
     if wakes:
         plot_wake(wakes, out / "wake.png")
         plots.append(("Wake-up", "wake.png", f"from spec/wake/CORNER/wake.txt of R1 at {', '.join(c for c, _ in wakes)}"))

@@ -174,6 +174,11 @@ def sign_off_folder(folder):
     write(spec / "wake" / "tt" / "wake.txt", ["time", "en", "vcm", "g_m1a", "wake", "ready"],
           [time, en, settle, settle / 2, wake, en])
 
+    # runs that printed their figures; the plots take only those
+    (spec / "filter" / "tt" / "post.log").write_text("gain = 5.0\nfc_hz = 100\n")
+    (spec / "cmult_ac" / "tt" / "post.log").write_text("ceq_10hz_pf = 200\n")
+    (spec / "wake" / "tt" / "post.log").write_text("wake_us = 500\n")
+
     for name, amplitude, thd in (("tt", 100, 0.25), ("tt_amp_0.05", 50, 0.1)):
         path = spec / "thd" / name
         path.mkdir(parents=True)
@@ -236,3 +241,27 @@ def test_build_with_garbled_wave_fails(tmp_path, osdi):
     (tmp_path / "run" / "spec" / "table.md").unlink()
     with pytest.raises(MeasError, match="table"):
         datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
+
+
+def test_values_from_runs_fill_an_incomplete_row(tmp_path):
+    for where, text in [("tt", "ceq_10hz_pf = 197.7\n"), ("tt_sample_1", "ceq_10hz_pf = 176.1\n"),
+                        ("ss_1v08_0c", "Error: no operating point\n"), ("ff_1v32_70c", "ceq_10hz_pf = 36.36\n")]:
+        path = tmp_path / "spec" / "cmult_ac" / where
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(text)
+    listed = [{"row": "gain", "corner": "tt", "sample": None, "conditions": "", "value": 5.0, "unit": "", "netlist": "schematic"}]
+    found = datasheet.values_from_runs(tmp_path, [GAIN, CEQ], CORNERS, listed)
+    assert [entry["value"] for entry in at(found, "ceq_10hz", "tt") if entry["sample"] is None] == [197.7]
+    assert [entry["value"] for entry in at(found, "ceq_10hz", "tt") if entry["sample"] is not None] == [176.1]
+    assert at(found, "ceq_10hz", "ss_1v08_0c") == []
+    assert [entry["value"] for entry in at(found, "ceq_10hz", "ff_1v32_70c")] == [36.36]
+    assert at(found, "gain", "tt") == []
+
+
+def test_build_skips_the_cut_table_of_a_failed_run(tmp_path, osdi):
+    sign_off_folder(tmp_path / "run")
+    cut = tmp_path / "run" / "spec" / "cmult_ac" / "ss_1v08_0c" / "zin.txt"
+    cut.parent.mkdir(parents=True)
+    cut.write_text("frequency zre zim\n0.1 1 2\n")
+    datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
+    assert "zin.txt of R1 at tt." in (tmp_path / "out" / "datasheet.md").read_text()
