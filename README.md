@@ -23,35 +23,42 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 ## Results
 
-Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) on the
-schematic, that is transistors with junction areas and estimated wire loads and nothing
-extracted yet, in the CI run of 2026-12-24 on a clean clone of commit ee8fad8. The CI run of `make check` prints the full table at every
-corner, and signoff/pending lists every row that is not met yet, with its reason.
+Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) of commit
+ed8b2ce on 2026-12-24, on the schematic, that is transistors with junction areas and estimated
+wire loads and nothing extracted yet. Later commits of that day changed only documents,
+measurements and the open list. doc/datasheet/datasheet.md holds the same run per corner
+(`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure | 5.13 | met at tt only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.4 Hz | no figure | 674 Hz | met at tt only |
-| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 196.3 to 218.8 | no operating point | 33.5 to 36.6 pF | met at tt only |
-| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.18 deg (80.63 worst sample) | no operating point | 74.53 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | 0.251 % (104 mV) | no figure | no figure | met at tt only |
-| node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no crossing | no crossing | met at tt only |
-| error-amplifier phase margin | at least 45 deg | 61.0 deg | no crossing | 90.0 deg | open at ss |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure (run stops) | 5.13 | met at tt only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.3 Hz | no figure | 674 Hz | met at tt only |
+| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 176.1 to 217.3 | no operating point | 28.9 to 36.8 pF | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.17 deg (80.09 worst sample) | no operating point | 74.5 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | 0.249 % (104 mV) | no figure | no figure | met at tt only |
+| node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin | at least 45 deg | 60.9 deg | no operating point | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | 3.29 uW, from an operating point found by the transient fallback | | | met, figure not defined |
-| power-down current | at most 100 nA at ff | | | 101.96 nA | open |
-| wake-up | at most 1 ms | no figure | no figure | not settled | open |
-| start-up | at most 1 ms | not settled | no figure | 1548 us | open |
-| self-test Ceq against the ac fit | within 3 % | no figure in CI; 5.87 % in a 22-minute run outside CI | | | open |
+| active power | at most 4 uW at tt | no figure (operating point fails) | | | open, 2.13 uW in branch runs |
+| power-down current | at most 100 nA at ff | | | 92.11 nA | met |
+| wake-up | at most 1 ms | no figure (run stops at 129.8 us) | not settled | not settled | open |
+| start-up | at most 1 ms | no figure (run stops at 60.3 us) | not settled | not settled | open |
+| self-test Ceq against the ac fit | within 3 % | no figure (run stops at 21.6 us); 4.91 % in a 37-minute branch run | no operating point | dead state | open |
+| model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| model, logic flow, drawn core | | | | | not built |
+| test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |
+| drawn core | | | | | not built |
 
-The multiplier now carries the whole technique (cross-coupled common-gate loads, the
+The multiplier carries the whole technique (cross-coupled common-gate loads, the
 quasi-floating-gate error amplifier, the adaptive bias, the VK replica for the output idle and
 a common-mode loop for the M1 idle) and holds its rows at typical with mismatch. It does not
-work at the slow and fast corners yet, and several whole-circuit transients that power the
-circuit up stop with timestep too small. doc/design_notes/cmult-qfg.md has the design and
-every attempt, doc/design_notes/wake-startup.md and selftest-runtime.md the rest.
+work at the slow and fast corners yet (doc/design_notes/cmult-qfg.md has every attempt). Most
+whole-circuit transients that power the circuit up stop with timestep too small: the kit's OSDI
+models have no voltage limiting, so a Newton step on a low-capacitance subthreshold node runs
+away (doc/design_notes/wake-startup.md). Whether the whole circuit's operating point with EN high
+converges also depends on small details, which is why the self-test and power figures come and
+go between runs. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
+(`signoff sim signoff/tidmul.toml cmult_area`).
 
 ## Set-up and use
 
@@ -67,7 +74,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make wake` | EN pulsed from power-down |
 | `make selftest` | the test mode on the whole circuit, logic in Icarus through d_cosim |
 | `make check` | unit tests of the measurements, the sign-off run and the pending list |
-| `make core`, `make model`, `make datasheet` | not built yet, they stop with an error |
+| `make model CORNER=tt` | the Verilog-A models compiled by OpenVAF, fitted to the multiplier's ac run, and the filter model's step and Bode figures |
+| `make flow` | the test logic through the stock OpenROAD flow, with its routing and slack figures |
+| `make datasheet` | doc/datasheet from a finished sign-off folder (SIGNOFF_DIR, LABEL, EXTRA) |
+| `make core` | not built yet, it stops with an error |
 
 CORNER is one of tt, ss_1v08_0c and ff_1v32_70c. An unknown CORNER or BLOCK stops with an error.
 
@@ -80,7 +90,8 @@ verdict. Only SIGNOFF PASS is signed off. While rows stand in signoff/pending, t
 SIGNOFF OPEN.
 
 Other tools used as they are installed on the machine: ngspice 45 with d_cosim (ivlng),
-Icarus Verilog, Yosys, the IHP SG13G2 PDK under $PDK_ROOT. Python packages are pinned in
+Icarus Verilog, Yosys, OpenVAF, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME
+(/opt/orfs/flow by default), the IHP SG13G2 PDK under $PDK_ROOT. Python packages are pinned in
 requirements.txt and installed into build/venv by `make venv`.
 
 ## Layout of the repository
@@ -91,6 +102,7 @@ requirements.txt and installed into build/venv by `make venv`.
 | benches/ | ngspice decks, one per bench of signoff/tidmul.toml |
 | meas/ | measurements on simulator output (impedance fit, THD, settling, counts) and on layout (kit rules LU.b and wide-line spacing) |
 | rtl/ | the test logic and its d_cosim wrapper |
-| flow/ | synthesis of the test logic onto the standard cells |
+| flow/ | synthesis of the test logic onto the standard cells, its stock OpenROAD flow settings, and a floating-point trap used to trace simulator runaways |
+| models/ | Verilog-A models of the multiplier and the filter |
 | tests/ | pytest tests of the measurements, tests/cases/ holds their inputs |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the datasheet |
