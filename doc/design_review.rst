@@ -38,8 +38,9 @@ Serious findings
      - serious
      - Two counted ramps, up and down, so a constant current cancels to second order.
        T-switches with the middle node held in test mode, 20 nA idle per output device.
-     - selftest bench, run once at tt with the time limit lifted (5.87%, row 3%); in CI it
-       stops at its operating point; mismatch samples not run
+     - selftest bench: 4.91% at tt in a 37-minute run of the merged multiplier (count 376,
+       row 3%); in the sign-off run of ed8b2ce its transient stopped at 21.6 us; mismatch
+       samples not run
    * - R4
      - The CMFB senses after source followers but compares with VCMREF directly, so the
        output common mode lands one VGS high, above what Gm2's PMOS pair can take.
@@ -52,7 +53,8 @@ Serious findings
      - serious
      - Logic behind a PMOS header, its outputs clamped on the analog side, fill without
        decaps, IBIAS opened by a series switch.
-     - pdown, with the logic as standard-cell transistors behind the header
+     - pdown, with the logic as standard-cell transistors behind the header (92.11 nA at
+       ff_1v32_70c, sign-off run of ed8b2ce)
    * - R6
      - Gate tunnelling on quasi-floating gates exceeds what a 160 ms pseudo-resistor can
        carry, so the gates walk after the preset opens.
@@ -77,7 +79,8 @@ Serious findings
      - serious
      - WAKE held while READY or a supply detector is low, then for a fixed time. WAKE also
        on TM falling.
-     - wake and startup
+     - wake and startup; at tt both transients stop with timestep too small (129.8 and
+       60.3 us) in the sign-off run of ed8b2ce, so not covered there
    * - R9
      - A fixed level shift sets K through an exponential in subthreshold, so K moves by
        F^0.1 to F^-0.125 over temperature.
@@ -146,7 +149,7 @@ Minor findings
      - Standard-cell transistors for the logic would break the 5-minute cap of the
        self-test bench.
      - Standard-cell transistors in the pdown and power benches only.
-     - not met yet: the self-test bench with d_cosim alone takes 17 to 22 minutes at tt
+     - not met yet: the self-test bench with d_cosim alone takes 36.6 minutes at tt
 
 Second reading
 --------------
@@ -184,7 +187,8 @@ A second reading of the plan found five more cases. Each held for the plan as wr
        while a short bench reads an early value as settled.
      - serious
      - Settled values come from an operating point with the presets open.
-     - wake and startup take their settled values from such an operating point, which still
+     - wake and startup; at tt both transients stop with timestep too small (129.8 and
+       60.3 us) in the sign-off run of ed8b2ce, so not covered there take their settled values from such an operating point, which still
        lands on a dead state (listed in signoff/pending)
    * - S4
      - SDO has no start mark, so a die with half the capacitance (200 = 0011001000) looks
@@ -261,9 +265,9 @@ for that cut.
      - The self-test transient runs past its 7-minute limit, so no count exists.
      - serious
      - Find where the time steps go and bring one corner under 5 minutes.
-     - not met: the bench takes 17 to 22 minutes at tt (doc/design_notes/selftest-
-       runtime.md), and the high-resistance case was run once on the first
-       multiplier (count 302)
+     - not met: the bench takes 36.6 minutes at tt (doc/design_notes/selftest-
+       runtime.md); the high-resistance case ran through once with 1 ns clock edges
+       (0.90%, two errors cancelling) and stopped at 205.75 us with the committed edges
    * - F6
      - filter, wake and startup reach their operating point only through ngspice's
        transient fallback, the comparator latch starts from an .ic, and an ideal current
@@ -279,8 +283,8 @@ for that cut.
        margin.
      - minor
      - Count the gate area the new blocks hold at VDD in power-down.
-     - pdown: 101.96 nA at ff_1v32_70c, missed (94.41 nA before the QFG multiplier); the
-       cause is listed in signoff/pending
+     - pdown: 92.11 nA at ff_1v32_70c (sign-off run of ed8b2ce), after three parks of the
+       multiplier that held the supply across off NMOS branches got ENB switches
    * - F8
      - In mismatch samples the impedance fit returns a PLR of about 1e191 GΩ with a worst
        error of 52%, and cmult_ac prints it as a figure.
@@ -342,4 +346,5 @@ case below held for the revised plan before its fix.
        offset across the pair, 5.4 mV σ input-referred.
      - serious
      - Input area, C_c and R_PR chosen together, offset reported from the mismatch samples.
-     - not covered yet: the offset run has not been made
+     - not covered yet: the offset bench exists, but its operating point at tt lands on a
+       dead state, so no valid offset has been read
