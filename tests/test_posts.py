@@ -10,6 +10,12 @@ def write(path, names, columns):
     path.write_text(" " + " ".join(names) + "\n" + rows + "\n")
 
 
+@pytest.fixture(autouse=True)
+def simulator_log(tmp_path):
+    """The deck's log as the settle post expects it, with every operating point converged."""
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
 def figures(capsys):
     return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
@@ -183,3 +189,18 @@ def test_thd_post_refuses_the_wrong_swing(tmp_path, capsys):
     write(tmp_path / "thd.txt", ["time", "vd"], [time, 0.0024 * np.sin(2 * np.pi * 100 * time)])
     with pytest.raises(MeasError):
         thd_post.main(["thd_post", str(tmp_path)])
+
+
+def test_settle_post_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time = np.linspace(0, 2e-3, 20001)
+    en, ready, wake, vcm, m1, out = wake_waves(time)
+    write(tmp_path / "wake.txt", WAKE_NAMES, [time, en, vcm, m1, m1, out, out, wake, ready])
+    write(tmp_path / "wake_final.txt", FINAL_NAMES, [[0], [1.2], [0.45], [0.22], [0.22], [0.19], [0.19]])
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasError, match="transient fallback"):
+        settle_post.main(["settle_post", "wake", str(tmp_path)])
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasError, match="no simulator log"):
+        settle_post.main(["settle_post", "wake", str(tmp_path)])
