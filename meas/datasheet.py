@@ -590,6 +590,16 @@ def area_section(folders, corners):
     return table(["cap_cmim area of the multiplier (µm²)", "One plain 200 pF cap_cmim (µm²)", "Ratio (%)"], [cells])
 
 
+def finished_runs(folder, bench, corners, name, columns, figure, min_rows=8):
+    """[(corner, table)] of a bench's nominal runs that printed their figure.
+
+    A run that stopped can leave a cut table behind, so runs without the figure are left out.
+    """
+    return [(corner, read_table(path / name, columns, min_rows=min_rows))
+            for corner, sample, path in run_folders(folder, bench, corners)
+            if sample is None and (path / name).is_file() and figure in run_figures(path)]
+
+
 def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, work=None):
     folder, out = Path(folder), Path(out)
     if not folder.is_dir():
@@ -618,9 +628,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
 
     # plots from the run folders
     plots = []
-    steps = [(corner, read_table(path / "filter.txt", ["vin", "vout"], min_rows=50))
-             for corner, sample, path in run_folders(folder, "filter", corners)
-             if sample is None and (path / "filter.txt").is_file() and "gain" in run_figures(path)]
+    steps = finished_runs(folder, "filter", corners, "filter.txt", ["vin", "vout"], "gain", min_rows=50)
     if steps:
         plot_step(steps, out / "step.png")
         plots.append(("Filter step", "step.png", f"from spec/filter/CORNER/filter.txt of R1 at {', '.join(c for c, _ in steps)}"))
@@ -628,19 +636,14 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
         plots.append(("Filter step", None, "no filter.txt in the sign-off folder"))
     plots.append(("Filter model Bode plot", "bode.png", f"from {shown(deck)} with the tt multiplier fit (R2)"))
 
-    # a run that stopped can leave a cut table behind, so only runs that printed their figure are plotted
-    zins = [(corner, read_table(path / "zin.txt", ["zre", "zim"]))
-            for corner, sample, path in run_folders(folder, "cmult_ac", corners)
-            if sample is None and (path / "zin.txt").is_file() and "ceq_10hz_pf" in run_figures(path)]
+    zins = finished_runs(folder, "cmult_ac", corners, "zin.txt", ["zre", "zim"], "ceq_10hz_pf")
     if zins:
         plot_zin(zins, out / "zin.png")
         plots.append(("Multiplier input impedance", "zin.png", f"from spec/cmult_ac/CORNER/zin.txt of R1 at {', '.join(c for c, _ in zins)}"))
     else:
         plots.append(("Multiplier input impedance", None, "no zin.txt in the sign-off folder"))
 
-    wakes = [(corner, read_table(path / "wake.txt", ["en", "vcm", "g_m1a", "wake", "ready"]))
-             for corner, sample, path in run_folders(folder, "wake", corners)
-             if sample is None and (path / "wake.txt").is_file() and "wake_us" in run_figures(path)]
+    wakes = finished_runs(folder, "wake", corners, "wake.txt", ["en", "vcm", "g_m1a", "wake", "ready"], "wake_us")
     if wakes:
         plot_wake(wakes, out / "wake.png")
         plots.append(("Wake-up", "wake.png", f"from spec/wake/CORNER/wake.txt of R1 at {', '.join(c for c, _ in wakes)}"))
