@@ -26,7 +26,7 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * shunt carrying a light load, 5 mV across it at 50 mV common mode, as in the wake and startup
-* benches, whose operating points with EN high converge there and fell back at 1 mV
+* benches; at tt their sweeps to this point converged in branch runs, and 1 mV fell back
 vshp shp 0 52.5m
 vshn shn 0 47.5m
 rinp shp inp 1k
