@@ -26,7 +26,9 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) of commit
 ed8b2ce on 2026-12-24, on the schematic, that is transistors with junction areas and estimated
 wire loads and nothing extracted yet. Later commits of that day changed only documents,
-measurements and the open list. doc/datasheet/datasheet.md holds the same run per corner
+measurements and the open list; one of them makes the wake and startup posts refuse a settled
+point that needed ngspice's transient fallback, which took away their ss_1v08_0c figures (1500
+and 1600 us, both unmet). doc/datasheet/datasheet.md holds the same run per corner
 (`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
@@ -41,8 +43,8 @@ measurements and the open list. doc/datasheet/datasheet.md holds the same run pe
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
 | active power | at most 4 uW at tt | no figure (operating point fails) | | | open, 2.13 uW in branch runs |
 | power-down current | at most 100 nA at ff | | | 92.11 nA | met |
-| wake-up | at most 1 ms | no figure (run stops at 129.8 us) | not settled | not settled | open |
-| start-up | at most 1 ms | no figure (run stops at 60.3 us) | not settled | not settled | open |
+| wake-up | at most 1 ms | no figure (run stops at 129.8 us) | no figure (settled point falls back) | not settled | open |
+| start-up | at most 1 ms | no figure (run stops at 60.3 us) | no figure (settled point falls back) | not settled | open |
 | self-test Ceq against the ac fit | within 3 % | no figure (run stops at 21.6 us); 4.91 % in a 37-minute branch run | no operating point | dead state | open |
 | model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
