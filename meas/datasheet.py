@@ -178,7 +178,8 @@ def values_from_runs(folder, rows, corners, values):
         bench, name = row["figure"].split(".", 1)
         for corner, sample, path in run_folders(folder, bench, corners):
             figures = run_figures(path)
-            if name in figures and corner in row["corners"]:
+            # a fallen-back operating point is wherever the ramp stopped, so its figures are not defined
+            if name in figures and corner in row["corners"] and not fell_back(path):
                 found.append({"row": row["name"], "corner": corner, "sample": sample, "conditions": "",
                               "value": figures[name][0], "unit": row.get("unit", ""), "netlist": "run log"})
     return found
@@ -525,9 +526,8 @@ def results_section(rows, corners, values, pending):
 
 
 def fell_back(folder):
-    """ngspice reached the operating point only through its transient fallback."""
-    log = Path(folder) / "run.log"
-    return log.is_file() and FALLBACK in log.read_text(errors="replace")
+    """ngspice reached an operating point of the run only through its transient fallback."""
+    return any(FALLBACK in log.read_text(errors="replace") for log in Path(folder).glob("*.log"))
 
 
 def working(figures, folder):
@@ -593,11 +593,12 @@ def area_section(folders, corners):
 def finished_runs(folder, bench, corners, name, columns, figure, min_rows=8):
     """[(corner, table)] of a bench's nominal runs that printed their figure.
 
-    A run that stopped can leave a cut table behind, so runs without the figure are left out.
+    A run that stopped can leave a cut table behind, so runs without the figure are left out, and
+    so are runs whose operating point fell back to the transient solver.
     """
     return [(corner, read_table(path / name, columns, min_rows=min_rows))
             for corner, sample, path in run_folders(folder, bench, corners)
-            if sample is None and (path / name).is_file() and figure in run_figures(path)]
+            if sample is None and (path / name).is_file() and figure in run_figures(path) and not fell_back(path)]
 
 
 def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, work=None):

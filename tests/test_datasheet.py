@@ -245,10 +245,12 @@ def test_build_with_garbled_wave_fails(tmp_path, osdi):
 
 def test_values_from_runs_fill_an_incomplete_row(tmp_path):
     for where, text in [("tt", "ceq_10hz_pf = 197.7\n"), ("tt_sample_1", "ceq_10hz_pf = 176.1\n"),
-                        ("ss_1v08_0c", "Error: no operating point\n"), ("ff_1v32_70c", "ceq_10hz_pf = 36.36\n")]:
+                        ("ss_1v08_0c", "Error: no operating point\n"), ("ff_1v32_70c", "ceq_10hz_pf = 36.36\n"),
+                        ("ss_1v08_0c_sample_1", "ceq_10hz_pf = 44.8\n")]:
         path = tmp_path / "spec" / "cmult_ac" / where
         path.mkdir(parents=True)
         (path / "post.log").write_text(text)
+    (tmp_path / "spec" / "cmult_ac" / "ss_1v08_0c_sample_1" / "run.log").write_text("Note: Transient op started\n")
     listed = [{"row": "gain", "corner": "tt", "sample": None, "conditions": "", "value": 5.0, "unit": "", "netlist": "schematic"}]
     found = datasheet.values_from_runs(tmp_path, [GAIN, CEQ], CORNERS, listed)
     assert [entry["value"] for entry in at(found, "ceq_10hz", "tt") if entry["sample"] is None] == [197.7]
