@@ -28,8 +28,8 @@ ed8b2ce on 2026-12-24, on the schematic, that is transistors with junction areas
 wire loads and nothing extracted yet. Later commits of that day changed only documents,
 measurements and the open list; one of them makes the wake and startup posts refuse a settled
 point that needed ngspice's transient fallback, which took away their ss_1v08_0c figures (1500
-and 1600 us, both unmet). doc/datasheet/datasheet.md holds the same run per corner
-(`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
+and 1600 us, both unmet). doc/datasheet/datasheet.md holds the CI run of b5f673c (the same circuits) per corner
+(`make datasheet`), leaving out figures whose operating point fell back to the transient solver, and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|

@@ -46,20 +46,20 @@ The Source column says whether a figure was simulated on the schematic, on the e
 
 | Run | What | Folder | Verdict |
 |---|---|---|---|
-| R1 | signoff run of ed8b2ce on 2026-12-24 | `build/signoff/tidmul` | SIGNOFF FAIL, spec check error |
+| R1 | CI run of b5f673c on 2026-12-24 | `/tmp/ciclone/build/signoff/tidmul` | SIGNOFF OPEN, spec check open |
 | R2 | benches/model_filter.sp run by meas/datasheet.py on 2026-12-24 | `build/datasheet` | no verdict, the model deck has no limits |
-| R3 | signoff sim of the offset and area benches | `build/runs/extra` | no verdict, these benches have no rows |
+| R3 | signoff sim of the offset and area benches | `/tmp/extra` | no verdict, these benches have no rows |
 
 Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest value over the mismatch samples, and "missed" marks a value outside the limit.
 
 | Row | Limit | Unit | tt | ss_1v08_0c | ff_1v32_70c | Source | Run |
 |---|---|---|---|---|---|---|---|
-| multiplied capacitance at 10 Hz, untrimmed, with fixed-seed mismatch (`ceq_10hz`) * | 160 to 240 | pF | 176.1 to 217.3 (10 samples) | 44.81 to 44.84 (9 samples), missed | 28.85 to 36.76 (7 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
-| smallest phase lag of the multiplier's input impedance from 10 Hz to 1 kHz (phase at or below -80 degrees) (`phase_lag`) * | at least 80 | deg | 80.09 to 85.11 (10 samples) | 90 to 90 (9 samples) | 67.14 to 75.57 (7 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
+| multiplied capacitance at 10 Hz, untrimmed, with fixed-seed mismatch (`ceq_10hz`) * | 160 to 240 | pF | 176.1 to 217.3 (10 samples) | no figure | 28.85 to 36.76 (7 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
+| smallest phase lag of the multiplier's input impedance from 10 Hz to 1 kHz (phase at or below -80 degrees) (`phase_lag`) * | at least 80 | deg | 80.09 to 85.11 (10 samples) | no figure | 67.14 to 75.57 (7 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
 | THD of the multiplied node at 100 mV peak differential and 100 Hz (`thd`) * | at most 5 | % | 0.2491 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
 | stretch goal for the same THD (`thd_stretch`, stretch) | at most 3 | % | 0.2491 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
-| EN rising until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`wake`) * | at most 1000 | us | no figure | 1500, missed | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
-| stretch goal for the same wake-up (`wake_stretch`, stretch) | at most 300 | us | no figure | 1500, missed | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
+| EN rising until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`wake`) * | at most 1000 | us | no figure | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
+| stretch goal for the same wake-up (`wake_stretch`, stretch) | at most 300 | us | no figure | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
 | Ceq from the test-mode count against the ac-fit Ceq at 10 Hz, whole circuit on transistors (`selftest`) * | at most 3 | % | no figure | no figure | no figure | no figure |  |
 | active power with test mode off (`active_power`) * | at most 4 | uW | no figure | not specified | not specified | no figure |  |
 | supply current in power-down (`pd_current`) | at most 100 | nA | not specified | not specified | 92.11 | schematic | R1 |
@@ -70,7 +70,7 @@ Rows marked * are open in the sign-off and are described under Open rows. A rang
 | phase margin of the output common-mode loop (`cmfb_pm`) | at least 45 | deg | 58.66 | 62.85 | 53.21 | schematic | R1 |
 | phase margin of the multiplied-node loop (node, follower, Cb, shunt device, output stage) with the node's real loads (`cmult_pm`) * | at least 45 | deg | 77.55 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
 | phase margin of the multiplier's error-amplifier loop (`erramp_pm`) * | at least 45 | deg | 60.91 | no figure | 89.98 | schematic, from the run logs of a row that is not complete | R1 |
-| supply ramp with EN high until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`startup`) * | at most 1000 | us | no figure | 1600, missed | 1552, missed | schematic, from the run logs of a row that is not complete | R1 |
+| supply ramp with EN high until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`startup`) * | at most 1000 | us | no figure | no figure | 1552, missed | schematic, from the run logs of a row that is not complete | R1 |
 | model Ceq at 10 Hz from block runs at the same corner, against the transistors (`model`) * | at most 5 | % | 0.0169 | no figure | 0.0275 | model against schematic, from the run logs of a row that is not complete | R1 |
 | self-checking bench of the test logic around its model (`logic_bench`) | at most 0 |  | 0 | not specified | not specified | RTL simulation | R1 |
 | outputs still unknown after reset in Icarus (`logic_reset`) | at most 0 |  | 0 | not specified | not specified | RTL simulation | R1 |
@@ -107,15 +107,15 @@ These rows of the specification are not met yet, as the sign-off's pending list 
 
 | Row | State | Where it stands |
 |---|---|---|
-| `ceq_10hz` | unmet | 197.7 pF at tt, 176.1 to 217.3 pF over its 10 samples (met there); at ss_1v08_0c the nominal point and 4 of 10 samples have no operating point and the rest read 44.8 pF; 28.9 to 36.8 pF over the samples at ff_1v32_70c (K 20.6); seven recorded attempts at the corners in doc/design_notes/cmult-qfg.md, best ff figure 129.4 pF with the typical operating point lost, so it waits until the whole specification is built |
+| `ceq_10hz` | unmet | 197.7 pF at tt, 176.1 to 217.3 pF over its 10 samples (met there); at ss_1v08_0c every run's operating point needs the transient fallback (nine samples then read 44.8 pF, which is not a defined figure) and sample 3 gives none; at ff_1v32_70c seven samples read 28.9 to 36.8 pF (K 20.6) and three give no value; seven recorded attempts at the corners in doc/design_notes/cmult-qfg.md, best ff figure 129.4 pF with the typical operating point lost, so it waits until the whole specification is built |
 | `phase_lag` | unmet | 83.17 deg at tt (80.09 in the worst sample); no operating point at ss_1v08_0c; 74.5 deg at ff_1v32_70c; same attempts as ceq_10hz |
 | `thd` | unmet | 0.2491 % at tt with 104.1 mV peak; the power-up transients at ss_1v08_0c and ff_1v32_70c stop with timestep too small (a Newton runaway to NaN in the kit's OSDI models, which have no voltage limiting) |
 | `gain` | unmet | 5.047 at tt; 5.13 at ff_1v32_70c; the ss_1v08_0c transient stops with timestep too small at 23.6 us |
 | `fc` | unmet | 102.3 Hz at tt; 674 Hz at ff_1v32_70c, where the multiplier gives about 36 pF; no figure at ss_1v08_0c |
 | `cmult_pm` | unmet | 77.55 deg at tt; no operating point at ss_1v08_0c and no crossover at ff_1v32_70c, where the multiplier does not multiply |
 | `erramp_pm` | unmet | 60.91 deg at tt and 89.98 deg at ff_1v32_70c; no operating point at ss_1v08_0c |
-| `wake` | unmet | the wake transient at tt runs away at 129.8 us in the gm_feedback load stacks (BA, BB), a Newton runaway to NaN in the kit's OSDI models; at ss_1v08_0c and ff_1v32_70c it ends on a dead state (wake_us 1500, not settled); on the first multiplier the release came 379 us after EN with M1 moving 0.18 % after it |
-| `startup` | unmet | at tt the transient runs away at 60.3 us (in a branch run it reached its end: settle_us 1600, M1 19.6 % off at the release and ERRA 6.4 mV from settled); 1552 us at ff_1v32_70c and 1600 us at ss_1v08_0c, both on dead states |
+| `wake` | unmet | the wake transient at tt runs away at 129.8 us in the gm_feedback load stacks (BA, BB), a Newton runaway to NaN in the kit's OSDI models; at ss_1v08_0c its settled point needs the transient fallback, so the post now gives no figure there; at ff_1v32_70c it ends on a dead state (wake_us 1500, not settled); on the first multiplier the release came 379 us after EN with M1 moving 0.18 % after it |
+| `startup` | unmet | at tt the transient runs away at 60.3 us (in a branch run it reached its end: settle_us 1600, M1 19.6 % off at the release and ERRA 6.4 mV from settled); 1552 us at ff_1v32_70c on a dead state; at ss_1v08_0c the settled point needs the transient fallback, so the post gives no figure (1600 us before the post refused such points) |
 | `selftest` | unmet | at tt the test-mode transient runs away at 21.6 us in this run; best figure 4.91 % at tt (count 376, 188.0 pF against 197.7 pF) from a branch run with the same multiplier, 36.6 minutes, where the test current is 1.8 % high and the multiplier lags for about 5 us after each reversal and rings for 60 us (doc/design_notes/selftest-count.md); no operating point at ss_1v08_0c, dead state at ff_1v32_70c |
 | `active_power` | unmet | the power bench's operating point with EN high fails every stepping method and the transient fallback at tt, so no figure; 2.13 uW from branch runs where it converged, and the bench prints nothing while WAKE holds the presets closed |
 | `model` | unmet | 0.0169 % at tt and 0.0275 % at ff_1v32_70c; no figure at ss_1v08_0c, where the multiplier's ac deck has no operating point |
@@ -163,7 +163,7 @@ Made by meas/datasheet.py (`make datasheet`) on 2026-12-24, from spec/cmult_ac/C
 
 ![Wake-up](wake.png)
 
-Made by meas/datasheet.py (`make datasheet`) on 2026-12-24, from spec/wake/CORNER/wake.txt of R1 at ss_1v08_0c, ff_1v32_70c.
+Made by meas/datasheet.py (`make datasheet`) on 2026-12-24, from spec/wake/CORNER/wake.txt of R1 at ff_1v32_70c.
 
 ### THD against amplitude
 
