@@ -63,7 +63,10 @@ save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel)
 set point_limit = 200000
 stop after $point_limit
 stop when v(sdo) > 0.5
-tran 0.5u 700u
+* The step is held to 0.1 us. The kit's OSDI models have no voltage limiting, and with 0.5 us
+* steps a Newton iterate ran away to NaN at 21.6 us at tt, just after TM rose; between clock
+* edges the steps are shorter than this anyway.
+tran 0.5u 700u 0 0.1u
 
 * from the start bit, run out the frame
 let sdo_last = v(sdo)[length(time) - 1]

@@ -20,9 +20,10 @@ iref refd 0 100n
 xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* shunt carrying a light load, 5 mV across it at 50 mV common mode
-* The filter's own settling of this step shows in the M1 and M5 gates, so it is kept small.
-vshp shp 0 52.5m
+* shunt at 47.5 mV common mode with no load across it: a load current would charge the node
+* with the filter's own 1.6 ms time constant, and that signal current through the multiplier
+* (3 nA at first for 5 mV, against an M1 idle of about 4 nA) is not bias settling
+vshp shp 0 47.5m
 vshn shn 0 47.5m
 rinp shp inp 1k
 rinn shn inn 1k
@@ -51,11 +52,11 @@ let vs = @vdd[dc]
 * (dc takes a PWL source at its first point, so the ramps are flattened for it)
 * A direct operating point at this load (or at 1 or 2 mV) fell back to the transient solver in
 * some runs and landed on a dead state, while 20 mV converged by gmin stepping. So the load is
-* swept from 20 mV down to its 5 mV, each point starting from the one before, and the sweep's
+* swept from 20 mV down to none, each point starting from the one before, and the sweep's
 * last row is the settled point.
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
-dc vshp 0.0675 0.0525 -0.0025
+dc vshp 0.0675 0.0475 -0.0025
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)
@@ -71,7 +72,9 @@ alter @vdd[pwl] = [ 0 0 50u $&vs ]
 alter @vddref[pwl] = [ 0 0 50u $&vs ]
 save v(vdd) v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.xcmult.vg1a) v(xdut.xcmult.vg1b)
 + v(xdut.xcmult.erra) v(xdut.xcmult.errb) v(xdut.wake) v(xdut.ready)
-tran 2u 1.6m
+* The step is held to 0.2 us, as in the wake bench: with the default 2 us limit a Newton
+* iterate ran away to NaN at 60.3 us at tt (no voltage limiting in the kit's OSDI models).
+tran 2u 1.6m 0 0.2u
 let vdd = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)

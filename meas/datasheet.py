@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from meas.table import MeasError, read_table, run_script
+from meas.table import FALLBACK, MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "meas/datasheet.py"
@@ -33,7 +33,6 @@ LOGS = ("run.log", "post.log", "command.log")
 # an offset run whose output common mode is further from 0.45 V than this sits in a dead state
 VCM_WORKING = 0.45
 VCM_WORKING_BAND = 0.05
-FALLBACK = "Transient op started"
 
 # plots: 600 x 400 px
 FIGURE_SIZE = (6.0, 4.0)

@@ -15,16 +15,13 @@ import numpy as np
 
 from meas.settle import (current_change, falling_edge, gate_tolerance, rising_edge,
                          value_at, worst_settle)
-from meas.table import MeasError, read_table, run_script
+from meas.table import MeasError, converged_operating_points, read_table, run_script
 
 VCM_TOLERANCE = 5e-3
 # The CMFB holds the node within 20 mV of 0.45 V, so an operating point further off than
 # this is a dead state of the multiplier and gives no settled values.
 VCM_WORKING = 0.45
 VCM_WORKING_BAND = 0.05
-# ngspice's note when an operating point needed the pseudo-transient; that point's values are
-# wherever the ramp stopped, so they are not a settled point
-FALLBACK = "Transient op started"
 M1_GATES = ("g_m1a", "g_m1b")
 OUTPUT_GATES = ("g_m5a", "g_m5b")
 
@@ -75,12 +72,7 @@ def main(argv):
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasError(f"{log}: no simulator log, so the operating points can't be checked")
-    if FALLBACK in log.read_text(errors="replace"):
-        raise MeasError(f"{log}: an operating point converged only by the transient fallback, "
-                        "so the settled values are not defined")
+    converged_operating_points(folder)
 
     nets = judged_nets(folder / f"{name}.txt")
     for net in (*M1_GATES, *OUTPUT_GATES):

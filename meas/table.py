@@ -52,6 +52,21 @@ def strictly_increasing(values, what):
         raise MeasError(f"{what} is not strictly increasing (garbled or merged sweep)")
 
 
+# ngspice's note when an operating point needed the pseudo-transient; that point's values are
+# wherever the ramp stopped, so nothing that starts from it is defined
+FALLBACK = "Transient op started"
+
+
+def converged_operating_points(folder):
+    """Fail unless the bench's simulator log is there and no operating point fell back."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasError(f"{log}: no simulator log, so the operating points can't be checked")
+    if FALLBACK in log.read_text(errors="replace"):
+        raise MeasError(f"{log}: an operating point converged only by the transient fallback, "
+                        "so the values that start from it are not defined")
+
+
 def run_script(main, name):
     """Entry of a post script or command: a MeasError is a failed run with a clear message."""
     try:

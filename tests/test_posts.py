@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import settle_post, thd_post, zfit_post
+from meas import filter_post, settle_post, thd_post, zfit_post
 from meas.table import MeasError
 
 
@@ -204,3 +204,21 @@ def test_settle_post_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch
     (tmp_path / "run.log").unlink()
     with pytest.raises(MeasError, match="no simulator log"):
         settle_post.main(["settle_post", "wake", str(tmp_path)])
+
+
+def test_filter_post_refuses_a_fallen_back_operating_point(tmp_path, capsys):
+    time = np.linspace(0, 10e-3, 2001)
+    vin = np.where(time < 1e-3, -0.02, 0.02)
+    tau = 1 / (2 * np.pi * 100.0)
+    vout = 5 * np.where(time < 1e-3, -0.02, 0.02 - 0.04 * np.exp(-(time - 1e-3) / tau))
+    write(tmp_path / "filter.txt", ["time", "vin", "vout"], [time, vin, vout])
+    filter_post.main(["filter_post", str(tmp_path)])
+    found = figures(capsys)
+    assert found["gain"] == pytest.approx(5, rel=2e-3)
+    assert found["fc_hz"] == pytest.approx(100, rel=2e-2)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasError, match="transient fallback"):
+        filter_post.main(["filter_post", str(tmp_path)])
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasError, match="no simulator log"):
+        filter_post.main(["filter_post", str(tmp_path)])
