@@ -51,13 +51,12 @@ let vs = @vdd[dc]
 * settled values first, at full supply with EN high and the presets open
 * (dc takes a PWL source at its first point, so the ramps are flattened for it)
 * A direct operating point at this load (or at 1 or 2 mV) fell back to the transient solver in
-* some runs and landed on a dead state. So the load is swept from -20 mV up to none, each point
-* starting from the one before, and the sweep's last row is the settled point. With the present
-* circuit the sweep from +20 mV, +10 mV or +40 mV down fell back at one or more points at tt,
-* and the one from -20 mV converged at every point (2026-12-24).
+* some runs and landed on a dead state, while 20 mV converged by gmin stepping. So the load is
+* swept from 20 mV down to none, each point starting from the one before, and the sweep's
+* last row is the settled point.
 alter @vdd[pwl] = [ 0 $&vs 50u $&vs ]
 alter @vddref[pwl] = [ 0 $&vs 50u $&vs ]
-dc vshp 0.0275 0.0475 0.0025
+dc vshp 0.0675 0.0475 -0.0025
 let supply = v(vdd)
 let vcm = (v(outp) + v(outn))/2
 let g_vbn = v(xdut.vbn)

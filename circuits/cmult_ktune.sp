@@ -14,18 +14,11 @@ xmtd3 vtr2 vtr2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * M1 gates rail and the idle loop's reference node flies to VDD. The follower lifts VTR with the
 * supply while WAKE is high. It stops short of the working level, so the coupling capacitors are
 * preset at the working VTR and nothing steps when WAKE falls.
-* With two low-voltage diodes under the follower it still ran about 0.6 nA into the line at tt
-* and held VTR 2.6 mV above its working level, so VTR stepped down at the release, the sampler
-* nodes moved after the coupling capacitors were preset, and ERRA and ERRB settled 3 mV off their
-* operating point (doc/design_notes/wake-startup.md). The second diode is a thick-oxide device,
-* whose VGS at 1 nA is about 0.33 V above a thin one's, so the follower stops well short. A third
-* thin diode did as much but left one more node held only by leakage with WAKE low, and the
-* operating point with EN high then fell back to the transient solver.
 * WAKE is also high in power-down, so the follower's drain is opened with the rest of the block
 xmtkon vtk0 ENB VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtkick1 vtk0 WAKE vtk1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ follower and two diodes, so it is off at the working VTR
 xmtkick2 vtk1 vtk1 vtk2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmtkick3 vtk2 vtk2 VTR VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ thick oxide, minimum length, the VGS that sets the stop
+xmtkick3 vtk2 vtk2 VTR VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtroff VTR ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * VK, gate of a replica output branch at the idle

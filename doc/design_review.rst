@@ -187,9 +187,9 @@ A second reading of the plan found five more cases. Each held for the plan as wr
        while a short bench reads an early value as settled.
      - serious
      - Settled values come from an operating point with the presets open.
-     - wake and startup; at tt both transients stop with timestep too small (129.8 and
-       60.3 us) in the sign-off run of ed8b2ce, so not covered there take their settled values from such an operating point, which still
-       lands on a dead state (listed in signoff/pending)
+     - wake and startup take their settled values from a dc sweep of the load to no load with
+       EN high, and compare the transient with it; at tt both run to their ends unsettled (signoff sim runs, 2026-12-24, doc/design_notes/wake-startup.md);
+       at ss_1v08_0c the sweep falls back, so not covered there (signoff/pending)
    * - S4
      - SDO has no start mark, so a die with half the capacitance (200 = 0011001000) looks
        like a good one (400 = 0110010000) to a tester that aligns on the first 1.
@@ -250,9 +250,10 @@ for that cut.
      - One equilibrium at every corner, by a start-up path or a topology without a second
        state.
      - open: cmult_rampup shows the multiplier's plain operating point agreeing with a
-       supply ramp at tt, but the whole circuit's settled operating points in wake
-       and startup still land on dead states, and cmult_dead stops before it shows
-       leaving (listed in signoff/pending)
+       supply ramp at tt, and the settled points of wake and startup land on the working state
+       at tt, but whole-circuit operating points with EN high still fall back to the transient
+       solver on small changes and then land on the low dead state, and cmult_dead stops
+       before it shows leaving (listed in signoff/pending)
    * - F4
      - The node loop is held stable by 30 pF across the node and 1 pF on each M1 gate,
        which lifts ESR to 179 kΩ and the phase lag to 78°.
@@ -276,8 +277,10 @@ for that cut.
      - A reset for the latch in the circuit, operating points that converge, the PMOS
        bench reference everywhere.
      - the comparator resets from RSTN and no bench starts the latch with .ic except the
-       dead-state benches, every bench uses the PMOS reference; the settled
-       operating points of wake and startup still need the fallback; the power bench and the ss runs of cmult_ac fell back too in the CI run of ee8fad8
+       dead-state benches, every bench uses the PMOS reference, and the filter, wake and
+       startup posts refuse a fallen-back operating point; the power bench now wakes inside
+       its transient; operating points with EN high still converge or fall back on small
+       changes of the circuit (doc/design_notes/wake-startup.md), so open
    * - F7
      - Power-down is 94.8 nA at ff_1v32_70c against 100 nA, so new blocks can use up the
        margin.
@@ -339,8 +342,10 @@ case below held for the revised plan before its fix.
      - Release once the M1 current moves by less than 20 pA, preset charge common to both
        inputs of a side.
      - the wake bench prints the release, the M1 movement after it and ERRA/ERRB through
-       it; with the present multiplier its transient stops before the release, so
-       not covered
+       it; at tt the start-up follower holds VTR 2.6 mV high until the release and the
+       output gates settle 3.1 mV off, so wake reads not settled; a thick-oxide stop on the
+       follower settled it at 396.7 us but cost operating points elsewhere and was not kept
+       (doc/design_notes/wake-startup.md); the 20 pA release criterion is not built, so open
    * - N5
      - Quasi-floating inputs small enough for the leakage budget give about 5 mV σ of
        offset across the pair, 5.4 mV σ input-referred.

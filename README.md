@@ -28,7 +28,10 @@ ed8b2ce on 2026-12-24, on the schematic, that is transistors with junction areas
 wire loads and nothing extracted yet. Later commits of that day changed only documents,
 measurements and the open list; one of them makes the wake and startup posts refuse a settled
 point that needed ngspice's transient fallback, which took away their ss_1v08_0c figures (1500
-and 1600 us, both unmet). doc/datasheet/datasheet.md holds the CI run of b5f673c (the same circuits) per corner
+and 1600 us, both unmet). The tt figures of active power, wake-up, start-up and the self-test's
+stop come from `signoff sim signoff/tidmul.toml BENCH --corner tt` of the benches as now
+committed (2026-12-24), which hold the power-up transients to short steps and settle with no
+load (doc/design_notes/wake-startup.md). doc/datasheet/datasheet.md holds the CI run of b5f673c (the same circuits) per corner
 (`make datasheet`), leaving out figures whose operating point fell back to the transient solver, and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
@@ -41,11 +44,11 @@ and 1600 us, both unmet). doc/datasheet/datasheet.md holds the CI run of b5f673c
 | node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no operating point | no crossover | met at tt only |
 | error-amplifier phase margin | at least 45 deg | 60.9 deg | no operating point | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | no figure (operating point fails) | | | open, 2.13 uW in branch runs |
+| active power | at most 4 uW at tt | 2.142 uW (signoff sim, power bench waking in its transient) | | | met at tt |
 | power-down current | at most 100 nA at ff | | | 92.11 nA | met |
-| wake-up | at most 1 ms | no figure (run stops at 129.8 us) | no figure (settled point falls back) | not settled | open |
-| start-up | at most 1 ms | no figure (run stops at 60.3 us) | no figure (settled point falls back) | not settled | open |
-| self-test Ceq against the ac fit | within 3 % | no figure (run stops at 21.6 us); 4.91 % in a 37-minute branch run | no operating point | dead state | open |
+| wake-up | at most 1 ms | not settled (1500, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
+| start-up | at most 1 ms | not settled (1600, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
+| self-test Ceq against the ac fit | within 3 % | no figure (run stops at 210.75 us, signoff sim); 4.91 % in a 37-minute branch run | no operating point | dead state | open |
 | model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |
@@ -58,8 +61,9 @@ work at the slow and fast corners yet (doc/design_notes/cmult-qfg.md has every a
 whole-circuit transients that power the circuit up stop with timestep too small: the kit's OSDI
 models have no voltage limiting, so a Newton step on a low-capacitance subthreshold node runs
 away (doc/design_notes/wake-startup.md). Whether the whole circuit's operating point with EN high
-converges also depends on small details, which is why the self-test and power figures come and
-go between runs. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
+converges also depends on small details, which is why the self-test figure comes and goes
+between runs; step limits of 0.2 us now let the wake, startup and power transients through at
+tt. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
 (`signoff sim signoff/tidmul.toml cmult_area`).
 
 ## Set-up and use

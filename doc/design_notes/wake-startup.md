@@ -315,3 +315,61 @@ the excursions of the hold (the M1 gates swing to 0.83 V 50 us after EN, to 0 V 
 and are back near 0.21 V at 200 us). At ss_1v08_0c the multiplier has no working operating
 point of its own, and at ff_1v32_70c its M1 gates sit at the rail, both as in the multiplier's
 notes.
+
+## Short steps, the VTR kick and the node preset
+
+Runs of `signoff sim signoff/tidmul.toml BENCH --corner tt --samples 0` and of the decks it
+wrote, rerun with `ngspice -b`, 2026-12-24.
+
+Short steps. The wake transient with its 0.5 us step limit ran away at 129.8 us. With 60
+Newton iterations a step instead of 10 it ran away at the same time, with a reltol of 1e-3 at
+144 us, with trapezoidal integration at 129.9 us. With a step limit of 0.2 us it ran to its end
+in 132 s, with 0.1 us in 219 s, and both gave the same figures. The wake, startup and power
+benches now hold the step to 0.2 us and the self-test transient to 0.1 us (between clock
+edges its steps are shorter anyway). Startup then ran to its end at tt as well, and the power
+bench, which now wakes inside the transient like the wake bench instead of starting from an
+operating point with EN high, read 2.1422 uW at tt (window 0.8 to 1.0 ms, WAKE low). The
+self-test transient passed the old stop at 21.6 us and stopped at 210.75 us instead, at a
+clock edge ("cause unrecorded"), after about 17 minutes.
+
+No load in wake and startup. With 5 mV across the bench shunt the node charges with the
+filter's own 1.6 ms time constant, so about 3 nA of signal current ran through the multiplier
+(against an M1 idle of about 4 nA) and the M1 and output gates could not settle within the run.
+That is the filter's step response, not bias settling, so both benches now run with no load.
+
+VTR kick. Saving the multiplier's inner nets through the release showed VTR falling from
+0.6301 V to its working 0.6275 V when WAKE fell: the start-up follower of cmult_ktune still
+ran about 0.6 nA into the line and held it 2.6 mV high. The sampler nodes moved after the
+coupling capacitors had been preset (SNA and SOA both by +0.42 mV), and ERRA and ERRB settled
+3.1 mV above their operating point and stayed there (wake_us 1500, not settled). With a third
+thin diode under the follower they settled 0.9 mV off, within the 5% band, but the settled
+point's sweep then fell back to the transient solver at every point: the added node floats
+with WAKE low. A thick-oxide diode in place of the second thin one (about 0.33 V more VGS at
+1 nA, no added node) gave wake_us = 396.7 us at tt, settled, with the gates 0.39 mV from the
+operating point at the run's end (not kept, see below).
+
+Node preset. In the startup bench (supply ramp with EN high) the node came up 36 mV
+differential and was still slewing at the release (-13 mV, about 40 mV/ms), so the K path
+stored that charging current as its zero, and the node then ran to +22 mV by 1.6 ms with the
+output gates 4 mV apart. A minimum-width NMOS across OUTP and OUTN, on while WAKE is high, now
+would hold the node at no differential voltage during the preset (tried, see below).
+
+Operating points. Each of these changes moved whether the whole-circuit operating points with
+EN high converge. With the thick-oxide diode alone the filter bench's operating point fell
+back at tt and its transient stopped at 7.38 us (a signoff run of that commit); with the node
+preset added it converged again and read 5.048 and 102.3 Hz. With the original kick and the
+node preset it fell back. The startup bench's sweep fell back from +20, +10 and +40 mV and
+converged from -20 mV up. pivtol of 1e-20 (with or without pivrel 1e-6) and gmin of 1e-14 did
+not save the filter's operating point. In the signoff run of the commit with both the
+thick-oxide diode and the node preset (2026-12-24, 11.5 min) wake read no figure at ss_1v08_0c
+only, power read 2.1355 uW, but the multiplier's own ac deck fell back at tt inside the
+selftest and model commands, four cmult_ac runs gave no value, and the thd transient ran away
+at 130.7 us at tt, where it had read 0.249 % before. Both circuit changes were therefore taken
+out again, and the circuit is the one of the earlier sign-off run. What stays is the benches'
+step limits, the no-load settled points and the power bench's wake-up in the transient. With
+that circuit wake reads 1500 (not settled, the output gates 3.1 mV off at the end) and startup
+1600 at tt. The VTR kick and the node preset wait until the operating points are robust.
+
+The filter post now refuses a fallen-back operating point, as the settle post does, because the
+dead state it lands on gives a defined-looking but meaningless gain (2.677 with the planted Gm1
+fault and a 1 us step limit).
