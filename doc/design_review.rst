@@ -353,3 +353,86 @@ case below held for the revised plan before its fix.
      - Input area, C_c and R_PR chosen together, offset reported from the mismatch samples.
      - not covered yet: the offset bench exists, but its operating point at tt lands on a
        dead state, so no valid offset has been read
+
+Review of the third landing
+---------------------------
+
+The landed multiplier was read with its sign-off run, its waveforms, four whole-filter
+mismatch samples at tt and the kit's own devices at the three corners. It holds its rows at
+typical and multiplies at neither corner. Each case below is a failure of that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F9
+     - ff_1v32_70c: Ceq 36 pF flat (K 20.6), M1 gates 0.81 V, SNA 196 mV. The nA currents
+       sit on the lv devices' off and gate currents (a park passing ten times the pA bias
+       of VPR, NMOS presets at about 6 nS, sampler gates drawing up to 12 nA of VTR's 25 nA).
+     - serious
+     - Off devices at most 5% of their node, gate lines loaded at most 5%, only PMOS on a
+       quasi-floating node, every leaf sized at ff and ss first.
+     - cmult_ac at every corner (rows ceq_10hz and phase_lag in both configurations),
+       cmult_loop and erramp_loop (rows cmult_pm, erramp_pm); unmet at ff, pending
+   * - F10
+     - ss_1v08_0c: no operating point while the presets are open, in cmult_ac, cmult_loop,
+       erramp_loop and model, and through the fallback in filter, thd, wake and startup.
+     - serious
+     - The same rules for the quasi-floating nodes and their pseudo-resistor bias.
+     - every bench at ss_1v08_0c in the sign-off run; not met, pending
+   * - F11
+     - K depends on the samplers' overdrive: the input sampler drops 75 mV and the output
+       sampler 6.8 mV at tt, which raises K' by about 30%, and SNA reaches 196 mV at ff.
+     - serious
+     - Both drops near 10 mV, (V_SN − V_SO)/(Vov − V_SN) within 5% at every corner and
+       sample.
+     - cmult_ac prints SNA and SOA at every corner and sample; the budget is not built yet
+   * - F12
+     - The filter's offset is not known: ERRA − ERRB spans −41 to +59 mV over ten samples
+       at tt, and whole-filter samples stop near 6 µs or read 21 mV of output offset.
+     - serious
+     - The offset budget of the Corners section, the whole filter running through on its
+       samples.
+     - not covered yet: the offset bench's operating point lands on a dead state
+   * - F13
+     - The self-test stops with timestep too small at 210.75 µs at tt after 15 minutes,
+       so no count exists in CI, and a whole run takes 36 minutes.
+     - serious
+     - A budget per clock from the measured factors, the stops at clock edges fixed in
+       the circuit or bench.
+     - selftest (row selftest); doc/design_notes/selftest-runtime.md
+   * - F14
+     - The planted degeneration fault catches nothing, because the patched filter stops at
+       7.3 µs and gives no value.
+     - serious
+     - A circuit fault aimed at a bench that runs through with the slip, the degeneration
+       fault kept as a listed miss.
+     - signoff's faults check; doc/design_notes/faults.md
+   * - F15
+     - signoff runs only the benches that a row uses, so cmult_ramp, cmult_dead,
+       dead_state, cmult_rampup, comparator, cmult_area, offset and reset_after_vddl never
+       ran in CI.
+     - serious
+     - A row of the project's own for each bench that covers a finding, or its figure
+       moved into a bench that a row uses.
+     - rows of signoff/tidmul.toml; the sign-off run's list of benches not run
+   * - F16
+     - A debugging trap for the simulator sat in the product, the datasheet named temporary
+       folders of the machine as its runs, and two design notes exceeded 30 kB.
+     - minor
+     - Trap removed with its finding kept in the notes, runs named by commit and command,
+       notes condensed to design, levels and failures.
+     - reading
+   * - F17
+     - A short EN drop in normal operation at tt releases WAKE about 0.4 ms later with
+       ERRA and ERRB 11 mV apart, and the output settles about 250 mV away, held by the
+       quasi-floating gates. With EN through 1 kΩ there is no operating point.
+     - serious
+     - The release waits until the K path is settled (N4), and every operating point
+       converges robustly (F10).
+     - not covered yet

@@ -496,12 +496,21 @@ def plot_thd(points, path):
 
 # page
 
-def run_label(folder, report, label):
+def run_label(report, label, commit=None):
+    """A run named by its commit and command, never by the folder it ran in."""
     if label:
         return label
-    when = datetime.datetime.fromtimestamp(Path(folder).stat().st_mtime, datetime.timezone.utc)
-    kind = "signoff run" if report else "signoff sim"
-    return f"{kind} in {folder}, {when:%Y-%m-%d %H:%M} UTC"
+    if commit is None:
+        commit = head_commit()
+    command = "signoff run signoff/tidmul.toml" if report else "signoff sim signoff/tidmul.toml"
+    return f"`{command}` of commit {commit}"
+
+
+def head_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise MeasError("no commit to name the run by (git rev-parse failed); give LABEL")
+    return result.stdout.strip()
 
 
 def results_section(rows, corners, values, pending):
@@ -617,7 +626,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     for name in PLOTS:
         (out / f"{name}.png").unlink(missing_ok=True)
     work = Path(work) if work else ROOT / "build" / "datasheet"
-    label = run_label(folder, report, label)
+    label = run_label(report, label)
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     made_by = f"Made by {GENERATOR} (`make datasheet`) on {today}"
     folders = [folder, *map(Path, extras)]
@@ -672,12 +681,12 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     page += ["## Results", ""]
     page += ["The Source column says whether a figure was simulated on the schematic, on the extracted multiplier core "
              "(the other blocks as schematic) or on the Verilog-A model, and the Run column names its run.", ""]
-    runs = [["R1", label, f"`{folder}`", verdict_text(report)],
-            ["R2", f"{shown(deck)} run by {GENERATOR} on {today}", f"`{shown(work)}`", "no verdict, the model deck has no limits"]]
-    extra_runs = [f"`{path}`" for path in extras]
-    if extra_runs:
-        runs.append(["R3", "signoff sim of the offset and area benches", ", ".join(extra_runs), "no verdict, these benches have no rows"])
-    page += [table(["Run", "What", "Folder", "Verdict"], runs), ""]
+    runs = [["R1", label, verdict_text(report)],
+            ["R2", f"{shown(deck)} run by `make datasheet` on {today}", "no verdict, the model deck has no limits"]]
+    if extras:
+        runs.append(["R3", "`signoff sim signoff/tidmul.toml` of the offset and area benches at the commit of R1",
+                     "no verdict, these runs are not a sign-off"])
+    page += [table(["Run", "What", "Verdict"], runs), ""]
     page += ["Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest "
              "value over the mismatch samples, and \"missed\" marks a value outside the limit.", ""]
     page += [results_section(rows, corners, values, pending), ""]

@@ -222,6 +222,15 @@ def test_build_drops_old_plots(tmp_path, osdi):
     page = datasheet.build(tmp_path / "run", out, osdi=osdi, work=tmp_path / "work").read_text()
     assert not (out / "wake.png").exists()
     assert "No plot: no wake.txt" in page
+    # with no label the run is named by its commit and command, never by its folder
+    assert f"| R1 | `signoff sim signoff/tidmul.toml` of commit {datasheet.head_commit()} |" in page
+    assert str(tmp_path) not in page
+
+
+def test_run_label():
+    assert datasheet.run_label({"verdict": "open"}, None, "abc1234") == "`signoff run signoff/tidmul.toml` of commit abc1234"
+    assert datasheet.run_label(None, None, "abc1234") == "`signoff sim signoff/tidmul.toml` of commit abc1234"
+    assert datasheet.run_label(None, "CI run of abc1234", "def5678") == "CI run of abc1234"
 
 
 def test_build_without_values_fails(tmp_path, osdi):

@@ -108,7 +108,7 @@ requirements.txt and installed into build/venv by `make venv`.
 | benches/ | ngspice decks, one per bench of signoff/tidmul.toml |
 | meas/ | measurements on simulator output (impedance fit, THD, settling, counts) and on layout (kit rules LU.b and wide-line spacing) |
 | rtl/ | the test logic and its d_cosim wrapper |
-| flow/ | synthesis of the test logic onto the standard cells, its stock OpenROAD flow settings, and a floating-point trap used to trace simulator runaways |
+| flow/ | synthesis of the test logic onto the standard cells and its stock OpenROAD flow settings |
 | models/ | Verilog-A models of the multiplier and the filter |
 | tests/ | pytest tests of the measurements, tests/cases/ holds their inputs |
 | doc/ | design review table, design notes and the datasheet |
