@@ -5,8 +5,9 @@
 * real capacitance on the node, 40 pF, sets the node loop's gain with the ESR
 xcn OUTP OUTN cap_cmim w=163u l=163u
 
-xcore VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VFN
-+ VBP VBN cmult_core
+xcore VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VBN
++ cmult_core
+xfeed VDD VSS CAA CAB DAA DAB VG1A VG1B VBP VBN VFN cmult_feed
 xktune VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB cmult_ktune
 xoutput VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB cmult_output
 xerramp VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB cmult_erramp

@@ -18,7 +18,8 @@ VTR gets a start-up follower in cmult_ktune. While WAKE is high, a weak NMOS fol
 
 | Leaf | Ports |
 |---|---|
-| cmult_core | VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VFN VBP VBN |
+| cmult_core | VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VBN |
+| cmult_feed | VDD VSS CAA CAB DAA DAB VG1A VG1B VBP VBN VFN |
 | cmult_ktune | VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB |
 | cmult_output | VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB |
 | cmult_erramp | VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR WAKE VBP ENB |
