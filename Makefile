@@ -10,7 +10,7 @@ BLOCK ?= cmult
 SIM = signoff sim $(CONFIG)
 RUNS = build/signoff/tidmul.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv logic flow tran ac wake selftest check test core model datasheet corner-ok block-ok clean
+.PHONY: all venv logic flow tran ac wake selftest check test core core-gds core-png model datasheet corner-ok block-ok clean
 
 all: venv logic
 
@@ -59,9 +59,11 @@ selftest: corner-ok venv logic
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv logic test
-	signoff run $(CONFIG); status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+check: venv logic test core
+	signoff run signoff/cmult.toml; cmult=$$?; \
+	signoff run $(CONFIG); tidmul=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	test $$cmult -eq 0 && test $$tidmul -eq 0
 
 # Verilog-A models; the model bench compiles its own copy in its run folder
 MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
@@ -84,8 +86,31 @@ EXTRA ?=
 datasheet: venv build/models/tidmul.osdi
 	$(PYTHON) -m meas.datasheet $(SIGNOFF_DIR) $(if $(LABEL),--label "$(LABEL)") $(foreach dir,$(EXTRA),--extra $(dir))
 
-core:
-	@echo "error: 'make $@' is not built yet; see signoff/pending" >&2; exit 1
+# drawn multiplier core: layout, the kit's DRC on one thread, our two kit rules, extraction
+CORE_GDS := build/core/cmult_core.gds
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+
+core-gds:
+	mkdir -p build/core
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc layout/cmult_core.tcl \
+	  < /dev/null > build/core/magic.log 2>&1
+	@# magic exits 0 after a script error, so the log and the written file are checked
+	@! grep -E '^Error|rror parsing' build/core/magic.log
+	test -s $(CORE_GDS)
+
+core: venv core-gds
+	rm -rf build/core/drc
+	@# the deck exits 1 on violations; the report is read either way, and both must pass
+	python3 $(KIT_TECH)/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) --topcell=cmult_core \
+	  --run_mode=flat --run_dir=build/core/drc --no_density > build/core/drc.log 2>&1; status=$$?; \
+	$(PYTHON) -m meas.drc_report build/core/drc/cmult_core_cmult_core_full.lyrdb && test $$status -eq 0
+	$(PYTHON) -m meas.kit_rules $(CORE_GDS) cmult_core
+	signoff extract signoff/cmult.toml cmult_core
+
+# picture of the core for the datasheet
+core-png: core-gds
+	klayout -zz -r layout/snapshot.py -rd gds=$(CORE_GDS) -rd png=doc/datasheet/layout.png
 
 clean:
 	rm -rf build

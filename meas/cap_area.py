@@ -1,9 +1,4 @@
-"""MIM capacitor area under one subcircuit of a SPICE netlist, against a plain capacitor.
-
-Run as the command bench `cmult_area`: it reads the netlist that signoff hands over
-(SIGNOFF_NETLIST) and the parents that the benches include, and prints the cap_cmim
-area of the multiplier beside the area of one plain 200 pF cap_cmim.
-"""
+"""Area of the multiplier: its cap_cmim against one plain 200 pF, and the drawn core's size and wiring."""
 
 import os
 import re
@@ -15,6 +10,7 @@ from meas.table import MeasError
 ROOT = Path(__file__).resolve().parents[1]
 
 CMIM_F_PER_UM2 = 1.5e-15
+KIT_DEVICES = ("sg13_", "rhigh", "rppd", "rsil", "cap_", "npn13", "pnpmpa", "dantenna", "dpantenna")
 PLAIN_F = 200e-12
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
@@ -61,8 +57,12 @@ def logical_lines(path, seen=None):
 
 
 def subcircuits(lines):
-    """{name: [(where, instance tokens)]} for every .subckt, instances of X and C cards only."""
-    bodies, current = {}, None
+    """{name: [(where, instance tokens)]} for every .subckt, X cards only.
+
+    The first definition of a name wins, so an extracted cell read ahead of the schematics
+    replaces its schematic.
+    """
+    bodies, current, body = {}, None, None
     for where, line in lines:
         tokens = line.split()
         keyword = tokens[0].lower()
@@ -70,13 +70,13 @@ def subcircuits(lines):
             if current is not None:
                 raise MeasError(f"{where}: .subckt inside .subckt {current}")
             current = tokens[1].lower()
-            bodies[current] = []
+            body = [] if current in bodies else bodies.setdefault(current, [])
         elif keyword == ".ends":
             if current is None:
                 raise MeasError(f"{where}: .ends with no .subckt")
             current = None
         elif current is not None and keyword[0] == "x":
-            bodies[current].append((where, tokens))
+            body.append((where, tokens))
     if current is not None:
         raise MeasError(f".subckt {current} has no .ends")
     return bodies
@@ -115,6 +115,8 @@ def cmim_area_um2(bodies, top, stack=()):
             area += count * value(params["w"], where) * value(params["l"], where) * 1e12
         elif name in bodies:
             area += count * cmim_area_um2(bodies, name, stack + (top,))
+        elif not name.startswith(KIT_DEVICES):
+            raise MeasError(f"{where}: subcircuit {name} not found in the netlist")
     return area
 
 
@@ -123,20 +125,79 @@ def plain_area_um2(farads):
     return farads / CMIM_F_PER_UM2
 
 
+def net_capacitance(lines, top, nets):
+    """{net: farads} summed over the C cards of subcircuit top that touch each net."""
+    top = top.lower()
+    totals = {net: 0.0 for net in nets}
+    inside = found = False
+    count = 0
+    for where, line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == top:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword[0] == "c":
+            if len(tokens) < 4:
+                raise MeasError(f"{where}: capacitor {tokens[0]} needs two nodes and a value")
+            farads = value(tokens[3], where)
+            count += 1
+            for net in set(tokens[1:3]):
+                if net in totals:
+                    totals[net] += farads
+    if not found:
+        raise MeasError(f"subcircuit {top} not found in the netlist")
+    if count == 0:
+        raise MeasError(f"subcircuit {top} holds no wiring capacitance: not an extracted netlist")
+    return totals
+
+
+def layout_area_um2(path, top):
+    """Bounding-box area of a GDS cell, in um^2."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: no GDS (missing file)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MeasError(f"{path}: unreadable GDS ({error})") from None
+    cell = layout.cell(top)
+    if cell is None or cell.bbox().empty():
+        raise MeasError(f"{path}: no drawn cell {top!r}")
+    box = cell.dbbox()
+    return box.width() * box.height()
+
+
+CORE_NETS = ["XA", "XB", "SNA", "SNB", "SC", "SOA", "SOB"]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    top = argv[0] if argv else "cmult"
+    if len(argv) != 3:
+        raise MeasError("usage: python -m meas.cap_area TOP CORE CORE.gds")
+    top, core, gds = argv
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise MeasError("not run under signoff: SIGNOFF_NETLIST unset")
 
-    # the parents are included by the decks, not listed as cells
-    lines = logical_lines(netlist) + logical_lines(ROOT / "circuits" / "tidmul.sp")
+    # signoff hands over the drawn core alone; the other leaves and the parents come from
+    # their schematics, whose drawn capacitor sizes are the same
+    lines = logical_lines(netlist)
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        lines += logical_lines(path)
     area = cmim_area_um2(subcircuits(lines), top)
     plain = plain_area_um2(PLAIN_F)
+    wiring = net_capacitance(lines, core, CORE_NETS)
     print(f"cmim_area_um2 = {area:.1f}")
     print(f"plain_200pf_area_um2 = {plain:.1f}")
     print(f"area_ratio_pct = {100 * area / plain:.2f}")
+    print(f"core_area_um2 = {layout_area_um2(gds, core):.1f}")
+    for net in CORE_NETS:
+        print(f"{net.lower()}_wiring_ff = {wiring[net] * 1e15:.2f}")
 
 
 if __name__ == "__main__":

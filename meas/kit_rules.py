@@ -107,6 +107,10 @@ def main(argv):
         print(f"{rule} = {count}")
     print(f"lu_b_violations = {result['LU.b']}")
     print(f"wide_space_violations = {sum(count for rule, count in result.items() if rule != 'LU.b')}")
+    broken = [rule for rule, count in result.items() if count]
+    if broken:
+        print(f"kit_rules: violations of {', '.join(broken)}", file=sys.stderr)
+        return 1
     return 0
 
 

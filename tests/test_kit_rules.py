@@ -82,3 +82,10 @@ def test_missing_or_unreadable_gds_fails(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a layout")
     with pytest.raises(MeasError):
         kit_rules.check(garbled)
+
+
+def test_main_fails_on_a_violation_and_passes_a_clean_layout(tmp_path):
+    clean = draw(tmp_path / "clean.gds", tap_and_nmos(19.5))
+    far = draw(tmp_path / "far.gds", tap_and_nmos(21.0))
+    assert kit_rules.main(["kit_rules", str(clean)]) == 0
+    assert kit_rules.main(["kit_rules", str(far)]) == 1

@@ -64,14 +64,18 @@ away (doc/design_notes/wake-startup.md). Whether the whole circuit's operating p
 converges also depends on small details, which is why the self-test figure comes and goes
 between runs; step limits of 0.2 us now let the wake, startup and power transients through at
 tt. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
-(`signoff sim signoff/tidmul.toml cmult_area`).
+(`signoff sim signoff/cmult.toml cmult_area`).
+
+The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,
+doc/design_notes/cmult-layout.md). It passes the kit's DRC, our LU.b and wide-line checks and
+LVS, and every whole-circuit bench of signoff/tidmul.toml simulates its extracted netlist.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools listed below:
 
     make tran CORNER=tt     # the whole filter: a full-scale step through a bench shunt, gain and fc
-    make check              # pytest, then signoff run signoff/tidmul.toml, then signoff/pending
+    make check              # pytest, make core, signoff run on cmult.toml and tidmul.toml, signoff/pending
 
 | Target | What it does |
 |---|---|
@@ -79,11 +83,13 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make ac BLOCK=cmult CORNER=ss_1v08_0c` | multiplier input impedance, fitted Ceq, K, ESR, PLR, and a table of Ceq and phase from 1 Hz to 1 kHz |
 | `make wake` | EN pulsed from power-down |
 | `make selftest` | the test mode on the whole circuit, logic in Icarus through d_cosim |
-| `make check` | unit tests of the measurements, the sign-off run and the pending list |
+| `make check` | unit tests of the measurements, the drawn core, the sign-off runs of signoff/cmult.toml and signoff/tidmul.toml, and the pending list |
 | `make model CORNER=tt` | the Verilog-A models compiled by OpenVAF, fitted to the multiplier's ac run, and the filter model's step and Bode figures |
 | `make flow` | the test logic through the stock OpenROAD flow, with its routing and slack figures |
 | `make datasheet` | doc/datasheet from a finished sign-off folder (SIGNOFF_DIR, LABEL, EXTRA) |
-| `make core` | not built yet, it stops with an error |
+| `make core` | draws cmult_core into build/core, runs the kit's DRC and our two kit rules on it, and extracts it (LVS included) |
+| `make core-gds` | only draws cmult_core |
+| `make core-png` | redraws doc/datasheet/layout.png |
 
 CORNER is one of tt, ss_1v08_0c and ff_1v32_70c. An unknown CORNER or BLOCK stops with an error.
 
@@ -91,12 +97,14 @@ CORNER is one of tt, ss_1v08_0c and ff_1v32_70c. An unknown CORNER or BLOCK stop
 
 `signoff` (the machine's sign-off command, see `signoff help`) is a required tool. It runs
 the benches of signoff/tidmul.toml at every corner of signoff/tidmul.limits.toml, a locked
-copy of the specification's limits, and holds each figure to its limit. Its last line is the
+copy of the specification's limits, and holds each figure to its limit. signoff/cmult.toml,
+of kind analog, checks the drawn core (DRC, LVS, extraction) and holds the multiplier's Ceq
+and phase rows of the locked signoff/cmult.limits.toml on it. Its last line is the
 verdict. Only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is
 SIGNOFF OPEN.
 
 Other tools used as they are installed on the machine: ngspice 45 with d_cosim (ivlng),
-Icarus Verilog, Yosys, OpenVAF, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME
+Icarus Verilog, Yosys, OpenVAF, Magic, KLayout, netgen, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME
 (/opt/orfs/flow by default), the IHP SG13G2 PDK under $PDK_ROOT. Python packages are pinned in
 requirements.txt and installed into build/venv by `make venv`.
 
@@ -105,6 +113,7 @@ requirements.txt and installed into build/venv by `make venv`.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, tidmul.sp is the top level |
+| layout/ | the Magic script that draws cmult_core, and the KLayout script of its picture |
 | benches/ | ngspice decks, one per bench of signoff/tidmul.toml |
 | meas/ | measurements on simulator output (impedance fit, THD, settling, counts) and on layout (kit rules LU.b and wide-line spacing) |
 | rtl/ | the test logic and its d_cosim wrapper |

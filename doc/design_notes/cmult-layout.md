@@ -1,0 +1,86 @@
+# Drawn multiplier core
+
+cmult_core holds Cb and the devices whose matching and parasitics set K and ESR: the feed
+cascodes, the followers M2, the M1 cascodes and M1 pairs, the input, shared and output
+samplers, the common-gate M3 stacks and the DAA/DAB loads. The follower feeds and sinks
+(the VBP, VBN and VFN unit stacks) moved into a leaf of their own, cmult_feed, so the drawn
+cell stays small. The flattened multiplier has exactly the same devices and nets as before the
+split, and `signoff sim signoff/tidmul.toml cmult_ac --corner tt` gave the same nominal figures
+before and after it (K 99.07, ESR 96.34 kΩ, Ceq at 10 Hz 197.7 pF, smallest phase lag
+83.17°). The mismatch samples moved (Ceq 177.5 to 226.4 pF against 176.1 to 217.3 pF),
+because a device's mismatch draw follows its instance path.
+
+| Leaf | Ports |
+|---|---|
+| cmult_core | VDD VSS OUTP OUTN XA XB CAA CAB VG1A VG1B DAA DAB SNA SNB SC SOA SOB VTR VCN VCP VBN |
+| cmult_feed | VDD VSS CAA CAB DAA DAB VG1A VG1B VBP VBN VFN |
+
+![cmult_core](../datasheet/layout.png)
+
+## Floorplan
+
+layout/cmult_core.tcl draws the cell with the kit's Magic generators (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim) and paints the wiring as straight rectangles and vias. Side A is drawn
+left of the centre line and side B is its mirror image, with every net swapped for its twin
+(XA for XB, SOA for SOB and so on). From the bottom up the cell holds:
+
+| Band | Contents |
+|---|---|
+| sampler columns | one column a side, 44 units of 0.15u/10u on one VTR gate line, a dummy at each end |
+| M1 rows | the two M1 series devices of each side split into two halves, placed as a cross-quad, and the M1 cascodes |
+| load row | m4t on the centre line, then M4 and the three diodes of each side |
+| M2 rows | the two halves of each follower as a cross-quad, and the four quarters of each feed cascode |
+| M3 row | the M3 stack of each side (m3a, m3ab, m3ac) |
+| Cb | the 36.5 µm cap_cmim on the centre line |
+
+The two M1 and two M2 rows are cross-quads: the upper row holds A then B outward from the
+centre on the left and the mirror on the right, the lower row the other way round, so each
+device's two halves share one centroid on the centre line. The input and output sampler units
+are interleaved on each column: nine output segments of three units and five input groups of
+three, spread evenly, with the half of the shared leg at the bottom. The units of a segment
+or group run in series as a snake, so their inner nodes join by short Metal2 straps between
+neighbours. The dummies at the column ends have gate, drain and source on VSS, and LVS drops
+them.
+
+## Wiring
+
+Every device pin is brought up to Metal3 at its own x. In a device row the pin rises as a
+vertical Metal3 stub to a Metal4 track of its net in the channel above the row. A net that
+appears in more than one channel, or in a sampler column, gets a vertical Metal5 trunk, and
+every track of that net ends on the trunk with a via. In the columns the pads strap out
+horizontally on Metal3 to trunks beside the column. Pins, tracks and trunks of different nets
+never share a layer where they cross, so no router is needed. XA and XB have trunks 0.8 µm
+either side of the centre line: XB runs into Cb's Metal5 bottom plate and XA steps up to
+TopMetal1 3 µm below the plate and reaches the top plate, so the two paths are mirror images.
+The shared leg crosses from one column to the other on a single Metal3 strap (sc_2).
+
+Each PMOS unit has the generator's guard ring, which ties its well to the bulk net of the
+schematic (VDD for the feed cascodes, XA or XB for the followers, DAA or DAB for m3a and m3ab
+and the node m3ab for m3ac). Each NMOS row has a substrate tie strip under it and each
+sampler column one beside it, well within the 20 µm of LU.b.
+
+## Sizes
+
+The table at the top of the script holds the unit sizes and counts. A device drawn as several
+units in parallel keeps the schematic's width as the sum (M1 as two 1u/1u halves, M2 as two
+2u/1u halves, a feed cascode as four 4u/1u quarters). LVS merges the parallel units.
+
+## Kit generator workarounds
+
+- The cap_cmim generator caps w and l at 30 µm unless wmax and lmax are given with the call,
+  and Cb is 36.5 µm square.
+- For a 0.15 µm wide unit the generator leaves the drain and source pads below the Metal1 and
+  Metal2 minimum areas (M1.d, M2.d), and the ends of its gate contact strips closer to the
+  pads' corners than M1.b allows. The script cuts the strips back near the pads and grows the
+  pads downward. The NMOS sampler units get their gate contact on top only. The narrow PMOS
+  units of M3 keep both contacts, because without the bottom one the guard ring closes in and
+  the pSD no longer encloses the gate by 0.3 µm (pSD.i).
+
+## Checks
+
+`make core` draws the cell, runs the kit's KLayout DRC on one thread and fails on any error
+or a missing report (meas/drc_report.py), measures LU.b and the wide-line spacing with
+meas/kit_rules.py, and runs `signoff extract signoff/cmult.toml cmult_core`, which matches
+the layout against circuits/cmult_core.sp. signoff/cmult.toml, of kind analog, then holds
+ceq_10hz and phase_lag on the multiplier with the extracted core and the other leaves as
+schematics.
