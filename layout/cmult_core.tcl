@@ -236,7 +236,7 @@ proc draw_column {side xc ytop} {
 
     # dummies on VSS through a Metal3 bar beyond each, with the substrate tie strip
     set tie [expr {$inner - $dir * 0.9}]
-    lassign $dummies yt yb
+    set bars {}
     foreach yd $dummies sign {1 -1} {
         place_unit x${side}d[expr {$sign > 0 ? "t" : "b"}] sampler $xc [expr {$yd - $py}]
         set bar [expr {$sign > 0 ? $yd + $gy + 0.7 : $yd - 1.0}]
@@ -253,7 +253,6 @@ proc draw_column {side xc ytop} {
     lassign $bars top_bar bottom_bar
     draw_rect psd [expr {$tie - 0.3}] [expr {$bottom_bar - 0.4}] [expr {$tie + 0.3}] [expr {$top_bar + 0.4}]
     draw_rect psc [expr {$tie - 0.15}] [expr {$bottom_bar - 0.25}] [expr {$tie + 0.15}] [expr {$top_bar + 0.25}]
-    return [list $outer $inner [expr {$yb - $height}]]
 }
 
 # Device rows above the column. Each row lists the side A devices from the centre outward as
@@ -294,7 +293,7 @@ set inner_slots 6
 set column_x [expr {-(1.5 + $inner_slots * $trunk_pitch + 1.5 + $swidth / 2)}]
 set column_top [expr {$colheight}]
 foreach side {A B} sign {1 -1} {
-    lassign [draw_column $side [expr {$sign * $column_x}] $column_top] outer($side) inner($side) column_bottom
+    draw_column $side [expr {$sign * $column_x}] $column_top
 }
 
 # trunk x of each column net: inner nets between the column and the centre, outer ones beyond
@@ -375,7 +374,7 @@ foreach row $rows {
         place_unit [lindex $centre 0] $key 0 $yc
         foreach name {D S G} net [lrange $centre 2 4] {
             lassign [unit_pin $key $name] px py
-            lappend pins [list $net $px [expr {$yc + $py}] 0]
+            lappend pins [list $net $px [expr {$yc + $py}]]
         }
         set edge [expr {-[lindex [unit_size $key] 0] / 2 - $gap}]
     }
@@ -400,11 +399,11 @@ foreach row $rows {
                     draw_rect metal1 [expr {$px - $sign * 0.15}] [expr {$py - 0.2}] [expr {$px + $sign * 0.28}] [expr {$py + 0.2}]
                     draw_rect metal2 [expr {$px - 0.15}] [expr {$py - 0.25}] [expr {$px + 0.15}] [expr {$py + 0.25}]
                     draw_via via1 $px $py
-                    lappend pins [list $net $px $py 0]
+                    lappend pins [list $net $px $py]
                     continue
                 }
                 lassign [unit_pin $key $pinname] px py
-                lappend pins [list $net [expr {$sign * $px + $x}] [expr {$yc + $py}] 0]
+                lappend pins [list $net [expr {$sign * $px + $x}] [expr {$yc + $py}]]
             }
         }
     }
@@ -420,7 +419,7 @@ foreach row $rows {
             set px [expr {$sign * ($xend - 0.25)}]
             draw_rect metal2 [expr {$px - 0.15}] [expr {$tie - 0.25}] [expr {$px + 0.15}] [expr {$tie + 0.25}]
             draw_via via1 $px $tie
-            lappend pins [list VSS $px $tie 0]
+            lappend pins [list VSS $px $tie]
         }
     }
     set nets [lmap p $pins {lindex $p 0}]
@@ -428,8 +427,7 @@ foreach row $rows {
     set nets [lsort -unique $nets]
     set base [expr {$ytop + 1.0}]
     set tracks {}
-    set k 0
-    foreach net $nets { dict set tracks $net [expr {$base + [incr k] * $track_pitch - $track_pitch}] }
+    foreach net $nets { dict set tracks $net [expr {$base + [lsearch $nets $net] * $track_pitch}] }
     lappend channels [list $rowname $pins $tracks]
     set y [expr {$base + [llength $nets] * $track_pitch + 2.0}]
 }
