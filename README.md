@@ -52,7 +52,7 @@ load (doc/design_notes/wake-startup.md). doc/datasheet/datasheet.md holds the CI
 | model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |
-| drawn core | | | | | not built |
+| drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean | | | met |
 
 The multiplier carries the whole technique (cross-coupled common-gate loads, the
 quasi-floating-gate error amplifier, the adaptive bias, the VK replica for the output idle and
@@ -68,7 +68,10 @@ tt. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,
 doc/design_notes/cmult-layout.md). It passes the kit's DRC, our LU.b and wide-line checks and
-LVS, and every whole-circuit bench of signoff/tidmul.toml simulates its extracted netlist.
+LVS. The benches of signoff/tidmul.toml that wire the multiplier's leaves themselves
+(cmult_ac and the loop benches) simulate its extracted netlist. The benches of the whole
+circuit still simulate its schematic, because the [[cell]] tidmul that the selftest and model
+benches need hides the layouts of the cells below it (see the design note).
 
 ## Set-up and use
 

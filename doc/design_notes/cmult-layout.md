@@ -84,3 +84,59 @@ meas/kit_rules.py, and runs `signoff extract signoff/cmult.toml cmult_core`, whi
 the layout against circuits/cmult_core.sp. signoff/cmult.toml, of kind analog, then holds
 ceq_10hz and phase_lag on the multiplier with the extracted core and the other leaves as
 schematics.
+
+## Results
+
+`signoff run signoff/cmult.toml` of commit aea11aa (2026-12-24) passes drc, lvs and pex on
+the core and catches the planted fault (tests/faults/soa_segment_strap.patch, caught by lvs).
+Its verdict is SIGNOFF OPEN: the rows stand in signoff/pending, because signoff holds a row of
+kind analog only on extracted netlists and the other leaves are not drawn, and because the
+multiplier does not work at ss_1v08_0c and ff_1v32_70c yet.
+
+| Figure | Value |
+|---|---|
+| core size | 74.2 µm × 179.0 µm, 13273 µm² |
+| cap_cmim of the whole multiplier | 43462 µm², 32.6 % of one plain 200 pF |
+| wiring capacitance on XA, XB | 43.2 fF, 49.9 fF |
+| on SNA, SNB, SC | 8.0 fF, 8.9 fF, 12.8 fF |
+| on SOA, SOB | 5.8 fF, 5.8 fF |
+
+XB carries about 7 fF more than XA, which is the bottom plate's own capacitance to the
+substrate. The wiring figures come from `signoff sim signoff/cmult.toml cmult_area` on the
+extracted core.
+
+The same bench and the loop benches at tt, schematic against extracted core
+(`signoff sim signoff/tidmul.toml BENCH --corner tt`, with and without `--schematic`):
+
+| Bench | Schematic | Extracted core |
+|---|---|---|
+| cmult_ac, K and ESR | 99.07, 96.34 kΩ | 99.83, 100.4 kΩ |
+| cmult_ac, Ceq at 10 Hz (10 samples) | 197.7 pF (177.5 to 226.4) | 199.1 pF (192.5 to 222.2) |
+| cmult_ac, smallest phase lag | 83.17° | 82.84° |
+| cmult_loop, phase margin | 77.55° | 66.12° |
+| erramp_loop, phase margin | 60.91° | 50.33° |
+
+Both loops lose about 11° at their crossover near 30 kHz, so a pole near 150 kHz came in
+with the layout. The largest new loads on high-impedance nodes are on DAA and DAB (45 and
+51 fF) and on VG1A and VG1B (23 and 26 fF). Which of them sets the pole has not been traced yet.
+
+## Whole-circuit benches
+
+The benches that instantiate tidmul (filter, thd, power, wake and the others) still simulate
+the schematic core. signoff/tidmul.toml lists tidmul as a [[cell]], because the selftest and
+model command benches take their netlist from it, and a listed parent hides the layouts of
+the cells below it. The filter bench at tt gives the same gain (5.047) and corner (102.3 Hz)
+with and without the core's layout key for that reason.
+
+We tried the filter bench without the tidmul cell (a copy of signoff/tidmul.toml without it
+and without the selftest and model benches, `signoff sim ... filter --corner tt`). On the
+extracted core its operating point fails: dynamic gmin stepping, true gmin stepping and
+source stepping all fail, the transient fallback settles, and the transient then stops with
+timestep too small at 6.85 µs at node lvla, so gain and corner give no value. The same copy
+with the schematic core converges by dynamic gmin stepping and gives 5.047 and 102.3 Hz. This
+fits the fragile whole-circuit operating point of the open item one_equilibrium. The cause
+in the extracted core (the layout's junction areas, the split units, or the new node
+capacitance) is not found yet.
+
+cmult_latch reads gm of the M4 and diode devices by name, which holds on the schematic only,
+so it must be run with `--schematic`. No row uses it.
