@@ -268,6 +268,14 @@ lappend rows [list m1_lower nmos {} {
     {m1b0l m1 m1b m1b_1 VG1B}
     {m1b1l m1 m1b_1 SNB VG1B}
 }]
+# M3 next to the M1 rows keeps VG1A and VG1B short, because their wiring adds a pole to
+# the node and error-amplifier loops
+lappend rows [list m3 pmos {} {
+    {m3ac m3c VG1A m3ab VSS m3ab}
+    {m3ab m3 m3ab m3a VSS DAA}
+    {m3a m3 m3a DAA VSS DAA}
+}]
+
 set loads {{m4a load DAA s4 DAB}}
 for {set k 0} {$k < $diodes} {incr k} { lappend loads [list mda$k load DAA s4 DAA] }
 lappend rows [list loads nmos {m4t load s4 VSS VBN} $loads]
@@ -279,11 +287,6 @@ for {set k 0} {$k < $feedc_units} {incr k} {
 }
 lappend rows [list m2_upper pmos {} [concat {{m2au m2 DAA XA OUTP XA}} $feed_upper]]
 lappend rows [list m2_lower pmos {} [concat {{m2bl m2 DAB XB OUTN XB}} $feed_lower]]
-lappend rows [list m3 pmos {} {
-    {m3ac m3c VG1A m3ab VSS m3ab}
-    {m3ab m3 m3ab m3a VSS DAA}
-    {m3a m3 m3a DAA VSS DAA}
-}]
 
 # sampler columns, then the trunk slots beside them
 lassign [unit_size sampler] swidth sheight
@@ -439,9 +442,25 @@ foreach channel $channels {
     foreach net [dict keys [lindex $channel 2]] { dict incr count $net }
 }
 set sidea {XA CAA VG1A DAA SNA SOA OUTP m1a m1a_1 m3a m3ab}
-set slot_a 0
 set slots {}
-set extra_x [expr {$column_x - $swidth / 2 - 1.0 - ([dict get $used "outer A"] + 1) * $trunk_pitch}]
+
+# row trunks take the free slots nearest the centre line; column trunks that rise into the
+# rows, and XA and XB, keep theirs
+set taken {-0.8}
+foreach key [dict keys $trunks] {
+    lassign $key net side
+    if {$side eq "A" && ([dict exists $count $net] || $net in $join)} { lappend taken [dict get $trunks $key] }
+}
+set slot_x -1.5
+proc free_slot {} {
+    global slot_x taken trunk_pitch
+    while 1 {
+        set slot_x [expr {$slot_x - $trunk_pitch}]
+        set clear 1
+        foreach x $taken { if {abs($x - $slot_x) < 0.9 * $trunk_pitch} { set clear 0 } }
+        if {$clear} { return $slot_x }
+    }
+}
 foreach net [lsort [dict keys $count]] {
     set column_a [dict exists $trunks "$net A"]
     set column_b [dict exists $trunks "$net B"]
@@ -453,7 +472,7 @@ foreach net [lsort [dict keys $count]] {
     } elseif {[dict exists $slots $canonical]} {
         set xt [dict get $slots $canonical]
     } else {
-        set xt [expr {$extra_x - [incr slot_a] * $trunk_pitch}]
+        set xt [free_slot]
         dict set slots $canonical $xt
     }
     if {$net in $sidea} {
