@@ -172,7 +172,7 @@ def layout_area_um2(path, top):
     return box.width() * box.height()
 
 
-CORE_NETS = ["XA", "XB", "SNA", "SNB", "SC", "SOA", "SOB"]
+CORE_NETS = ["XA", "XB", "SNA", "SNB", "SC", "SOA", "SOB", "VG1A", "VG1B"]
 
 
 def main(argv=None):

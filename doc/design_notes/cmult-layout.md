@@ -28,9 +28,9 @@ left of the centre line and side B is its mirror image, with every net swapped f
 |---|---|
 | sampler columns | one column a side, 44 units of 0.15u/10u on one VTR gate line, a dummy at each end |
 | M1 rows | the two M1 series devices of each side split into two halves, placed as a cross-quad, and the M1 cascodes |
+| M3 row | the M3 stack of each side (m3a, m3ab, m3ac), next to M1 so that VG1A and VG1B stay short |
 | load row | m4t on the centre line, then M4 and the three diodes of each side |
 | M2 rows | the two halves of each follower as a cross-quad, and the four quarters of each feed cascode |
-| M3 row | the M3 stack of each side (m3a, m3ab, m3ac) |
 | Cb | the 36.5 µm cap_cmim on the centre line |
 
 The two M1 and two M2 rows are cross-quads: the upper row holds A then B outward from the
@@ -47,7 +47,8 @@ them.
 Every device pin is brought up to Metal3 at its own x. In a device row the pin rises as a
 vertical Metal3 stub to a Metal4 track of its net in the channel above the row. A net that
 appears in more than one channel, or in a sampler column, gets a vertical Metal5 trunk, and
-every track of that net ends on the trunk with a via. In the columns the pads strap out
+every track of that net ends on the trunk with a via. Row trunks take the free slots nearest
+the centre line. In the columns the pads strap out
 horizontally on Metal3 to trunks beside the column. Pins, tracks and trunks of different nets
 never share a layer where they cross, so no router is needed. XA and XB have trunks 0.8 µm
 either side of the centre line: XB runs into Cb's Metal5 bottom plate and XA steps up to
@@ -87,38 +88,46 @@ schematics.
 
 ## Results
 
-`signoff run signoff/cmult.toml` of commit aea11aa (2026-12-24) passes drc, lvs and pex on
-the core and catches the planted fault (tests/faults/soa_segment_strap.patch, caught by lvs).
-Its verdict is SIGNOFF OPEN: the rows stand in signoff/pending, because signoff holds a row of
-kind analog only on extracted netlists and the other leaves are not drawn, and because the
-multiplier does not work at ss_1v08_0c and ff_1v32_70c yet.
+`signoff run signoff/cmult.toml` passes drc, lvs and pex on the core and catches the planted
+fault (tests/faults/soa_segment_strap.patch, caught by lvs). Its verdict is SIGNOFF OPEN: the
+rows stand in signoff/pending, because signoff holds a row of kind analog only on extracted
+netlists and the other leaves are not drawn, and because the multiplier does not work at
+ss_1v08_0c and ff_1v32_70c yet. The figures below are from commit 234da68 (2026-12-24).
 
 | Figure | Value |
 |---|---|
 | core size | 74.2 µm × 179.0 µm, 13273 µm² |
 | cap_cmim of the whole multiplier | 43462 µm², 32.6 % of one plain 200 pF |
-| wiring capacitance on XA, XB | 43.2 fF, 49.9 fF |
-| on SNA, SNB, SC | 8.0 fF, 8.9 fF, 12.8 fF |
+| wiring capacitance on XA, XB | 42.9 fF, 49.6 fF |
+| on SNA, SNB, SC | 7.9 fF, 8.8 fF, 12.8 fF |
 | on SOA, SOB | 5.8 fF, 5.8 fF |
+| on VG1A, VG1B | 14.8 fF, 16.3 fF |
 
 XB carries about 7 fF more than XA, which is the bottom plate's own capacitance to the
 substrate. The wiring figures come from `signoff sim signoff/cmult.toml cmult_area` on the
 extracted core.
 
-The same bench and the loop benches at tt, schematic against extracted core
+The multiplier and loop benches at tt, schematic against extracted core
 (`signoff sim signoff/tidmul.toml BENCH --corner tt`, with and without `--schematic`):
 
 | Bench | Schematic | Extracted core |
 |---|---|---|
-| cmult_ac, K and ESR | 99.07, 96.34 kΩ | 99.83, 100.4 kΩ |
-| cmult_ac, Ceq at 10 Hz (10 samples) | 197.7 pF (177.5 to 226.4) | 199.1 pF (192.5 to 222.2) |
-| cmult_ac, smallest phase lag | 83.17° | 82.84° |
-| cmult_loop, phase margin | 77.55° | 66.12° |
-| erramp_loop, phase margin | 60.91° | 50.33° |
+| cmult_ac, K and ESR | 99.07, 96.34 kΩ | 99.88, 98.86 kΩ |
+| cmult_ac, Ceq at 10 Hz (10 samples) | 197.7 pF (177.5 to 226.4) | 199.2 pF (200.6 to 226.1) |
+| cmult_ac, smallest phase lag | 83.17° | 82.94° |
+| cmult_loop, phase margin | 77.55° | 69.30° |
+| erramp_loop, phase margin | 60.91° | 51.56° |
 
-Both loops lose about 11° at their crossover near 30 kHz, so a pole near 150 kHz came in
-with the layout. The largest new loads on high-impedance nodes are on DAA and DAB (45 and
-51 fF) and on VG1A and VG1B (23 and 26 fF). Which of them sets the pole has not been traced yet.
+The mismatch samples move with every change of the extracted netlist, because a device's
+draw follows its place in the netlist.
+
+The first floorplan had the M3 row at the top and the row trunks beyond the columns. There
+both loops lost about 11° at their crossover near 30 kHz (66.12° and 50.33°). With a copy of
+the extracted netlist stripped of the wiring on VG1A and VG1B (then 23 and 26 fF), cmult_loop
+read 75.65°; stripped of the wiring on DAA and DAB instead, 66.87°. VG1A and VG1B are the
+high-impedance gate nodes of M1, so we moved the M3 row next to the M1 rows and the row trunks
+to the centre, which cut their wiring to 15 and 16 fF and gave the margins in the table. The
+rest of the loss is not traced yet.
 
 ## Whole-circuit benches
 
