@@ -141,7 +141,7 @@ We tried the filter bench without the tidmul cell (a copy of signoff/tidmul.toml
 and without the selftest and model benches, `signoff sim ... filter --corner tt`). On the
 extracted core its operating point fails: dynamic gmin stepping, true gmin stepping and
 source stepping all fail, the transient fallback settles, and the transient then stops with
-timestep too small at 6.85 µs at node lvla, so gain and corner give no value. The same copy
+timestep too small at node lvla (6.85 µs with the first floorplan, 6.95 µs with the present one), so gain and corner give no value. The same copy
 with the schematic core converges by dynamic gmin stepping and gives 5.047 and 102.3 Hz. This
 fits the fragile whole-circuit operating point of the open item one_equilibrium. The cause
 in the extracted core (the layout's junction areas, the split units, or the new node
