@@ -42,6 +42,8 @@ let ramp_sna_mv = 1000*ramp_sna
 echo "ramp_vg1_v = $&ramp_vg1_v"
 echo "ramp_err_v = $&ramp_err_v"
 echo "ramp_sna_mv = $&ramp_sna_mv"
+set ramp_vg1 = "$&ramp_vg1_v"
+set ramp_err = "$&ramp_err_v"
 
 * the operating point at full supply with the preset open
 * (op takes a PWL source at its first point, so the ramps are flattened for it)
@@ -58,5 +60,9 @@ echo "op_vg1_v = $&op_vg1_v"
 echo "op_err_v = $&op_err_v"
 echo "op_sna_mv = $&op_sna_mv"
 echo "op_vk_v = $&op_vk_v"
+
+* one equilibrium: the ramp must end where the operating point is, as cmult_dead judges it
+let ramp_op_gap_mv = 1000*max(abs(($ramp_vg1) - op_vg1_v), abs(($ramp_err) - op_err_v))
+echo "ramp_op_gap_mv = $&ramp_op_gap_mv"
 .endc
 .end

@@ -676,7 +676,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
             ["R2", f"{shown(deck)} run by {GENERATOR} on {today}", f"`{shown(work)}`", "no verdict, the model deck has no limits"]]
     extra_runs = [f"`{path}`" for path in extras]
     if extra_runs:
-        runs.append(["R3", "signoff sim of the offset and area benches", ", ".join(extra_runs), "no verdict, these benches have no rows"])
+        runs.append(["R3", "signoff sim of the offset and area benches", ", ".join(extra_runs), "no verdict (signoff sim)"])
     page += [table(["Run", "What", "Folder", "Verdict"], runs), ""]
     page += ["Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest "
              "value over the mismatch samples, and \"missed\" marks a value outside the limit.", ""]

@@ -1,13 +1,64 @@
 # Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project,
-named under [[fault]] in signoff/tidmul.toml with the row that must catch it.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+The [[fault]] entry in signoff/tidmul.toml names the row that must catch it, and the fault
+counts only if that row passes on the clean copy and fails on the patched one.
 
-| Patch | Slip | Row | Result |
-|---|---|---|---|
-| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | caught, 22 failures |
-| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | not caught: the patched filter's transient at tt runs away at 7.27 us, so gain_tt gives no value, and signoff counts only a value that moves from pass to fail (listed in signoff/pending) |
-| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | pdown reads 121.63 nA at ff_1v32_70c against 92.08 nA without it (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` on a patched copy, 2026-12-24) |
+| Patch | Slip | Row | Clean | Patched | Run |
+|---|---|---|---|---|---|
+| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` |
+| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.08 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
+| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` |
+| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | fc_tt | 102.3 Hz | 127.6 Hz | `signoff sim signoff/tidmul.toml filter --corner tt` |
+| (layout fault) | | | | | |
 
-The degeneration fault is kept as a listed miss. With three segments Gm1 rises by about 4/3,
-so the gain would read near 6.7 once the filter's transient runs through.
+The logic and degeneration figures come from the faults check of 59b4224 (below), the others
+from `signoff sim` on a patched copy of the same commit, 2026-12-24.
+
+## Degeneration fault
+
+With three segments Gm1 rises by about 4/3, so the gain would read near 6.7 once the filter
+transient runs through. The patched filter's operating point falls back to the transient
+solver and the transient stops with the timestep too small at 7.27 us, so gain_tt gives no
+value. Signoff counts only a value that moves from pass to fail, so the fault stays as a
+listed miss (tidmul:faults:degeneration_node in signoff/pending).
+
+## Push mirror fault
+
+This is the circuit fault that moves figures of the model. The model takes K, ESR and PLR from
+the multiplier's ac fit (cmult_ac with meas/zfit_post.py). With half the push on each side the
+output stage delivers less current per unit of Cb current, so K falls by a fifth and ESR rises
+with it. The extra sink current is common mode, so the CMFB absorbs it and the filter still has
+a clean operating point at tt.
+
+| Figure at tt | Clean | Patched |
+|---|---|---|
+| K (fit) | 99.07 | 79.24 |
+| ESR (fit), kΩ | 96.34 | 111.6 |
+| PLR (fit), GΩ | 2.93 | 4.17 |
+| Ceq at 10 Hz, pF | 197.7 | 158.2 |
+| smallest phase lag, 10 Hz to 1 kHz, deg | 83.17 | 83.68 |
+| filter gain | 5.047 | 5.062 |
+| filter corner frequency, Hz | 102.3 | 127.6 |
+
+The ac figures come from `signoff sim signoff/tidmul.toml cmult_ac --corner tt` and the filter
+figures from `signoff sim signoff/tidmul.toml filter --corner tt --samples 0`, each on a clean and
+on a patched copy of 59b4224. ESR and Ceq move together, so the phase lag hardly moves and
+phase_lag can't catch this fault.
+
+The fault is aimed at fc_tt rather than ceq_10hz for two reasons. Signoff judges a [[spec]] row
+as one item over all its corners, and ceq_10hz and phase_lag are still unmet at ss_1v08_0c and
+ff_1v32_70c, so a fault aimed at either can catch nothing yet. Also, with the patch four of the
+ten mismatch samples at tt miss the fit's 2% bound (2.78 to 4.17%), so ceq_10hz reports those
+samples as giving no value rather than failing. The six samples that fit read 155.1 to 165.8 pF
+(K 78.5 to 82.3). The fc_tt row runs one filter transient at tt, about one CPU-minute, where
+ceq_10hz would rerun 33 cmult_ac runs, about 16 CPU-minutes, most of it at ss_1v08_0c.
+
+## Cost of the faults check
+
+`signoff run signoff/tidmul.toml --only faults` also runs every spec row on a clean copy,
+because it needs the clean items to compare with. That is most of a whole sign-off run, so it
+was stopped after 14.6 minutes, once the degeneration and logic faults had reported (the figures
+above). In a whole `signoff run` the clean items come from the spec check itself, and the four
+circuit and logic faults add one filter run at tt (twice), one pdown run at ff_1v32_70c and the
+logic bench.
