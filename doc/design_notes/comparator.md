@@ -47,6 +47,33 @@ The same bench at the corners (`signoff sim signoff/tidmul.toml comparator --cor
 
 At ss_1v08_0c and LVLA the comparator is not clean. On the way up CMP changed seven times between −1.50 and +0.90 mV, and on the way down between +0.29 and −1.62 mV, so its decisions wander over a band of about 2.5 mV there. LVLB at the same corner is clean. The cause was not found in this pass. At LVLA the common mode is lowest, and at ss and 0 °C the input pair and the tail have the least overdrive, so the StrongARM's decision is slowest there; a memory from one decision to the next is the likely mechanism. A four times wider level mux (2 µm devices, so REF recovers faster from kickback) left the chatter as it was in a scratch run (which stopped with the timestep too small at 72.5 µs, after the band), so REF's recovery does not explain it. The NAND latch, run with `ngspice -b` on the same ss deck at LVLA, switched once each way, at +1.39 and −2.82 mV (4.2 mV of hysteresis), so the chatter comes with the new latch and is open. At LVLB and at ff_1v32_70c the NAND latch was not run.
 
+## Rows and the shorter sweep
+
+Two rows hold the comparator at every corner. comparator_span is the error of the span between
+the LVLA and LVLB decisions of one sweep direction against 100 mV, averaged over both
+directions, because the count sees exactly that span (1 mV is 1% of Ceq). It must stay within
+±0.2%, the share of the self-test budget that the reversal step and the comparator get
+together. comparator_decisions counts the changes of CMP over both sweeps, which must be
+exactly one rise and one fall a level. The hysteresis itself needs no row, because the logic
+compares crossings of the same direction.
+
+To keep the bench near two CPU-minutes over the three corners (137 s in the run below, against 246 s before), the sweep now spans 5 mV either
+side of the level (it was 10 mV) at the same 0.2 mV/µs, which still holds the band where CMP
+wanders at ss_1v08_0c. From `signoff sim signoff/tidmul.toml comparator --corner tt,ss_1v08_0c,ff_1v32_70c -j 1 --samples 0`, 2026-12-24:
+
+| Figure | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| threshold at LVLA, rising / falling (mV) | −0.54 / −0.66 | −1.29 / −1.12, with 5 rises and 5 falls | −0.68 / −0.79 |
+| threshold at LVLB, rising / falling (mV) | −0.68 / −0.79 | −0.45 / −0.56 | −0.92 / −1.02 |
+| span_error_pct | −0.135 | 0.70 | −0.234 |
+| cmp_changes | 4 | 12 | 4 |
+
+At tt and ff_1v32_70c every threshold agrees with the 10 mV sweep within 0.01 mV. At
+ss_1v08_0c the band at LVLA gave 7 rises and 7 falls and a span error of 0.90% with the 10 mV
+sweep, so the count of changes there depends on where the sweep starts. At ff_1v32_70c LVLB
+decides 0.24 mV lower than LVLA, which misses the span row by 0.03%. Both misses are in
+signoff/pending.
+
 ## Timestep too small
 
 In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24) the comparator alone stopped with the timestep too small about 2 ns into a rising edge ("trouble with node clk") in some sweeps near 0.5 V with 3 ns edges, with either latch, and with OUTP several millivolts from the level. The same sweeps with 1 ns edges ran through, a cshunt of 1e-18 F let one failing sweep through and 1e-17 F did not. The committed deck ran through with both edge rates. The stop depends on the step sequence rather than on a property of the circuit (see selftest-runtime.md for the whole circuit).

@@ -6,14 +6,16 @@ counts only if that row passes on the clean copy and fails on the patched one.
 
 | Patch | Slip | Row | Clean | Patched | Run |
 |---|---|---|---|---|---|
-| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` |
-| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.08 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
-| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` |
+| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml logic` (clean) |
+| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.11 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
+| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml filter --corner tt` (clean) |
 | push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | fc_tt | 102.3 Hz | 127.6 Hz | `signoff sim signoff/tidmul.toml filter --corner tt` |
 | (layout fault) | | | | | |
 
-The logic and degeneration figures come from the faults check of 59b4224 (below), the others
-from `signoff sim` on a patched copy of the same commit, 2026-12-24.
+Every figure comes from the circuits and RTL of 59b4224, 2026-12-24. The patched logic and
+degeneration figures come from its faults check (see the last section), the others from the
+`signoff sim` command shown, run on a clean and on a patched copy. The layout fault gets its
+line once the drawn core exists.
 
 ## Degeneration fault
 
@@ -52,7 +54,8 @@ ff_1v32_70c, so a fault aimed at either can catch nothing yet. Also, with the pa
 ten mismatch samples at tt miss the fit's 2% bound (2.78 to 4.17%), so ceq_10hz reports those
 samples as giving no value rather than failing. The six samples that fit read 155.1 to 165.8 pF
 (K 78.5 to 82.3). The fc_tt row runs one filter transient at tt, about one CPU-minute, where
-ceq_10hz would rerun 33 cmult_ac runs, about 16 CPU-minutes, most of it at ss_1v08_0c.
+ceq_10hz would rerun 33 cmult_ac runs (ten samples and the nominal at each corner), about
+25 CPU-minutes in the clean run of the faults check, 19 of them at ss_1v08_0c.
 
 ## Cost of the faults check
 
