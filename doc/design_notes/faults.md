@@ -57,11 +57,19 @@ samples as giving no value rather than failing. The six samples that fit read 15
 ceq_10hz would rerun 33 cmult_ac runs (ten samples and the nominal at each corner), about
 25 CPU-minutes in the clean run of the faults check, 19 of them at ss_1v08_0c.
 
+Two other slips of the output stage were tried first and not kept, each with
+`signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` on a patched copy:
+
+| Slip | Result |
+|---|---|
+| side A's push mirror with two units, side B as drawn | the fit misses its 2% bound by 2.91%, so cmult_ac gives no value |
+| side A's sink cascode drain on OUTP instead of OUTN | K 60.1, ESR 134 kΩ, Ceq at 10 Hz 120.1 pF, but a 40 nA differential DC current into the node, about 0.3 V of output offset at 8 mV per nA, so the filter was not run with it |
+
 ## Cost of the faults check
 
 `signoff run signoff/tidmul.toml --only faults` also runs every spec row on a clean copy,
 because it needs the clean items to compare with. That is most of a whole sign-off run, so it
 was stopped after 14.6 minutes, once the degeneration and logic faults had reported (the figures
-above). In a whole `signoff run` the clean items come from the spec check itself, and the four
+above). That run still held the sink cascode candidate, aimed at ceq_10hz, which had not started. In a whole `signoff run` the clean items come from the spec check itself, and the four
 circuit and logic faults add one filter run at tt (twice), one pdown run at ff_1v32_70c and the
 logic bench.
