@@ -1,14 +1,76 @@
 # Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project,
-named under [[fault]] in signoff/tidmul.toml or signoff/cmult.toml with the check that must catch it.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+The [[fault]] entry in signoff/tidmul.toml or signoff/cmult.toml names the row or check that must
+catch it, and the fault counts only if that item passes on the clean copy and fails on the
+patched one.
 
-| Patch | Slip | Row | Result |
-|---|---|---|---|
-| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | caught, 22 failures |
-| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | not caught: the patched filter's transient at tt runs away at 7.27 us, so gain_tt gives no value, and signoff counts only a value that moves from pass to fail (listed in signoff/pending) |
-| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | pdown reads 121.63 nA at ff_1v32_70c against 92.08 nA without it (`signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` on a patched copy, 2026-12-24) |
-| soa_segment_strap.patch (signoff/cmult.toml) | the layout script leaves out the strap from SOA to the first output sampler segment of side A; the fault's build redraws the core with `make core-gds` | lvs | caught: 98 nets in the layout against 97, port SOA lacks one source/drain (`signoff run signoff/cmult.toml` of aea11aa) |
+| Patch | Slip | Row | Clean | Patched | Run |
+|---|---|---|---|---|---|
+| swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml logic` (clean) |
+| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.11 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
+| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml filter --corner tt` (clean) |
+| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | fc_tt | 102.3 Hz | 127.6 Hz | `signoff sim signoff/tidmul.toml filter --corner tt` |
+| soa_segment_strap.patch (signoff/cmult.toml) | the layout script leaves out the strap from SOA to the first output sampler segment of side A; the fault's build redraws the core with `make core-gds` | lvs | layout matches the schematic | 98 nets in the layout against 97, port SOA lacks one source/drain | `signoff run signoff/cmult.toml` |
 
-The degeneration fault is kept as a listed miss. With three segments Gm1 rises by about 4/3,
-so the gain would read near 6.7 once the filter's transient runs through.
+Every figure comes from the circuits and RTL of 59b4224, 2026-12-24. The patched logic and
+degeneration figures come from its faults check (see the last section), the others from the
+`signoff sim` command shown, run on a clean and on a patched copy. The layout fault's figures come from
+`signoff run signoff/cmult.toml` of aea11aa.
+
+## Degeneration fault
+
+With three segments Gm1 rises by about 4/3, so the gain would read near 6.7 once the filter
+transient runs through. The patched filter's operating point falls back to the transient
+solver and the transient stops with the timestep too small at 7.27 us, so gain_tt gives no
+value. Signoff counts only a value that moves from pass to fail, so the fault stays as a
+listed miss (tidmul:faults:degeneration_node in signoff/pending).
+
+## Push mirror fault
+
+This is the circuit fault that moves figures of the model. The model takes K, ESR and PLR from
+the multiplier's ac fit (cmult_ac with meas/zfit_post.py). With half the push on each side the
+output stage delivers less current per unit of Cb current, so K falls by a fifth and ESR rises
+with it. The extra sink current is common mode, so the CMFB absorbs it and the filter still has
+a clean operating point at tt.
+
+| Figure at tt | Clean | Patched |
+|---|---|---|
+| K (fit) | 99.07 | 79.24 |
+| ESR (fit), kΩ | 96.34 | 111.6 |
+| PLR (fit), GΩ | 2.93 | 4.17 |
+| Ceq at 10 Hz, pF | 197.7 | 158.2 |
+| smallest phase lag, 10 Hz to 1 kHz, deg | 83.17 | 83.68 |
+| filter gain | 5.047 | 5.062 |
+| filter corner frequency, Hz | 102.3 | 127.6 |
+
+The ac figures come from `signoff sim signoff/tidmul.toml cmult_ac --corner tt` and the filter
+figures from `signoff sim signoff/tidmul.toml filter --corner tt --samples 0`, each on a clean and
+on a patched copy of 59b4224. ESR and Ceq move together, so the phase lag hardly moves and
+phase_lag can't catch this fault.
+
+The fault is aimed at fc_tt rather than ceq_10hz for two reasons. Signoff judges a [[spec]] row
+as one item over all its corners, and ceq_10hz and phase_lag are still unmet at ss_1v08_0c and
+ff_1v32_70c, so a fault aimed at either can catch nothing yet. Also, with the patch four of the
+ten mismatch samples at tt miss the fit's 2% bound (2.78 to 4.17%), so ceq_10hz reports those
+samples as giving no value rather than failing. The six samples that fit read 155.1 to 165.8 pF
+(K 78.5 to 82.3). The fc_tt row runs one filter transient at tt, about one CPU-minute, where
+ceq_10hz would rerun 33 cmult_ac runs (ten samples and the nominal at each corner), about
+25 CPU-minutes in the clean run of the faults check, 19 of them at ss_1v08_0c.
+
+Two other slips of the output stage were tried first and not kept, each with
+`signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` on a patched copy:
+
+| Slip | Result |
+|---|---|
+| side A's push mirror with two units, side B as drawn | the fit misses its 2% bound by 2.91%, so cmult_ac gives no value |
+| side A's sink cascode drain on OUTP instead of OUTN | K 60.1, ESR 134 kΩ, Ceq at 10 Hz 120.1 pF, but a 40 nA differential DC current into the node, about 0.3 V of output offset at 8 mV per nA, so the filter was not run with it |
+
+## Cost of the faults check
+
+`signoff run signoff/tidmul.toml --only faults` also runs every spec row on a clean copy,
+because it needs the clean items to compare with. That is most of a whole sign-off run, so it
+was stopped after 14.6 minutes, once the degeneration and logic faults had reported (the figures
+above). That run still held the sink cascode candidate, aimed at ceq_10hz, which had not started. In a whole `signoff run` the clean items come from the spec check itself, and the four
+circuit and logic faults add one filter run at tt (twice), one pdown run at ff_1v32_70c and the
+logic bench.
