@@ -56,7 +56,7 @@ adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
 .option gmin=1e-15
 
 .control
-save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel)
+save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel) v(xdut.xcomp.ref)
 
 * The run is bounded by simulated time and by a count of accepted time points, about two and a
 * half times what a whole sequence needs. A run that stops on the count has no frame and fails.
@@ -88,9 +88,10 @@ let injup = v(injup)
 let injdn = v(injdn)
 let lvlsel = v(lvlsel)
 let cmp = v(cmp)
+let cmpref = v(xdut.xcomp.ref)
 set wr_singlescale
 set wr_vecnames
-wrdata selftest.txt clk sdo outp injup injdn lvlsel cmp
+wrdata selftest.txt clk sdo outp injup injdn lvlsel cmp cmpref
 rusage all
 .endc
 .end

@@ -9,17 +9,24 @@ from the impedance fit at 10 Hz.
 import math
 import os
 import re
+import resource
 import subprocess
+import sys
 import time
 from pathlib import Path
 
-from meas import zfit
+from meas import selftest_budget, zfit
 from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sample_on_edges
 from meas.table import MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 LVLA_SOURCE_OHM = 500.0
 TRAN_END_S = 700e-6
+TM_RISE_S = 20e-6
+TRAN_LINE = "tran 0.5u 700u 0 0.1u"
+DECISIONS = ROOT / "benches" / "selftest_decisions"
+# CMP against OUTP at the decision edge, outside this band
+DECISION_MARGIN_V = 1e-3
 
 # Failures that ngspice reports without a non-zero exit
 LOG_FAILURES = {
@@ -45,12 +52,18 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(body_path, env, name, extra=(), control=None):
+def deck(body_path, env, name, extra=(), control=None, tran_end_us=None):
     """The bench body with its own includes replaced by signoff's header and netlist.
 
-    With control given, the body's .control block is replaced by it.
+    With control given, the body's .control block is replaced by it. With tran_end_us given,
+    the transient ends there instead of at TRAN_END_S.
     """
     body = (ROOT / body_path).read_text().splitlines()
+    if tran_end_us is not None:
+        if sum(line.strip() == TRAN_LINE for line in body) != 1:
+            raise MeasError(f"{body_path}: expected the line {TRAN_LINE!r} once")
+        body = [line.replace("700u", f"{tran_end_us:g}u") if line.strip() == TRAN_LINE else line
+                for line in body]
     title, rest = body[0], body[1:]
     rest = [line for line in rest if not re.match(r"\s*\.include\s", line, re.IGNORECASE)]
     if control is not None:
@@ -65,7 +78,7 @@ def deck(body_path, env, name, extra=(), control=None):
     return path
 
 
-def run(path):
+def run(path, allow_fallback=False):
     """ngspice in batch on one deck. Every deck ends by count (an operating point, an ac sweep, or a
     transient bounded by simulated time and accepted time points), so there is no wall-clock limit."""
     folder = path.parent
@@ -76,9 +89,16 @@ def run(path):
     if result.returncode != 0:
         raise MeasError(f"{path.name}: ngspice exited with {result.returncode}, see {path.stem}.log")
     for pattern, meaning in LOG_FAILURES.items():
+        if allow_fallback and pattern == r"Transient op started":
+            continue
         if re.search(pattern, log, re.MULTILINE):
             raise MeasError(f"{path.name}: {meaning}, see {path.stem}.log")
     return log, time.monotonic() - started
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def echoed(log, name):
@@ -122,10 +142,64 @@ def nodesets(log, skip):
     return lines
 
 
+def cut_length():
+    """Length of a budget cut from TM rising in us (`signoff sim ... --at cut_us=60`), or None."""
+    text = os.environ.get("SIGNOFF_CUT_US")
+    if text is None:
+        return None
+    try:
+        length = float(text)
+    except ValueError:
+        raise MeasError(f"SIGNOFF_CUT_US={text!r} is not a number") from None
+    if not 0 < length < TRAN_END_S * 1e6 - TM_RISE_S * 1e6:
+        raise MeasError(f"SIGNOFF_CUT_US={text!r} is outside the transient")
+    return length
+
+
+def budget(log, wave, vdd):
+    """Cost figures of the transient from `rusage all`, and CMP against OUTP clock by clock."""
+    usage = selftest_budget.rusage(log)
+    edges = selftest_budget.rising_edges(wave["scale"], wave["clk"], vdd / 2)
+    print(f"tran_clocks = {edges.size}")
+    print(f"tran_rejected = {usage['rejected']:.0f}")
+    print(f"tran_iterations = {usage['iterations']:.0f}")
+    print(f"points_per_clock = {usage['tried'] / edges.size:.1f}")
+    print(f"iterations_per_point = {usage['iterations'] / usage['tried']:.2f}")
+    print(f"rejected_pct = {100 * usage['rejected'] / usage['tried']:.1f}")
+    for part, points in selftest_budget.points_per_part(wave["scale"], edges).items():
+        print(f"accepted_{part.replace(' ', '_')} = {points:.1f}")
+
+    bits = selftest_budget.decisions(wave["scale"], wave["cmp"], edges, vdd / 2)
+    wrong = selftest_budget.wrong_decisions(wave["scale"], wave["outp"], wave["cmpref"], edges, bits,
+                                            DECISION_MARGIN_V)
+    print(f"cmp_wrong_decisions = {len(wrong)}")
+    for index, difference in wrong:
+        print(f"note: CMP at clock {index} disagrees with OUTP {difference * 1e3:+.2f} mV from its level",
+              file=sys.stderr)
+    return bits
+
+
+def compare_with_reference(bits, corner):
+    """Clocks at which the decisions differ from the corner's reference run."""
+    path = DECISIONS / f"{corner}.txt"
+    if not path.is_file():
+        raise MeasError(f"no reference decisions for {corner} ({path.relative_to(ROOT)}); "
+                        "this run's are in decisions.txt")
+    reference = selftest_budget.read_decisions(path.read_text())
+    differ = selftest_budget.compare_decisions(reference, bits)
+    print(f"decisions_compared = {min(len(reference), len(bits))}")
+    print(f"decisions_changed = {len(differ)}")
+    if differ:
+        print(f"note: decisions differ from {path.name} at clocks {differ}", file=sys.stderr)
+    print(f"cmp_changes = {' '.join(map(str, selftest_budget.change_clocks(bits)))}", file=sys.stderr)
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    cut_us = cut_length()
 
     # `signoff sim ... --at lvla_ohm=25500` raises the LVLA source resistance for the reversal-step case
     try:
@@ -135,30 +209,47 @@ def main():
     params = [f".param rlvla={lvla_ohm:g}"]
 
     # ac fit of the multiplier alone
-    run(deck("benches/cmult_ac.sp", env, "selftest_ac"))
-    table = read_table(folder / "zin.txt", ["zre", "zim"])
-    ceq_ac = zfit.ceq_at(table["scale"], table["zre"] + 1j * table["zim"], 10.0)
+    if cut_us is None:
+        run(deck("benches/cmult_ac.sp", env, "selftest_ac"))
+        table = read_table(folder / "zin.txt", ["zre", "zim"])
+        ceq_ac = zfit.ceq_at(table["scale"], table["zre"] + 1j * table["zim"], 10.0)
 
     # Normal-mode operating point of the filter bench, handed to the transient as nodesets.
     # The test-mode deck's own operating point, with the bench shunt at 1 mV, failed every
     # stepping method and fell back to the pseudo-transient. The filter bench's converges by gmin
     # stepping, and from its node voltages the transient's operating point converges by Newton.
-    op_log, _ = run(deck("benches/filter.sp", env, "selftest_op", control=".control\nop\nprint all\n.endc"))
+    # A budget cut gives no figure of the row, so it runs from a fallen-back point too (ss_1v08_0c).
+    op_log, _ = run(deck("benches/filter.sp", env, "selftest_op", control=".control\nop\nprint all\n.endc"),
+                    allow_fallback=cut_us is not None)
+    if cut_us is not None:
+        print(f"op_fallback = {int('Transient op started' in op_log)}")
     # the latch takes its state from RSTN, and the shunt nodes differ between the benches
     skip = {"xdut.xcomp.a", "xdut.xcomp.b", "shp", "shn", "inp", "inn"}
     (folder / "selftest_nodeset.inc").write_text("\n".join(nodesets(op_log, skip)) + "\n")
 
     # test mode on the whole circuit, logic in Icarus through d_cosim
+    end_us = None if cut_us is None else TM_RISE_S * 1e6 + cut_us
+    cpu_before = child_cpu_seconds()
     tran_log, seconds = run(deck("benches/selftest_tran.sp", env, "selftest_tran",
-                                 [*params, f".include {folder / 'selftest_nodeset.inc'}"]))
-    wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel"],
+                                 [*params, f".include {folder / 'selftest_nodeset.inc'}"], tran_end_us=end_us))
+    cpu_seconds = child_cpu_seconds() - cpu_before
+    wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel", "cmp", "cmpref"],
                       min_rows=100)
-    vdd = float(env["SIGNOFF_VDD"])
+    print(f"tran_s = {seconds:.0f}")
+    print(f"tran_cpu_s = {cpu_seconds:.0f}")
+    print(f"tran_points = {echoed(tran_log, 'tran_points'):.0f}")
+    bits = budget(tran_log, wave, vdd)
+    (folder / "decisions.txt").write_text("\n".join(map(str, bits)) + "\n")
+    if cut_us is not None:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasError("SIGNOFF_CORNER unset, so the reference decisions can't be chosen")
+        compare_with_reference(bits, corner)
+        return 0
+
     check_tran_end(tran_log, wave["scale"], bool((wave["sdo"] > vdd / 2).any()))
     total = decode_frame(sample_on_edges(wave["scale"], wave["clk"], wave["sdo"], vdd / 2, edge="falling"))
     print(f"count_sum = {total}")
-    print(f"tran_s = {seconds:.0f}")
-    print(f"tran_points = {echoed(tran_log, 'tran_points'):.0f}")
 
     # Ceq seen by each ramp between the levels, to tell a node fault from a count fault
     for name, drive, sign in (("up", wave["injup"], 1), ("down", wave["injdn"], -1)):
