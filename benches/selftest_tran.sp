@@ -11,9 +11,14 @@ vtm tm 0 dc 0 pwl(0 0 20u 0 20.005u {vdd})
 * comparator's output latch in its other state for 2 ns, and the logic read that as a crossing.
 * With 1 ns edges the transient at tt stopped with the timestep too small in the multiplier when
 * the drain current switched on, and 3 ns edges ran through, so the edges stay at 3 ns.
+* The pad capacitance returns to a bench rail at twice the supply instead of ground. A DC source
+* is an AC ground, so the circuit is the same, but ngspice bounds each capacitor's truncation
+* error against its own charge. Returned to ground, the pad held no charge with CLK low, and the
+* 100 ps tail of every falling edge took about 25 steps of 25 ps.
 vclk clk_src 0 pulse(0 {vdd} 25u 3n 3n 247n 500n)
 rclk clk_src clk 50
-cclk clk 0 2p
+vpad pad_return 0 {2*vdd}
+cclk clk pad_return 2p
 
 vlvla lvla_src 0 0.40
 rlvla lvla_src lvla {rlvla}

@@ -183,7 +183,7 @@ def compare_with_reference(bits, corner):
     """Clocks at which the decisions differ from the corner's reference run."""
     path = DECISIONS / f"{corner}.txt"
     if not path.is_file():
-        raise MeasError(f"no reference decisions for {corner} ({path.relative_to(ROOT)}); "
+        raise MeasError(f"no reference decisions for {corner} ({path}); "
                         "this run's are in decisions.txt")
     reference = selftest_budget.read_decisions(path.read_text())
     differ = selftest_budget.compare_decisions(reference, bits)

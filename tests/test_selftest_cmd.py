@@ -60,3 +60,26 @@ def test_echoed_reads_once_and_fails_on_missing_duplicate_or_garbled():
         echoed(tran_log(1) + tran_log(2), "tran_points")
     with pytest.raises(MeasError):
         echoed("tran_points = many\n", "tran_points")
+
+
+def test_cut_length_reads_the_parameter_and_fails_on_garbled(monkeypatch):
+    from meas.selftest_cmd import cut_length
+    monkeypatch.delenv("SIGNOFF_CUT_US", raising=False)
+    assert cut_length() is None
+    monkeypatch.setenv("SIGNOFF_CUT_US", "60")
+    assert cut_length() == 60.0
+    for text in ("sixty", "0", "-5", "900"):
+        monkeypatch.setenv("SIGNOFF_CUT_US", text)
+        with pytest.raises(MeasError):
+            cut_length()
+
+
+def test_compare_with_reference_counts_changed_clocks(tmp_path, monkeypatch, capsys):
+    import meas.selftest_cmd as command
+    monkeypatch.setattr(command, "DECISIONS", tmp_path)
+    (tmp_path / "tt.txt").write_text("# reference\n0\n0\n1\n1\n")
+    command.compare_with_reference([0, 1, 1, 1, 0], "tt")
+    out = capsys.readouterr().out
+    assert "decisions_compared = 4" in out and "decisions_changed = 1" in out
+    with pytest.raises(MeasError, match="no reference decisions"):
+        command.compare_with_reference([0, 1], "ss_1v08_0c")
