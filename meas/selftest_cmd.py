@@ -218,7 +218,7 @@ def main():
     # The test-mode deck's own operating point, with the bench shunt at 1 mV, failed every
     # stepping method and fell back to the pseudo-transient. The filter bench's converges by gmin
     # stepping, and from its node voltages the transient's operating point converges by Newton.
-    # A budget cut gives no figure of the row, so it runs from a fallen-back point too (ss_1v08_0c).
+    # A budget cut gives no figure of the row, so it also runs from a fallen-back point (ss_1v08_0c).
     op_log, _ = run(deck("benches/filter.sp", env, "selftest_op", control=".control\nop\nprint all\n.endc"),
                     allow_fallback=cut_us is not None)
     if cut_us is not None:
@@ -231,8 +231,11 @@ def main():
     end_us = None if cut_us is None else TM_RISE_S * 1e6 + cut_us
     cpu_before = child_cpu_seconds()
     tran_log, seconds = run(deck("benches/selftest_tran.sp", env, "selftest_tran",
-                                 [*params, f".include {folder / 'selftest_nodeset.inc'}"], tran_end_us=end_us))
+                                 [*params, f".include {folder / 'selftest_nodeset.inc'}"], tran_end_us=end_us),
+                            allow_fallback=cut_us is not None)
     cpu_seconds = child_cpu_seconds() - cpu_before
+    if cut_us is not None:
+        print(f"tran_op_fallback = {int('Transient op started' in tran_log)}")
     wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel", "cmp", "cmpref"],
                       min_rows=100)
     print(f"tran_s = {seconds:.0f}")
