@@ -87,7 +87,9 @@ def run(path, allow_fallback=False):
     log = result.stdout + result.stderr
     (folder / f"{path.stem}.log").write_text(log)
     if result.returncode != 0:
-        raise MeasError(f"{path.name}: ngspice exited with {result.returncode}, see {path.stem}.log")
+        errors = re.findall(r"Timestep too small[^\n]*|Error: [^\n]*", log.replace("\0", ""))
+        reason = f" ({errors[0].strip()[:160]})" if errors else ""
+        raise MeasError(f"{path.name}: ngspice exited with {result.returncode}{reason}, see {path.stem}.log")
     for pattern, meaning in LOG_FAILURES.items():
         if allow_fallback and pattern == r"Transient op started":
             continue

@@ -83,3 +83,20 @@ def test_compare_with_reference_counts_changed_clocks(tmp_path, monkeypatch, cap
     assert "decisions_compared = 4" in out and "decisions_changed = 1" in out
     with pytest.raises(MeasError, match="no reference decisions"):
         command.compare_with_reference([0, 1], "ss_1v08_0c")
+
+
+def test_run_names_ngspice_error(tmp_path, monkeypatch):
+    import subprocess
+
+    import meas.selftest_cmd as command
+
+    class Result:
+        returncode = 1
+        stdout = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+        stderr = ""
+
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: Result())
+    path = tmp_path / "deck.sp"
+    path.write_text("* deck\n.end\n")
+    with pytest.raises(MeasError, match="Transient op failed, timestep too small"):
+        command.run(path)

@@ -1,95 +1,74 @@
 # Self-test run time
 
-The `selftest` command bench (meas/selftest_cmd.py) runs three ngspice decks at each corner. The first is the multiplier's ac deck, which gives the fitted Ceq at 10 Hz. The second is the operating point of the filter bench (benches/filter.sp), whose node voltages are written out as nodesets. The third is the test-mode transient on the whole transistor circuit (benches/selftest_tran.sp), with rtl/selftest.sv in Icarus through d_cosim. It stops on the start bit of the SDO frame and runs 8 µs more, so a sequence that ends early on a fault code costs no more than it needs.
-
-The transient is set up as follows.
+The `selftest` command bench (meas/selftest_cmd.py) runs three ngspice decks at each corner. The multiplier's ac deck gives the fitted Ceq at 10 Hz, the filter bench's operating point gives nodesets for every node except the comparator latch and the shunt, and the test-mode transient (benches/selftest_tran.sp) runs the whole transistor circuit with rtl/selftest.sv in Icarus through d_cosim. The transient stops 8 µs after the start bit on SDO.
 
 | Item | Setting | Why |
 |---|---|---|
-| CLK | 3 ns edges through 50 Ω, 2 pF of pad at the pin | real source and edges; the pad also keeps the latch clean (below) |
+| CLK | 3 ns edges through 50 Ω and 2 pF of pad, the pad returned to a bench rail at 2·VDD | a real tester edge; the return keeps the pad's charge away from zero (below) |
 | bridges | adc 1 ns, dac 5 ns edges | |
 | xtrtol | 7 | XSPICE drops trtol to 1 when any A device is present |
-| reltol | 1e-4 (the project's) | 1e-3 moves the comparator's decisions by 4 mV |
-| gmin | 1 fS | as in the multiplier's benches, 1 pS would swamp the pA of the pseudo-resistor bias |
-| operating point | nodesets from the filter bench's `op`, except the comparator latch | the deck's own operating point fails (below) |
-| end | 8 µs after the SDO start bit, at most 700 µs of simulated time and 200000 accepted time points | limits by count |
+| reltol, abstol, chgtol | 1e-4 (the project's), defaults | 1e-3 moved the comparator's decisions by 4 mV |
+| gmin | 1 fS | 1 pS would swamp the pA of the pseudo-resistor bias |
+| step limit | 0.1 µs | with 0.5 µs a Newton iterate ran away just after TM rose |
+| end | SDO start bit plus 8 µs, 700 µs of simulated time or 200000 accepted points | every limit by count |
 
-## Limits
+The command prints what the transient cost besides its figures: accepted and rejected points, Newton iterations, points tried a clock, iterations a point, accepted points in each part of the clock cycle, its CPU time, and `cmp_wrong_decisions`, the clocks at which CMP, read 100 ns after the rising edge, disagrees with OUTP against the selected level by more than 1 mV.
 
-Every ngspice run of the command ends by count. The ac sweep and the operating points are finite by nature, and the transient stops at 700 µs of simulated time or after 200000 accepted time points (`stop after`), about two and a half times what a whole sequence needs (82718 at tt). The deck echoes the number of accepted points and the limit, and the command fails with the reason when the transient ended on either limit before the SDO frame, or when ngspice reports an error, an aborted run, the transient fallback of an operating point or "XSPICE time is behind vtime". The command has no wall-clock limit of its own. signoff stops any bench after 30 minutes unless the bench sets `minutes`, so the selftest bench sets 60, which lets the row print its figure however long the tt run takes.
+## Budget
 
-## Where the time goes
+The transient's cost is Newton iterations times the cost of one. `signoff sim signoff/tidmul.toml selftest --corner C --at cut_us=60` runs only the first 60 µs from TM rising (110 clocks, with the drain's LVLA crossing at clock 22), skips the ac fit, and compares the decisions with the corner's reference in benches/selftest_decisions, which the same cut made before the changes below (commit 608e865). At ss_1v08_0c both operating points fall back to the transient solver, so the logic stays in reset and OUTP sits within 1 mV of LVLA. The cut runs from there anyway, because it gives no figure of the row.
 
-Almost all of it goes into the clock edges. Each 500 ns cycle has a rising edge, on which the StrongARM evaluates and regenerates, and a falling edge, on which it precharges. The circuit now has 855 PSP transistors and 3471 equations. In a 60 µs cut of the transient (3 ns edges, the comparator before this pass, 2026-12-24) 87% of the time went into loading the matrix, that is evaluating the devices, 7% into factoring it and 2% into solving. Each Newton iteration took 5.3 ms, and each time point tried took 3.8 iterations. Accepted points per cycle fell into the parts of the cycle as follows.
-
-| Part of the cycle | Accepted points |
-|---|---|
-| rising ramp, 0 to 3 ns | 17.8 |
-| regeneration and settling, 3 to 10 ns | 13.5 |
-| high phase, 10 to 250 ns | 6.2 |
-| falling ramp, 250 to 253 ns | 13.2 |
-| precharge and the pad's RC tail, 253 to 260 ns | 28.7 |
-| low phase, 260 to 500 ns | 7.5 |
-| whole cycle | 86.9 |
-
-About 20 of the points after the falling corner sit on the 100 ps RC tail of the pad, at steps of 20 to 40 ps. Besides these, 19% of the points tried were rejected.
-
-The run time of the whole bench at tt (`signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0`) was:
-
-| Run, 2026-12-24 | Whole bench | Transient | Clock cycles | Accepted, rejected points | Per cycle |
-|---|---|---|---|---|---|
-| first QFG multiplier, 3 ns edges, command limit lifted | 22 min 33 s | 1337 s | | | |
-| rebuilt multiplier, 3 ns edges, comparator before this pass | 18 min 51 s, stopped at 244.5 µs | about 1060 s | 439 | 39529, 8376 | 2.4 s |
-| rebuilt multiplier, 3 ns edges, comparator of this pass | 36 min 38 s | 2154 s | 827 | 82718, 19129 | 2.6 s |
-| the same with 1 ns edges | 1 min 51 s, stopped at 34.5 µs | | 19 | | |
-| 1 ns edges, 25.5 kΩ behind LVLA (`--at lvla_ohm=25500`) | 33 min 54 s | 1981 s | 809 | 81759, 17253 | 2.4 s |
-| 3 ns edges (as committed), 25.5 kΩ behind LVLA | 14 min 4 s, stopped at 205.75 µs | | 361 | | |
-
-So the bench misses its 5-minute budget by a factor of about seven. The new comparator latch costs about 7% more points: between 160 and 230 µs (the rising count) a cycle took 97.0 accepted points against 90.4 with the NAND latch, most of the difference in the falling ramp (20.0 against 14.7), where the precharged side passes the buffers' threshold. The rebuilt multiplier costs about 60% more per Newton iteration than the first QFG cut (3471 equations against 2619). ngspice evaluates every device at every time point, so the slow multiplier pays for every step that the comparator's edges need, and device evaluation is what a time point costs.
-
-## Attempts
-
-Each row of this pass is the transient deck cut at 60 µs (35 µs of clock, 70 cycles) at tt with the rebuilt multiplier, run with `ngspice -b` on the deck that the bench command writes, one thread, 2026-12-24. The reference is the deck as committed at the start of this pass (3 ns edges, 178 s, 6272 accepted and 1501 rejected points). "Decisions" compares CMP 100 ns after each rising edge with OUTP against LVLA at that edge, outside ±2 mV, and the edge at which the drain's LVLA crossing was read.
-
-| Change | Transient s | Points (accepted, rejected) | Decisions | Result |
+| 60 µs cut | tt, before | tt, pad returned to 2·VDD | ss_1v08_0c, before | ss_1v08_0c, pad returned |
 |---|---|---|---|---|
-| abstol 1e-11 | 178 | 6293, 1490 | same | no gain, the charge tolerance binds, not abstol |
-| CLK edges 10 ns | stopped at 25.006 µs | | | timestep too small in the first rising edge |
-| chgtol 1e-13 | stopped at 21.5 µs | | | timestep too small when TM rose |
-| trapezoidal integration, pad kept | 165 | 4942, 1009 | the drain crossing read one clock late, at −3.1 mV | dropped |
+| points tried a clock | 127.8 | 96.5 | 132.6 | 105.1 |
+| iterations a point tried | 4.01 | 4.42 | 3.89 | 5.01 |
+| rejected points | 18.2 % | 19.5 % | 21.0 % | 21.7 % |
+| Newton iterations | 56345 | 46916 | 56726 | 57917 |
+| transient CPU time | 349 s | 280 s | 361 s | 427 s |
+| accepted points a clock | 101.4 | 74.4 | 101.6 | 79.2 |
+| of these, rising edge 0 to 5 ns | 20.8 | 20.9 | 15.1 | 14.9 |
+| regeneration 5 to 20 ns | 5.3 | 5.3 | 11.4 | 13.0 |
+| high phase | 10.9 | 11.0 | 13.7 | 13.7 |
+| falling edge 250 to 255 ns | 44.0 | 23.6 | 38.9 | 24.1 |
+| precharge 255 to 270 ns | 3.0 | 3.2 | 3.0 | 3.0 |
+| low phase | 17.3 | 10.6 | 19.5 | 10.5 |
+| decisions against the reference | reference | 0 of 110 changed | reference | 16 of 110 changed, all 0.6 to 1.1 mV below LVLA |
+| decisions against OUTP, outside 1 mV | 0 wrong | 0 wrong | 1 wrong | 0 wrong |
 
-The earlier attempts below were made with the first QFG multiplier (60 µs cut, 2619 equations). The kept setting then was a 3 ns pulse through 50 Ω and 2 pF with xtrtol 7, at 90 s.
+The before columns come from commit 608e865, the others from 35485aa (the pad's return is in 5f0352e). The clock edges start 1.5 ns before the 50 % point at which a cycle is counted, so part of each ramp falls in the phase before it. At ss the comparator flips over a band of about 2.5 mV at LVLA (comparator.md), and every changed decision lies inside it.
 
-| Change | Transient s | Points (accepted, rejected) | Decisions | Result |
-|---|---|---|---|---|
-| as found: 5 ns pulse straight onto CLK, trtol 1, operating point by fallback | 141 (plus 40 s of operating point) | 8256, 2915 | | node started at 0.07 V, and in that state the logic was still held in reset at 40 µs |
-| 3 ns pulse through 50 Ω and 2 pF, xtrtol 7, nodesets from `op` | 90 | 6377, 1400 | all right | kept |
-| same with smoothstep edges and one breakpoint per edge (PWL) | 90 | 5926, 1925 | all right | no gain |
-| same with 1 ns pulse edges | 105 | 6230, 1267 | all right | no gain |
-| 50 Ω without the 2 pF | 70 | 4494, 1010 | all right, 3 latch spikes | dropped, see below |
-| same with trapezoidal integration | 66 | 3528, 766 | 4 latch spikes | dropped |
-| smoothstep edges without the 2 pF | 100 | 4305, 1394 | 17 latch spikes | dropped |
-| reltol 1e-3 | 55 | 3284, 447 | 14 wrong, OUTP 3.8 to 4.1 mV above LVLA read as below | dropped |
-| reltol 1e-4, xtrtol 70 | 46 | 3294, 462 | 18 wrong, one 31 mV from the level | dropped |
-| smoothstep, no pad, reltol 1e-3 | 30 | 1550, 395 | 13 wrong, "XSPICE time is behind vtime" | dropped |
-| pulse, no pad, reltol 1e-3 | aborted at 51 µs | | "XSPICE time is behind vtime" | dropped |
-| tanh clock with no breakpoints, 100 ns step limit, reltol 1e-3 | 45 | 1663, 912 | CMP wrong | one 30 ns step crossed a rising edge and left the StrongARM at its balance point |
-| KLU, reltol 1e-3 (40 µs only) | 17 | 1056, 123 | | KLU refuses nodesets ("cannot create a new element"), and its own operating point converged in one netlist and not in the next |
+Where the time goes:
 
-xtrtol = 7 was checked against trtol = 1 on the first 122 µs of the whole sequence with the first QFG multiplier (435 s of transient). CMP read the drain crossing at the same edge, and the first LVLA crossing one clock earlier (116.0 against 116.5 µs), in the recovery after the reversal where OUTP moves 1.5 mV a clock. That is one count in 400, inside the 0.3% allowed for counting.
+- The falling edge of the pad. With the pad's 2 pF returned to ground, its charge is nearly zero while CLK is low, and ngspice bounds a capacitor's truncation error by reltol times its charge or chgtol, whichever is larger. The 100 ps RC tail after every falling ramp then took about 25 steps of 25 ps. With the pad returned to a rail at 2·VDD the circuit is the same (a DC source is an AC ground), its charge stays near 2.4 pC either way, and the tail takes 4 steps. This saved 27 accepted points a clock at tt, but only 17 % of the iterations, since those steps were cheap. At ss it saved points and no iterations. CLK then shows about 2 mV of error near 0 V, where the comparator's tail is off anyway.
+- The comparator. The same cut at tt with the comparator's CLK tied to VSS (a hand run of the command's deck with `ngspice -b`, 45 µs, 2026-12-24) takes 44.1 accepted points a clock at 2.59 iterations a point and 11 % rejected, against 75.8, 4.39 and 20 % with the comparator clocked. About two thirds of the iterations therefore go into the StrongARM's evaluation and precharge, where its nodes swing rail to rail in 100 ps and each point needs about 7 iterations.
+- The step's growth after each edge. After a breakpoint ngspice restarts at a tenth of the last step and at most doubles it, so every flat phase takes about 10 points to climb back to the 0.1 µs limit.
 
-Loosening a tolerance is what would make the budget, and every such attempt either made the comparator decide wrongly or stopped the transient, so none was kept. The count depends on decisions within half a millivolt. With device evaluation at 87% of the time, KLU or another solver has little to give, and the d_cosim bridges add no breakpoints that cost points (the adc event inside the rising ramp falls between steps that the comparator needs anyway).
+A whole sequence takes about 830 clocks at tt. With the pad returned it costs about 418 iterations a clock (10 µs segments of a hand run, 2026-12-24) at 5 to 6.7 ms an iteration on the shared machine, which is 29 to 39 minutes. Twenty minutes at 5.3 ms needs 270 iterations a clock. The levers measured or estimated against that:
 
-The latch spikes are an effect of the sharp corner at the start of a clock edge with no pad capacitance. The first step after that breakpoint now and then found the comparator's NAND latch in its other state, and the StrongARM's decision flipped it back 2 ns later. A whole run without the pad had one such spike at 148.0 µs exactly when the logic sampled CMP, and the logic took it as the LVLB crossing 60 µs early. No spike appeared with the 2 pF in place in any run.
+| Lever | Effect | Status |
+|---|---|---|
+| pad returned to 2·VDD | −17 % iterations at tt, decisions unchanged | kept |
+| wire loads on OM, OP, XP and XR (below) | not measured on a cut | kept, for the stops |
+| precharge devices 0.5u/2u and 0.3u/2u instead of 0.13 µm long | −8 % iterations in a 45 µs cut, decisions unchanged, rising edge 6 points dearer | not kept, the comparator's own figures were not rerun |
+| comparator clock gated off in HOLD, both overshoots and SEND (about 300 of 830 clocks) | about −25 % from the idle-comparator cut | needs a logic output and a port on tidmul, not built |
+| overshoot 64 clocks instead of 128 | about −30 % (some 250 clocks) | not taken, the 70 kΩ ESR needs 128 (logic-selftest.md) |
+| itl4 = 30 | no change, no point hit the iteration limit | dropped |
+| abstol 1e-11, cshunt 1e-16 | no change in points | dropped |
 
-## Timestep too small
+No single lever above halves the cost, and together the kept ones reach about 0.8 of it.
 
-With the rebuilt multiplier the transient at tt stopped with the timestep too small at 244.5 µs, during the rising ramp at the clock edge where the comparator was about to read the LVLB crossing (OUTP 4.1 mV above LVLB, read as below for eight clocks). The comparator alone, swept slowly across each level, showed the same kind of stop ("trouble with node clk" about 2 ns into a rising edge) in some sweeps, and it showed 8 to 11 mV of hysteresis from its NAND latch. The latch was rebuilt (doc/design_notes/comparator.md). With the new latch the whole bench stopped with 1 ns edges at 34.5 µs, when the drain current switched on ("trouble with node xdut.xcmult.xcore.m1a"), and ran through with 3 ns edges. The same deck with 1 ns edges and 25.5 kΩ behind LVLA ran through, and with 3 ns edges and 25.5 kΩ it stopped at 205.75 µs, at the start of a falling clock edge in the rising count ("cause unrecorded"). These stops move with the edge rate and the LVLA source, so they come from the step sequence at fast events rather than from a state of the circuit, and any change to the circuit or the deck can bring one back. The command reports such a stop as a failure with ngspice's message.
+## Stops
 
-## Operating point
+| Run | Stop | Cause | Status |
+|---|---|---|---|
+| `signoff sim ... selftest --corner tt` at 59b4224 | timestep too small at 210.751 µs, 0.9 ns into a falling edge, after 1981 s | a Newton iterate drove SP, the buffer output on OP, to −4.7 V (flow/nan_trace.c on a hand run of the command's deck); the pad's return did not move the stop | open, see the run below |
+| hand run of the command at ff_1v32_70c, 2026-12-24 | 40.501 µs, 0.9 ns into a rising edge | not traced | |
+| the same with 1 fF on SM and SP / 2 fF on SM and SP | 68.001 / 41.001 µs, rising edges | OM and OP at −3.5 and +4.1 V in one iterate, XP and XR at −0.9 V | |
+| the same with 2 fF on OM, OP, XP, XR, SM and SP | ran past 74.5 µs (stopped there by hand) | | the filter bench's operating point at tt then fell back (`signoff sim` at 39247b7), so SM and SP lost theirs |
+| 2 fF on OM, OP, XP and XR (37e6960) | see the whole runs below | | kept |
+| 1 ns clock edges, pad returned | 44.0 µs at tt, one decision a clock early | | edges stay at 3 ns |
+| raised-cosine edges from a B source | 44.0 µs at tt, "trouble with node clk_src", 8.5 iterations a point | | dropped |
+| StrongARM tail 0.5 µm wide | 37.5 µs at tt, 9.8 iterations a point | | dropped |
+| whole bench at ss_1v08_0c | the multiplier's ac deck needs the transient fallback | no working multiplier at ss (cmult-qfg.md) | the command fails within about a minute with that message |
 
-The transient's own operating point at the working state (EN high, TM low, the bench shunt at 1 mV) fails with the rebuilt multiplier. With gmin at 1 pS or 1 fS, with or without the bench's nodesets, with or without the d_cosim devices, and with itl1 = 1000, gminfactor = 3, gminsteps = 100, abstol = 1e-15 with vntol = 1e-8, or KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed and ngspice fell back to the pseudo-transient, which landed on a snapshot with VTR at 0.31 V, the M1 gates at 0.3 mV and the node at 0.06 V (all `ngspice -b` on the command's op deck at tt, 2026-12-24). With the d_cosim devices replaced by the filter bench's pull-downs, the deck converged by dynamic gmin stepping with the filter bench's shunt network at 20 mV and failed at 1 mV. With the d_cosim devices in place it failed at 1, 5, 20 and −20 mV. Whether gmin stepping finds its way therefore depends on details that do not change the working point. Nodesets from the multiplier's own ac deck on the multiplier's nodes alone, or from a converged point on every node except the multiplier's, were not enough. The cause lies in the node loop as a whole, filter and multiplier together, and within that most likely in the multiplier's quasi-floating and integrating nodes, which carry pA.
-
-The command therefore takes the operating point of the filter bench (`op`, EN high, TM low, which converges by dynamic gmin stepping at tt) and passes every node voltage to the transient as a nodeset, except the shunt nodes, which differ between the two benches, and the comparator's latch nodes A and B, which RSTN resets. From there the transient's own operating point converged by plain Newton, with no stepping and no fallback, in every run of this pass, and in the 60 µs cut it took about 3 s and landed at the working point (VG1A 0.2106 V, ERRA 0.1832 V, VTR 0.6275 V, OUTP 0.4582 V, OUTN 0.4533 V). The bench's own hints on eight multiplier nodes were dropped. The run with 25.5 kΩ behind LVLA was started before the latch nodes were left out, so its nodesets also held A and B at the values that RSTN forces at that point (A high, B low).
-
-The slow and fast corners were not run in this pass. The multiplier has no working operating point of its own there yet (doc/design_notes/cmult-qfg.md), so the selftest can't be expected to get past its first two decks at those corners.
+The stops come from single Newton iterates on nodes of a few fF driven by strong devices, so a stop moves with anything that changes the step sequence, and a wire load on one pair of nodes moved it to the next. The StrongARM's four nodes now carry a wire-load estimate each, as the top level's nets do. Whether the filter bench's operating point converges also depends on such details: 2 fF on SM and SP as well, 1 fF on all six, or 2 fF returned to VDD instead of VSS each made it fall back at tt (hand runs of the command's op deck, 2026-12-24), although a capacitor plays no part in it.
