@@ -48,7 +48,7 @@ load (doc/design_notes/wake-startup.md). doc/datasheet/datasheet.md holds the CI
 | power-down current | at most 100 nA at ff | | | 92.11 nA | met |
 | wake-up | at most 1 ms | not settled (1500, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
 | start-up | at most 1 ms | not settled (1600, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
-| self-test Ceq against the ac fit | within 3 % | no figure (run stops at 210.75 us, signoff sim); 4.91 % in a 37-minute branch run | no operating point | dead state | open |
+| self-test Ceq against the ac fit | within 3 % | 4.91 % (count 376, signoff sim at 37e6960, 30-minute transient) | no operating point | fault code 1022 | open |
 | model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |

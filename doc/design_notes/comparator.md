@@ -50,3 +50,7 @@ At ss_1v08_0c and LVLA the comparator is not clean. On the way up CMP changed se
 ## Timestep too small
 
 In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24) the comparator alone stopped with the timestep too small about 2 ns into a rising edge ("trouble with node clk") in some sweeps near 0.5 V with 3 ns edges, with either latch, and with OUTP several millivolts from the level. The same sweeps with 1 ns edges ran through, a cshunt of 1e-18 F let one failing sweep through and 1e-17 F did not. The committed deck ran through with both edge rates. The stop depends on the step sequence rather than on a property of the circuit (see selftest-runtime.md for the whole circuit).
+
+## Wire loads
+
+OM, OP, XP and XR carry 2 fF of wire each (about 20 µm of Metal1), because without them a Newton iterate at a rising clock edge threw OM and OP to −3.5 and +4.1 V in the whole-circuit test-mode transient at ff_1v32_70c and stopped it (selftest-runtime.md). With the loads the same bench (`signoff sim signoff/tidmul.toml comparator --corner tt`, 37e6960, 2026-12-24) reads at LVLA −1.24 mV rising and −1.16 mV falling with five rises and five falls of CMP in the sweep, against −0.54 and −0.66 mV with one of each before, and draws 87.7 nA against 54.7 nA. LVLB stays clean (−0.68 and −0.79 mV, one rise and one fall). So at tt the comparator now flips over a band at LVLA as it did at ss_1v08_0c without the loads, which points again at memory from one decision to the next in the StrongARM, and the loads are not a finished fix.

@@ -11,7 +11,7 @@ These runs use the multiplier with all five parts (doc/design_notes/cmult-qfg.md
 | `signoff sim signoff/tidmul.toml selftest --corner tt -j 1 --samples 0` | 376 (189 up, 187 down) | 188.0 pF | 188.1 / 188.2 pF | 197.7 pF | 4.91% | 3% |
 | the same with `--at lvla_ohm=25500` and 1 ns clock edges | 399 (180 up, 219 down) | 199.5 pF | 187.5 / 187.1 pF | 197.7 pF | 0.90% | 3% |
 
-No fault code was reported in either run. The split into up and down counts is read from the waveforms (LVLSEL and INJ_DN edges).
+No fault code was reported in either run. The same count of 376 (ramp Ceq 188.0 and 188.3 pF) came again from `signoff sim signoff/tidmul.toml selftest --corner tt,ss_1v08_0c,ff_1v32_70c -j 3` at 37e6960, with the clock pad returned to a rail and wire loads in the comparator (selftest-runtime.md). The split into up and down counts is read from the waveforms (LVLSEL and INJ_DN edges).
 
 ### Where the 4.9% comes from
 

@@ -65,10 +65,22 @@ No single lever above halves the cost, and together the kept ones reach about 0.
 | hand run of the command at ff_1v32_70c, 2026-12-24 | 40.501 µs, 0.9 ns into a rising edge | not traced | |
 | the same with 1 fF on SM and SP / 2 fF on SM and SP | 68.001 / 41.001 µs, rising edges | OM and OP at −3.5 and +4.1 V in one iterate, XP and XR at −0.9 V | |
 | the same with 2 fF on OM, OP, XP, XR, SM and SP | ran past 74.5 µs (stopped there by hand) | | the filter bench's operating point at tt then fell back (`signoff sim` at 39247b7), so SM and SP lost theirs |
-| 2 fF on OM, OP, XP and XR (37e6960) | see the whole runs below | | kept |
+| 2 fF on OM, OP, XP and XR (37e6960) | none, tt and ff run their whole sequence (below) | | kept, but the comparator now flips over a band at LVLA at tt (comparator.md) |
 | 1 ns clock edges, pad returned | 44.0 µs at tt, one decision a clock early | | edges stay at 3 ns |
 | raised-cosine edges from a B source | 44.0 µs at tt, "trouble with node clk_src", 8.5 iterations a point | | dropped |
 | StrongARM tail 0.5 µm wide | 37.5 µs at tt, 9.8 iterations a point | | dropped |
 | whole bench at ss_1v08_0c | the multiplier's ac deck needs the transient fallback | no working multiplier at ss (cmult-qfg.md) | the command fails within about a minute with that message |
 
 The stops come from single Newton iterates on nodes of a few fF driven by strong devices, so a stop moves with anything that changes the step sequence, and a wire load on one pair of nodes moved it to the next. The StrongARM's four nodes now carry a wire-load estimate each, as the top level's nets do. Whether the filter bench's operating point converges also depends on such details: 2 fF on SM and SP as well, 1 fF on all six, or 2 fF returned to VDD instead of VSS each made it fall back at tt (hand runs of the command's op deck, 2026-12-24), although a capacitor plays no part in it.
+
+## Whole runs
+
+`signoff sim signoff/tidmul.toml selftest --corner tt,ss_1v08_0c,ff_1v32_70c -j 3` at 37e6960, 2026-12-24, three runs side by side on the shared machine:
+
+| Corner | Transient wall, CPU | Clocks | Points tried a clock, iterations a point | End |
+|---|---|---|---|---|
+| tt | 1795 s, 1792 s | 828 | 93.7, 4.28 | the whole sequence, count 376, ceq_error_pct 4.91 (selftest-count.md) |
+| ff_1v32_70c | 1148 s, 1147 s | 471 | 95.0, 4.54 | the whole sequence, fault code 1022 (OUTP already below LVLB when the falling ramp armed), so no figure |
+| ss_1v08_0c | none | | | the multiplier's ac deck fails its operating point after 2 min 16 s (its transient fallback stops with the timestep too small), so no figure |
+
+At tt CMP changed at clocks 22, 244, 248, 433, 621, 625, 808 and 812, and its decisions agree clock by clock with the stopped run of 59b4224 over that run's 372 clocks and with the tt reference of the cut. The transient still takes 30 minutes at tt against the 20 of the budget, at 401 iterations a clock. The limit of 200000 accepted points is about three times the 62087 a whole sequence took, so a run that ends on it would take well over an hour, and no count limit that ends every corner within 20 minutes lets tt finish today.
