@@ -440,7 +440,7 @@ samples of the whole filter. Each case below held for that tree.
        comparator_decisions and rstn_after_vddl; cmult_area in signoff/cmult.toml (rows area_ratio,
        xa_wiring, xb_wiring)
    * - F16
-     - flow/nan_trace.c sits in the product, the datasheet names temporary folders as its
+     - A floating-point trap for the simulator sits in the product, the datasheet names temporary folders as its
        runs, and two design notes exceed 30 kB.
      - Remove the trap and keep its finding in the notes, name runs by commit and command,
        condense the notes.

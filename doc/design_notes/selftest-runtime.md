@@ -61,7 +61,7 @@ No single lever above halves the cost, and together the kept ones reach about 0.
 
 | Run | Stop | Cause | Status |
 |---|---|---|---|
-| `signoff sim ... selftest --corner tt` at 59b4224 | timestep too small at 210.751 µs, 0.9 ns into a falling edge, after 1981 s | a Newton iterate drove SP, the buffer output on OP, to −4.7 V (flow/nan_trace.c on a hand run of the command's deck); the pad's return did not move the stop | open, see the run below |
+| `signoff sim ... selftest --corner tt` at 59b4224 | timestep too small at 210.751 µs, 0.9 ns into a falling edge, after 1981 s | a Newton iterate drove SP, the buffer output on OP, to −4.7 V (a floating-point trap preloaded into ngspice on a hand run of the command's deck, a debugging aid since removed, see wake-startup.md); the pad's return did not move the stop | open, see the run below |
 | hand run of the command at ff_1v32_70c, 2026-12-24 | 40.501 µs, 0.9 ns into a rising edge | not traced | |
 | the same with 1 fF on SM and SP / 2 fF on SM and SP | 68.001 / 41.001 µs, rising edges | OM and OP at −3.5 and +4.1 V in one iterate, XP and XR at −0.9 V | |
 | the same with 2 fF on OM, OP, XP, XR, SM and SP | ran past 74.5 µs (stopped there by hand) | | the filter bench's operating point at tt then fell back (`signoff sim` at 39247b7), so SM and SP lost theirs |
