@@ -60,14 +60,4 @@ XOUTN CMP A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XDUMP BD B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; dummy load, balances the latch
 XDUMN BD B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dummy load
 
-* wire load estimates
-* The StrongARM's nodes carry 1 to 2 fF of their own. Without their wires a Newton iterate at a
-* rising clock edge threw OM and OP to -3.5 and +4.1 V (ff_1v32_70c), since the kit's OSDI
-* models have no voltage limiting, and the transient stopped. About 20 um of Metal1 each.
-* The same load on SM and SP as well cost the filter bench its operating point at tt.
-cwom OM VSS 2f
-cwop OP VSS 2f
-cwxp XP VSS 2f
-cwxr XR VSS 2f
-
 .ends comparator
