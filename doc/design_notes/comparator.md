@@ -80,4 +80,6 @@ In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24
 
 ## Wire loads
 
-OM, OP, XP and XR carry 2 fF of wire each (about 20 µm of Metal1), because without them a Newton iterate at a rising clock edge threw OM and OP to −3.5 and +4.1 V in the whole-circuit test-mode transient at ff_1v32_70c and stopped it (selftest-runtime.md). With the loads the same bench (`signoff sim signoff/tidmul.toml comparator --corner tt`, 37e6960, 2026-12-24) reads at LVLA −1.24 mV rising and −1.16 mV falling with five rises and five falls of CMP in the sweep, against −0.54 and −0.66 mV with one of each before, and draws 87.7 nA against 54.7 nA. LVLB stays clean (−0.68 and −0.79 mV, one rise and one fall). So at tt the comparator now flips over a band at LVLA as it did at ss_1v08_0c without the loads, which points again at memory from one decision to the next in the StrongARM, and the loads are not a finished fix.
+2 fF of wire on OM, OP, XP and XR (about 20 µm of Metal1 each) carried the whole-circuit test-mode transient past its stops at tt and ff_1v32_70c (selftest-runtime.md), because without them a Newton iterate at a clock edge threw OM and OP to −3.5 and +4.1 V. With the loads the comparator bench (`signoff sim signoff/tidmul.toml comparator --corner tt`, 37e6960, 2026-12-24) read at LVLA −1.24 mV rising and −1.16 mV falling with five rises and five falls of CMP, against −0.54 and −0.66 mV with one of each before, and drew 87.7 nA against 54.7 nA. LVLB stayed clean.
+
+The loads are not in the circuit. Once the drawn core, the review's rows and the loads were merged, the filter bench's operating point at tt failed every stepping method and its transient stopped at 7.35 µs (`signoff sim signoff/tidmul.toml filter --corner tt` at 4fa3fd2, 2026-12-24), while the same tree without the loads gave 5.047 and 102.3 Hz. With 2 fF on OM and OP only the filter converged again (5.047, 102.3 Hz), but the test-mode transient at tt then stopped with the timestep too small at 267.25 µs.

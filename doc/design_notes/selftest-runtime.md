@@ -48,7 +48,7 @@ A whole sequence takes about 830 clocks at tt. With the pad returned it costs ab
 | Lever | Effect | Status |
 |---|---|---|
 | pad returned to 2·VDD | −17 % iterations at tt, decisions unchanged | kept |
-| wire loads on OM, OP, XP and XR (below) | not measured on a cut | kept, for the stops |
+| wire loads on OM, OP, XP and XR (below) | not measured on a cut | taken out, the filter's operating point fell back with them |
 | precharge devices 0.5u/2u and 0.3u/2u instead of 0.13 µm long | −8 % iterations in a 45 µs cut, decisions unchanged, rising edge 6 points dearer | not kept, the comparator's own figures were not rerun |
 | comparator clock gated off in HOLD, both overshoots and SEND (about 300 of 830 clocks) | about −25 % from the idle-comparator cut | needs a logic output and a port on tidmul, not built |
 | overshoot 64 clocks instead of 128 | about −30 % (some 250 clocks) | not taken, the 70 kΩ ESR needs 128 (logic-selftest.md) |
@@ -65,17 +65,19 @@ No single lever above halves the cost, and together the kept ones reach about 0.
 | hand run of the command at ff_1v32_70c, 2026-12-24 | 40.501 µs, 0.9 ns into a rising edge | not traced | |
 | the same with 1 fF on SM and SP / 2 fF on SM and SP | 68.001 / 41.001 µs, rising edges | OM and OP at −3.5 and +4.1 V in one iterate, XP and XR at −0.9 V | |
 | the same with 2 fF on OM, OP, XP, XR, SM and SP | ran past 74.5 µs (stopped there by hand) | | the filter bench's operating point at tt then fell back (`signoff sim` at 39247b7), so SM and SP lost theirs |
-| 2 fF on OM, OP, XP and XR (37e6960) | none, tt and ff run their whole sequence (below) | | kept, but the comparator now flips over a band at LVLA at tt (comparator.md) |
+| 2 fF on OM, OP, XP and XR (37e6960) | none, tt and ff run their whole sequence (below) | | taken out: the comparator flips over a band at LVLA at tt with them, and on the merged tree the filter bench's operating point at tt fell back (comparator.md) |
+| 2 fF on OM and OP only, on the merged tree (8a9685d) | 267.25 µs at tt | not traced | not kept |
+| no loads, `.option cshunt=0.5f` in the test-mode deck only, on the merged tree (8a9685d) | 341.0 µs at tt | not traced | not kept |
 | 1 ns clock edges, pad returned | 44.0 µs at tt, one decision a clock early | | edges stay at 3 ns |
 | raised-cosine edges from a B source | 44.0 µs at tt, "trouble with node clk_src", 8.5 iterations a point | | dropped |
 | StrongARM tail 0.5 µm wide | 37.5 µs at tt, 9.8 iterations a point | | dropped |
 | whole bench at ss_1v08_0c | the multiplier's ac deck needs the transient fallback | no working multiplier at ss (cmult-qfg.md) | the command fails within about a minute with that message |
 
-The stops come from single Newton iterates on nodes of a few fF driven by strong devices, so a stop moves with anything that changes the step sequence, and a wire load on one pair of nodes moved it to the next. The StrongARM's four nodes now carry a wire-load estimate each, as the top level's nets do. Whether the filter bench's operating point converges also depends on such details: 2 fF on SM and SP as well, 1 fF on all six, or 2 fF returned to VDD instead of VSS each made it fall back at tt (hand runs of the command's op deck, 2026-12-24), although a capacitor plays no part in it.
+The stops come from single Newton iterates on nodes of a few fF driven by strong devices, so a stop moves with anything that changes the step sequence, and a wire load on one pair of nodes moved it to the next. Whether the filter bench's operating point converges also depends on such details: 2 fF on SM and SP as well, 1 fF on all six, or 2 fF returned to VDD instead of VSS each made it fall back at tt (hand runs of the command's op deck, 2026-12-24), although a capacitor plays no part in it.
 
 ## Whole runs
 
-`signoff sim signoff/tidmul.toml selftest --corner tt,ss_1v08_0c,ff_1v32_70c -j 3` at 37e6960, 2026-12-24, three runs side by side on the shared machine:
+`signoff sim signoff/tidmul.toml selftest --corner tt,ss_1v08_0c,ff_1v32_70c -j 3` at 37e6960 (with the comparator's wire loads, which the committed circuit does not have), 2026-12-24, three runs side by side on the shared machine:
 
 | Corner | Transient wall, CPU | Clocks | Points tried a clock, iterations a point | End |
 |---|---|---|---|---|
