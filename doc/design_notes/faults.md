@@ -10,7 +10,7 @@ patched one.
 | swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml logic` (clean) |
 | vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.11 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
 | degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml filter --corner tt` (clean) |
-| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | fc_tt | 102.3 Hz | 127.6 Hz | `signoff sim signoff/tidmul.toml filter --corner tt` |
+| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | k_tt | K 99.88 | K 79.84 | `signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` at e3c0bd2, extracted core |
 | soa_segment_strap.patch (signoff/cmult.toml) | the layout script leaves out the strap from SOA to the first output sampler segment of side A; the fault's build redraws the core with `make core-gds` | lvs | layout matches the schematic | 98 nets in the layout against 97, port SOA lacks one source/drain | `signoff run signoff/cmult.toml` |
 
 Every figure comes from the circuits and RTL of 59b4224, 2026-12-24. The patched logic and
@@ -49,14 +49,7 @@ figures from `signoff sim signoff/tidmul.toml filter --corner tt --samples 0`, e
 on a patched copy of 59b4224. ESR and Ceq move together, so the phase lag hardly moves and
 phase_lag can't catch this fault.
 
-The fault is aimed at fc_tt rather than ceq_10hz for two reasons. Signoff judges a [[spec]] row
-as one item over all its corners, and ceq_10hz and phase_lag are still unmet at ss_1v08_0c and
-ff_1v32_70c, so a fault aimed at either can catch nothing yet. Also, with the patch four of the
-ten mismatch samples at tt miss the fit's 2% bound (2.78 to 4.17%), so ceq_10hz reports those
-samples as giving no value rather than failing. The six samples that fit read 155.1 to 165.8 pF
-(K 78.5 to 82.3). The fc_tt row runs one filter transient at tt, about one CPU-minute, where
-ceq_10hz would rerun 33 cmult_ac runs (ten samples and the nominal at each corner), about
-25 CPU-minutes in the clean run of the faults check, 19 of them at ss_1v08_0c.
+The fault is aimed at k_tt, the fitted K at typical (89 to 109), rather than ceq_10hz. Signoff judges a [[spec]] row as one item over all its corners, and ceq_10hz and phase_lag are still unmet at ss_1v08_0c and ff_1v32_70c, so a fault aimed at either can catch nothing yet. With the patch four of the ten mismatch samples at tt also miss the fit's 2% bound, so ceq_10hz would report them as giving no value rather than failing. The six samples that fit read 155.1 to 165.8 pF. The fault was first aimed at fc_tt, which moved from 102.3 to 127.6 Hz in a `signoff sim` of a patched copy, but in the CI run of 8a9685d the patched filter's operating point at tt fell back and its transient stopped at 7.41 µs, so fc_tt gave no value and the fault was not counted. The ac deck of the multiplier reaches its operating point robustly, and k_tt reruns one cmult_ac run at tt, about 15 s.
 
 Two other slips of the output stage were tried first and not kept, each with
 `signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` on a patched copy:
