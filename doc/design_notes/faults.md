@@ -10,7 +10,7 @@ patched one.
 | swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml logic` (clean) |
 | vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.11 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
 | degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml filter --corner tt` (clean) |
-| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | k_tt | K 99.88 | K 79.84 | `signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` at e3c0bd2, extracted core |
+| push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | k_tt | K 99.88 | K 79.84 | `signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` on the tree of bb2852b, extracted core |
 | soa_segment_strap.patch (signoff/cmult.toml) | the layout script leaves out the strap from SOA to the first output sampler segment of side A; the fault's build redraws the core with `make core-gds` | lvs | layout matches the schematic | 98 nets in the layout against 97, port SOA lacks one source/drain | `signoff run signoff/cmult.toml` |
 
 Every figure comes from the circuits and RTL of 59b4224, 2026-12-24. The patched logic and
