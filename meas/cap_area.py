@@ -155,18 +155,10 @@ def net_capacitance(lines, top, nets):
 
 def layout_area_um2(path, top):
     """Bounding-box area of a GDS cell, in um^2."""
-    import klayout.db as db
+    from meas.kit_rules import load
 
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"{path}: no GDS (missing file)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasError(f"{path}: unreadable GDS ({error})") from None
-    cell = layout.cell(top)
-    if cell is None or cell.bbox().empty():
+    _, cell = load(path, top)
+    if cell.bbox().empty():
         raise MeasError(f"{path}: no drawn cell {top!r}")
     box = cell.dbbox()
     return box.width() * box.height()
