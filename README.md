@@ -23,36 +23,36 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 ## Results
 
-Figures come from `signoff run signoff/tidmul.toml` (the run `make check` makes) of commit
-ed8b2ce on 2026-12-24, on the schematic, that is transistors with junction areas and estimated
-wire loads and nothing extracted yet. Later commits of that day changed only documents,
-measurements and the open list; one of them makes the wake and startup posts refuse a settled
-point that needed ngspice's transient fallback, which took away their ss_1v08_0c figures (1500
-and 1600 us, both unmet). The tt figures of active power, wake-up, start-up and the self-test's
-stop come from `signoff sim signoff/tidmul.toml BENCH --corner tt` of the benches as now
-committed (2026-12-24), which hold the power-up transients to short steps and settle with no
-load (doc/design_notes/wake-startup.md). doc/datasheet/datasheet.md holds the CI run of b5f673c (the same circuits) per corner
-(`make datasheet`), leaving out figures whose operating point fell back to the transient solver, and signoff/pending lists every row that is not met yet, with its reason.
+Figures come from the CI run of 2e60c0c (`.ci/run` on a clean clone with an empty HOME, which
+runs `make check`: `make core`, `signoff run signoff/cmult.toml` and `signoff run
+signoff/tidmul.toml`), 2026-12-24, 25.9 minutes and 133 CPU-minutes on 8 cores, unless a row
+names another run. The benches that wire the multiplier's leaves themselves (cmult_ac, the loop
+and ramp benches, thd) simulate the extracted core. The benches of the whole circuit (filter,
+power, pdown, wake, startup, selftest) simulate its schematic (signoff/pending,
+extracted_core_whole_circuit). doc/datasheet/datasheet.md is built from the same run
+(`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure (run stops) | 5.13 | met at tt only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.3 Hz | no figure | 674 Hz | met at tt only |
-| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 197.7 pF, samples 176.1 to 217.3 | no operating point | 28.9 to 36.8 pF | met at tt only |
-| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.17 deg (80.09 worst sample) | no operating point | 74.5 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | 0.249 % (104 mV) | no figure | no figure | met at tt only |
-| node loop phase margin (cmult_loop) | at least 45 deg | 77.6 deg | no operating point | no crossover | met at tt only |
-| error-amplifier phase margin | at least 45 deg | 60.9 deg | no operating point | 90.0 deg | open at ss |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure (run stops) | 5.13 (sign-off run of ed8b2ce) | met at tt only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.3 Hz | no figure | 674 Hz (sign-off run of ed8b2ce) | met at tt only |
+| Ceq at 10 Hz (cmult_ac, extracted core) | 160 to 240 pF, 10 samples a corner | 199.2 pF, samples 200.6 to 226.1 | every operating point falls back (44 pF, no defined figure) | 32.6 to 36.7 pF, three samples give no fit | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz (extracted core) | at least 80 deg | 82.94 deg | fallen-back point | 74.67 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient on the extracted core stops at 129.6 us (0.249 % on the schematic core before) | no figure | no figure | open |
+| node loop phase margin (cmult_loop, extracted core) | at least 45 deg | 69.3 deg (signoff sim) | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin (extracted core) | at least 45 deg | 51.6 deg (signoff sim) | no operating point | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
 | active power | at most 4 uW at tt | 2.142 uW (signoff sim, power bench waking in its transient) | | | met at tt |
 | power-down current | at most 100 nA at ff | | | 92.11 nA | met |
 | wake-up | at most 1 ms | not settled (1500, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
 | start-up | at most 1 ms | not settled (1600, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
-| self-test Ceq against the ac fit | within 3 % | 4.91 % (count 376, signoff sim at 37e6960, 30-minute transient) | no operating point | fault code 1022 | open |
-| model Ceq against the transistors | within 5 % | 0.017 % | no figure | 0.028 % | met where the multiplier runs |
+| self-test Ceq against the ac fit | within 3 % | no figure, the transient stops at 210.75 us; 4.91 % (count 376) from signoff sim at 37e6960 with comparator wire loads that are not kept | no operating point | no figure | open |
+| model Ceq against the transistors | within 5 % | 0.017 % (sign-off run of ed8b2ce) | no figure | 0.028 % (ed8b2ce) | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |
-| drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean | | | met |
+| fitted K at typical (k_tt, the project's own) | 89 to 109 | 99.88 | | | met |
+| planted faults caught (signoff/tidmul.toml, signoff/cmult.toml) | each fault | swapped_cmp_edge, vbp_park_gate, push_mirror_units (K 99.88 to 79.84), soa_segment_strap (lvs) | | | degeneration_node a listed miss |
+| drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean, 13273 um², XA 42.9 fF and XB 49.6 fF of wiring | | | met |
 
 The multiplier carries the whole technique (cross-coupled common-gate loads, the
 quasi-floating-gate error amplifier, the adaptive bias, the VK replica for the output idle and
