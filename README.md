@@ -39,8 +39,8 @@ extracted_core_whole_circuit). doc/datasheet/datasheet.md is built from the same
 | Ceq at 10 Hz (cmult_ac, extracted core) | 160 to 240 pF, 10 samples a corner | 199.2 pF, samples 200.6 to 226.1 | every operating point falls back (44 pF, no defined figure) | 32.6 to 36.7 pF, three samples give no fit | met at tt only |
 | smallest phase lag, 10 Hz to 1 kHz (extracted core) | at least 80 deg | 82.94 deg | fallen-back point | 74.67 deg | met at tt only |
 | THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient on the extracted core stops at 129.6 us (0.249 % on the schematic core before) | no figure | no figure | open |
-| node loop phase margin (cmult_loop, extracted core) | at least 45 deg | 69.3 deg (signoff sim) | no operating point | no crossover | met at tt only |
-| error-amplifier phase margin (extracted core) | at least 45 deg | 51.6 deg (signoff sim) | no operating point | 90.0 deg | open at ss |
+| node loop phase margin (cmult_loop, extracted core) | at least 45 deg | 69.3 deg | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin (extracted core) | at least 45 deg | 51.6 deg, from an operating point that fell back in the CI run (not defined) | no operating point | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
 | active power | at most 4 uW at tt | 2.142 uW (signoff sim, power bench waking in its transient) | | | met at tt |
 | power-down current | at most 100 nA at ff | | | 92.11 nA | met |
