@@ -10,7 +10,7 @@ BLOCK ?= cmult
 SIM = signoff sim $(CONFIG)
 RUNS = build/signoff/tidmul.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv logic flow tran ac wake selftest check test core core-gds core-png model datasheet corner-ok block-ok clean
+.PHONY: all venv logic flow tran ac wake selftest op-guess check test core core-gds core-png model datasheet corner-ok block-ok clean
 
 all: venv logic
 
@@ -55,6 +55,13 @@ wake: corner-ok venv
 
 selftest: corner-ok venv logic
 	$(SIM) selftest --corner $(CORNER)
+
+# Newton's starting guess for the benches that start with EN high, from the filter bench at tt.
+# The filter bench reads the present guess, so a changed circuit starts from the old one.
+op-guess: venv
+	$(SIM) filter --corner tt
+	$(PYTHON) -m meas.op_guess build/signoff/tidmul.sim.filter/spec/filter/tt/run.log > build/op_guess.inc
+	mv build/op_guess.inc benches/op_guess.inc
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -31,6 +31,9 @@ rsdol sdol 0 1meg
 
 .option gmin=1e-15
 
+* Newton starts at the working point (meas/op_guess.py)
+.include $ROOT/benches/op_guess.inc
+
 * The gain comes from a +/-5 mV sweep around zero, so the offset reads in input volts.
 .control
 dc vdp -5m 5m 5m

@@ -1,9 +1,9 @@
 """Command bench `selftest`: the ac fit and the test-mode count at one corner and sample.
 
 signoff runs this once per corner and sample with SIGNOFF_HEADER (models, temperature,
-seed) and SIGNOFF_NETLIST (the whole circuit) set. We build the decks from the bench
-bodies in benches/, run them in SIGNOFF_DIR and compare Ceq from the count with Ceq
-from the impedance fit at 10 Hz.
+seed) and SIGNOFF_NETLIST (the extracted core) set. We build the decks from the bench
+bodies in benches/ and the other leaves' schematics, run them in SIGNOFF_DIR and compare
+Ceq from the count with Ceq from the impedance fit at 10 Hz.
 """
 
 import math
@@ -13,6 +13,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from meas import selftest_budget, zfit
@@ -20,6 +21,7 @@ from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sampl
 from meas.table import MeasError, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "tidmul.toml"
 LVLA_SOURCE_OHM = 500.0
 TRAN_END_S = 700e-6
 TM_RISE_S = 20e-6
@@ -52,6 +54,47 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def absolute_include(line, folder):
+    """An .include line of a bench body with its relative path made absolute."""
+    found = re.match(r"(\s*\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
+    if not found or found.group(2).startswith(("/", "$ROOT/")):
+        return line
+    return f"{found.group(1)}{(folder / found.group(2)).resolve()}"
+
+
+def defined_subckts(netlist):
+    """Names of the subcircuits that a netlist defines, lower case, following its includes."""
+    if not netlist.is_file():
+        raise MeasError(f"{netlist}: netlist missing")
+    names = set()
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        elif len(words) == 2 and words[0].lower() == ".include":
+            names |= defined_subckts(netlist.parent / words[1])
+    return names
+
+
+def missing_leaves(netlist, config=CONFIG):
+    """Schematics of the library's cells that the netlist does not define.
+
+    signoff hands a command bench the netlist of its own cell only (the extracted core), so the
+    other leaves come from their schematics, as in the deck benches where no layout exists.
+    """
+    try:
+        library = tomllib.loads(config.read_text())["library"]
+        cells, pattern = library["cells"], library["schematic"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasError(f"{config}: no [library] cells and schematic ({error})") from None
+    defined = defined_subckts(netlist)
+    paths = [ROOT / pattern.format(cell=cell) for cell in cells if cell.lower() not in defined]
+    for path in paths:
+        if not path.is_file():
+            raise MeasError(f"{path}: schematic missing")
+    return paths
+
+
 def deck(body_path, env, name, extra=(), control=None, tran_end_us=None):
     """The bench body with its own includes replaced by signoff's header and netlist.
 
@@ -65,14 +108,17 @@ def deck(body_path, env, name, extra=(), control=None, tran_end_us=None):
         body = [line.replace("700u", f"{tran_end_us:g}u") if line.strip() == TRAN_LINE else line
                 for line in body]
     title, rest = body[0], body[1:]
-    rest = [line for line in rest if not re.match(r"\s*\.include\s", line, re.IGNORECASE)]
+    # The body's own netlist includes point into circuits/ from benches/; they become absolute.
+    # Project files named through $ROOT stay as they are.
+    rest = [absolute_include(line, (ROOT / body_path).parent) for line in rest]
     if control is not None:
         starts = [i for i, line in enumerate(rest) if line.strip().lower() == ".control"]
         if len(starts) != 1:
             raise MeasError(f"{body_path}: expected one .control block")
         rest = rest[: starts[0]] + control.splitlines() + [".end"]
+    leaves = [f".include {path}" for path in missing_leaves(Path(env["SIGNOFF_NETLIST"]))]
     text = "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-                      f".param vdd={env['SIGNOFF_VDD']}", *extra, *rest]) + "\n"
+                      *leaves, f".param vdd={env['SIGNOFF_VDD']}", *extra, *rest]) + "\n"
     path = Path(env["SIGNOFF_DIR"]) / f"{name}.sp"
     path.write_text(text.replace("$ROOT", str(ROOT)))
     return path

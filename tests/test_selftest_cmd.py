@@ -1,6 +1,6 @@
 import pytest
 
-from meas.selftest_cmd import check_tran_end, deck, echoed, nodesets
+from meas.selftest_cmd import ROOT, absolute_include, check_tran_end, deck, echoed, missing_leaves, nodesets
 from meas.table import MeasError
 
 
@@ -26,15 +26,50 @@ def test_nodesets_fail_on_garbled_or_short_output():
         nodesets(op_log(20), set())
 
 
-def test_deck_swaps_includes_and_control(tmp_path, monkeypatch):
-    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
+def core_netlist(folder, extra=""):
+    netlist = folder / "n.spice"
+    netlist.write_text(".subckt cmult_core VDD VSS XA XB\nr1 XA XB 1k\n.ends\n" + extra)
+    return netlist
+
+
+def test_deck_swaps_includes_and_control(tmp_path):
+    netlist = core_netlist(tmp_path)
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "1.08"}
     path = deck("benches/selftest_tran.sp", env, "op", [".param rlvla=500"], ".control\nop\n.endc")
     text = path.read_text()
-    assert ".include /h.spice" in text and ".include /n.spice" in text
-    assert "circuits/tidmul.sp" not in text
+    assert ".include /h.spice" in text and f".include {netlist}" in text
+    assert f".include {ROOT}/circuits/tidmul.sp" in text and "../circuits" not in text
     assert ".param vdd=1.08" in text and ".param rlvla=500" in text
     assert "\nop\n" in text and "tran " not in text and text.rstrip().endswith(".end")
+
+
+def test_missing_leaves_are_the_cells_the_netlist_lacks(tmp_path):
+    leaves = missing_leaves(core_netlist(tmp_path))
+    names = {path.stem for path in leaves}
+    assert "cmult_core" not in names and {"comparator", "bias", "cmult_feed"} <= names
+    assert all(path.is_file() for path in leaves)
+    # a subcircuit defined in a file that the netlist includes counts too, in any case
+    (tmp_path / "more.spice").write_text(".SUBCKT COMPARATOR a b\n.ends\n")
+    names = {path.stem for path in missing_leaves(core_netlist(tmp_path, ".include more.spice\n"))}
+    assert "comparator" not in names and "bias" in names
+
+
+def test_missing_leaves_fail_on_a_missing_netlist_or_library(tmp_path):
+    with pytest.raises(MeasError, match="netlist missing"):
+        missing_leaves(tmp_path / "none.spice")
+    config = tmp_path / "broken.toml"
+    config.write_text("[library]\ncells = [\"bias\"]\n")
+    with pytest.raises(MeasError, match="no \\[library\\]"):
+        missing_leaves(core_netlist(tmp_path), config)
+
+
+def test_absolute_include_keeps_absolute_and_root_paths():
+    folder = ROOT / "benches"
+    assert absolute_include(".include ../circuits/tidmul.sp", folder) == f".include {ROOT}/circuits/tidmul.sp"
+    assert absolute_include(".include /a/b.sp", folder) == ".include /a/b.sp"
+    assert absolute_include(".include $ROOT/benches/op_guess.inc", folder) == ".include $ROOT/benches/op_guess.inc"
+    assert absolute_include("r1 a b 1k", folder) == "r1 a b 1k"
 
 
 def tran_log(points, limit=200000):

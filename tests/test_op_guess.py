@@ -1,0 +1,41 @@
+from pathlib import Path
+
+import pytest
+
+from meas.op_guess import main, nodesets, solution
+from meas.table import MeasError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_solution_reads_the_table():
+    values = solution(read("op_solution.log"))
+    assert values["outp"] == pytest.approx(0.507756)
+    assert values["outn"] == pytest.approx(0.406614)
+    assert values["xdut.xcmult.n37"] == pytest.approx(0.37)
+    assert len(values) == 120
+
+
+def test_nodesets_keep_circuit_nets_only():
+    lines = nodesets(read("op_solution.log"))
+    assert ".nodeset v(outp)=0.507756" in lines
+    assert ".nodeset v(outn)=0.406614" in lines
+    assert ".nodeset v(xdut.xcmult.n37)=0.37" in lines
+    text = "\n".join(lines)
+    for dropped in ("v(vdd)", "v(shp)", "xcomp.a", ".xcore.", "#branch"):
+        assert dropped not in text
+    assert len(lines) == 115
+
+
+def test_fallback_garbled_short_and_missing_fail(tmp_path):
+    for name in ("op_solution_fallback.log", "op_solution_garbled.log", "op_solution_short.log"):
+        with pytest.raises(MeasError):
+            nodesets(read(name))
+    with pytest.raises(MeasError):
+        nodesets("Circuit: * filter\nno table here\n")
+    with pytest.raises(MeasError):
+        main(["op_guess", str(tmp_path / "missing.log")])
