@@ -9,6 +9,7 @@ CORNER ?= tt
 BLOCK ?= cmult
 SIM = signoff sim $(CONFIG)
 RUNS = build/signoff/tidmul.sim.$(1)/spec/$(1)/$(CORNER)
+CORE_GDS := build/core/cmult_core.gds
 
 .PHONY: all venv logic flow tran ac wake selftest op-guess check test core core-gds core-png model datasheet corner-ok block-ok clean
 
@@ -42,23 +43,23 @@ block-ok:
 	@if [[ " $(BLOCKS) " != *" $(BLOCK) "* ]]; then \
 	  echo "error: unknown BLOCK '$(BLOCK)'; use one of: $(BLOCKS)" >&2; exit 2; fi
 
-tran: corner-ok venv
+tran: corner-ok venv $(CORE_GDS)
 	$(SIM) filter --corner $(CORNER)
 
-ac: corner-ok block-ok venv
+ac: corner-ok block-ok venv $(CORE_GDS)
 	@# a missed row still leaves zin.txt, and the table step fails on its own without it
 	-$(SIM) $(BLOCK)_ac --corner $(CORNER)
 	$(PYTHON) -m meas.zfit_post $(call RUNS,$(BLOCK)_ac) --table
 
-wake: corner-ok venv
+wake: corner-ok venv $(CORE_GDS)
 	$(SIM) wake --corner $(CORNER)
 
-selftest: corner-ok venv logic
+selftest: corner-ok venv logic $(CORE_GDS)
 	$(SIM) selftest --corner $(CORNER)
 
 # Newton's starting guess for the benches that start with EN high, from the filter bench at tt.
 # The filter bench reads the present guess, so a changed circuit starts from the old one.
-op-guess: venv
+op-guess: venv $(CORE_GDS)
 	$(SIM) filter --corner tt
 	$(PYTHON) -m meas.op_guess build/signoff/tidmul.sim.filter/spec/filter/tt/run.log > build/op_guess.inc
 	mv build/op_guess.inc benches/op_guess.inc
@@ -78,7 +79,7 @@ build/models/%.osdi: models/%.va
 	@mkdir -p build/models
 	openvaf $< -o $@
 
-model: corner-ok venv $(MODELS)
+model: corner-ok venv $(MODELS) $(CORE_GDS)
 	$(SIM) model --corner $(CORNER)
 	@# a failed meas keeps its old value without an error exit, so the log is searched too
 	ngspice -b benches/model_filter.sp > build/models/model_filter.log 2>&1
@@ -94,8 +95,11 @@ datasheet: venv build/models/tidmul.osdi
 	$(PYTHON) -m meas.datasheet $(SIGNOFF_DIR) $(if $(LABEL),--label "$(LABEL)") $(foreach dir,$(EXTRA),--extra $(dir))
 
 # drawn multiplier core: layout, the kit's DRC on one thread, our two kit rules, extraction
-CORE_GDS := build/core/cmult_core.gds
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+
+# the benches simulate the core extracted from this GDS
+$(CORE_GDS): layout/cmult_core.tcl
+	$(MAKE) core-gds
 
 core-gds:
 	mkdir -p build/core

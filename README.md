@@ -26,10 +26,7 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 Figures come from the CI run of 2e60c0c (`.ci/run` on a clean clone with an empty HOME, which
 runs `make check`: `make core`, `signoff run signoff/cmult.toml` and `signoff run
 signoff/tidmul.toml`), 2026-12-24, 25.9 minutes and 133 CPU-minutes on 8 cores, unless a row
-names another run. The benches that wire the multiplier's leaves themselves (cmult_ac, the loop
-and ramp benches, thd) simulate the extracted core. The benches of the whole circuit (filter,
-power, pdown, wake, startup, selftest) simulate its schematic (signoff/pending,
-extracted_core_whole_circuit). doc/datasheet/datasheet.md is built from the same run
+names another run. Every bench simulates the extracted core. doc/datasheet/datasheet.md is built from the same run
 (`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
@@ -68,10 +65,9 @@ tt. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,
 doc/design_notes/cmult-layout.md). It passes the kit's DRC, our LU.b and wide-line checks and
-LVS. The benches of signoff/tidmul.toml that wire the multiplier's leaves themselves
-(cmult_ac and the loop benches) simulate its extracted netlist. The benches of the whole
-circuit still simulate its schematic, because the [[cell]] tidmul that the selftest and model
-benches need hides the layouts of the cells below it (see the design note).
+LVS. Every bench of signoff/tidmul.toml simulates its extracted netlist, and the other
+leaves as schematics. Benches that start with EN high take a starting guess for Newton
+from a converged filter run (benches/op_guess.inc, `make op-guess` after a circuit change).
 
 ## Set-up and use
 

@@ -131,21 +131,34 @@ rest of the loss is not traced yet.
 
 ## Whole-circuit benches
 
-The benches that instantiate tidmul (filter, thd, power, wake and the others) still simulate
-the schematic core. signoff/tidmul.toml lists tidmul as a [[cell]], because the selftest and
-model command benches take their netlist from it, and a listed parent hides the layouts of
-the cells below it. The filter bench at tt gives the same gain (5.047) and corner (102.3 Hz)
-with and without the core's layout key for that reason.
+Every bench of signoff/tidmul.toml simulates the extracted core. The deck benches name
+circuits/tidmul.sp, and signoff fills in the leaves, with the core's extracted netlist. The
+selftest and model command benches take cmult_core as their cell, so signoff hands them the
+extracted core alone, and meas/selftest_cmd.py adds the schematics of the other leaves that
+the netlist does not define. An earlier configuration listed tidmul itself as a [[cell]] for
+the command benches, and a listed parent hides the layouts of the cells below it, so the
+whole circuit then ran on the schematic core.
 
-We tried the filter bench without the tidmul cell (a copy of signoff/tidmul.toml without it
-and without the selftest and model benches, `signoff sim ... filter --corner tt`). On the
-extracted core its operating point fails: dynamic gmin stepping, true gmin stepping and
-source stepping all fail, the transient fallback settles, and the transient then stops with
-timestep too small at node lvla (6.85 µs with the first floorplan, 6.95 µs with the present one), so gain and corner give no value. The same copy
-with the schematic core converges by dynamic gmin stepping and gives 5.047 and 102.3 Hz. This
-fits the fragile whole-circuit operating point of the open item one_equilibrium. The cause
-in the extracted core (the layout's junction areas, the split units, or the new node
-capacitance) is not found yet.
+On the extracted core the filter bench's operating point at tt first failed every stepping
+method, fell back to the transient solver and stopped at 6.95 µs, while the schematic core
+converged. Newton now starts from the filter's working point (benches/op_guess.inc, written by
+meas/op_guess.py from a converged filter run, `make op-guess`), and with it the benches at
+`signoff sim` on 9af150d, 2026-12-24, read:
+
+| Bench | Corner | Figure |
+|---|---|---|
+| filter | tt | gain 5.05, fc 101.5 Hz |
+| offset | tt | output common mode 0.4558 V, gain 4.978, offset 4.6 µV |
+| offset | ff_1v32_70c | output common mode 0.4558 V, gain 4.957, offset −20.2 µV |
+| power | tt | 2.142 µW |
+| pdown | ff_1v32_70c | 92.05 nA |
+| reset_after_vddl | tt | RSTN 22.5 ns after VDDL |
+| model | tt | Ceq 199.2 pF, model error 0.0133 % |
+
+The starting guess changes no equation, and the wake, startup and dead_state benches take none,
+so they still show whether the circuit finds its working point from power-down, a supply ramp
+or a dead state. The guess does not settle the open item one_equilibrium. Without it the
+whole-circuit operating point still lands where small details send it.
 
 cmult_latch reads gm of the M4 and diode devices by name, which holds on the schematic only,
 so it must be run with `--schematic`. No row uses it.

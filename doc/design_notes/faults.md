@@ -8,23 +8,24 @@ patched one.
 | Patch | Slip | Row | Clean | Patched | Run |
 |---|---|---|---|---|---|
 | swapped_cmp_edge.patch | the falling ramp starts its count on the rising CMP edge | logic_bench | 0 failures | 22 failures | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml logic` (clean) |
-| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.11 nA | 121.63 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
-| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.047 | no value | `signoff run signoff/tidmul.toml --only faults` (patched), `signoff sim signoff/tidmul.toml filter --corner tt` (clean) |
+| vbp_park_gate.patch | the VBP park device in the bias block takes ENB instead of ENI, so VBP floats in power-down | pd_current | 92.05 nA | 121.78 nA | `signoff sim signoff/tidmul.toml pdown --corner ff_1v32_70c` |
+| degeneration_node.patch | the last Gm1 degeneration segment lands on R2 instead of R3, three segments in place of four | gain_tt | 5.05 | 6.128 | `signoff sim signoff/tidmul.toml filter --corner tt` |
 | push_mirror_units.patch | each push mirror (M9) has two units instead of four, so the push is half the sink on both sides | k_tt | K 99.88 | K 79.84 | `signoff sim signoff/tidmul.toml cmult_ac --corner tt --samples 0` on the tree of bb2852b, extracted core |
 | soa_segment_strap.patch (signoff/cmult.toml) | the layout script leaves out the strap from SOA to the first output sampler segment of side A; the fault's build redraws the core with `make core-gds` | lvs | layout matches the schematic | 98 nets in the layout against 97, port SOA lacks one source/drain | `signoff run signoff/cmult.toml` |
 
-Every figure comes from the circuits and RTL of 59b4224, 2026-12-24. The patched logic and
-degeneration figures come from its faults check (see the last section), the others from the
-`signoff sim` command shown, run on a clean and on a patched copy. The layout fault's figures come from
-`signoff run signoff/cmult.toml` of aea11aa.
+The logic figures come from the circuits and RTL of 59b4224, 2026-12-24, the patched one from its
+faults check (see the last section). The bias and degeneration figures come from the `signoff sim`
+command shown on 9af150d, on a clean and on a patched copy, with the core extracted. The push
+mirror's come from the tree named in its row, and the layout fault's from `signoff run
+signoff/cmult.toml` of aea11aa.
 
 ## Degeneration fault
 
-With three segments Gm1 rises by about 4/3, so the gain would read near 6.7 once the filter
-transient runs through. The patched filter's operating point falls back to the transient
-solver and the transient stops with the timestep too small at 7.27 us, so gain_tt gives no
-value. Signoff counts only a value that moves from pass to fail, so the fault stays as a
-listed miss (tidmul:faults:degeneration_node in signoff/pending).
+With three segments Gm1 rises by about 4/3 and the filter's gain with it. On the schematic core
+the patched filter's operating point fell back to the transient solver and the transient stopped
+at 7.27 µs, so gain_tt gave no value and the fault was listed as a miss. Since the benches start
+Newton from the working point and simulate the extracted core, the patched filter reaches its
+operating point at tt and reads 6.128, outside gain_tt (4.75 to 5.25).
 
 ## Push mirror fault
 
