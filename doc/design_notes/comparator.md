@@ -74,6 +74,22 @@ sweep, so the count of changes there depends on where the sweep starts. At ff_1v
 decides 0.24 mV lower than LVLA, which misses the span row by 0.03%. Both misses are in
 signoff/pending.
 
+## Decisions near the level and reltol
+
+Every CMP change in the bench above sits within about 1 mV of the level, where the first
+nanoseconds of an evaluation carry the whole decision. At the project's reltol of 1e-4 the
+truncation error on XP and XR there is worth a few hundred µV at the input, so such decisions
+follow the step sequence. With 1 fF of wire on every inner node the bench at tt gave 9 rises
+and 9 falls at LVLA; the same deck by hand with reltol 1e-5 gave one of each, at −0.44 and
+−0.55 mV (`ngspice -b` on the run's deck, 2026-12-24). The committed comparator with its deck
+at reltol 1e-5 (`signoff sim signoff/tidmul.toml comparator --corner tt,ss_1v08_0c,ff_1v32_70c`
+on 9af150d with the option added) read at tt −0.44 / −0.56 mV at LVLA and −0.68 / −0.79 mV at
+LVLB, one rise and one fall each, so a span error of −0.237 % against −0.135 % at 1e-4. At
+ff_1v32_70c it read −0.234 % as before, and at ss_1v08_0c it stopped with the timestep too
+small at 47 µs. The deck stays at 1e-4 because of that stop. The change counts at 1e-4 are
+therefore a mix of the comparator and the simulator, and the LVLA to LVLB offset difference of
+about 0.24 mV at tt is the comparator's own.
+
 ## Timestep too small
 
 In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24) the comparator alone stopped with the timestep too small about 2 ns into a rising edge ("trouble with node clk") in some sweeps near 0.5 V with 3 ns edges, with either latch, and with OUTP several millivolts from the level. The same sweeps with 1 ns edges ran through, a cshunt of 1e-18 F let one failing sweep through and 1e-17 F did not. The committed deck ran through with both edge rates. The stop depends on the step sequence rather than on a property of the circuit (see selftest-runtime.md for the whole circuit).
