@@ -60,4 +60,25 @@ XOUTN CMP A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XDUMP BD B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; dummy load, balances the latch
 XDUMN BD B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dummy load
 
+* wire load estimates
+* About 20 um of Metal1 on each inner node. Without them a Newton iterate at a clock edge threw
+* OM and OP to -3.5 and +4.1 V (ff_1v32_70c), because the kit's OSDI models have no voltage
+* limiting, and the transient stopped.
+cwom OM VSS 2f
+cwop OP VSS 2f
+cwxp XP VSS 2f
+cwxr XR VSS 2f
+cwtail TAIL VSS 2f
+cwsm SM VSS 2f
+cwsp SP VSS 2f
+cwa A VSS 2f
+cwb B VSS 2f
+cwa1 A1 VSS 2f
+cwa2 A2 VSS 2f
+cwb1 B1 VSS 2f
+cwb2 B2 VSS 2f
+cwrst RST VSS 2f
+cwselb SELB VSS 2f
+cwbd BD VSS 2f
+
 .ends comparator
