@@ -71,7 +71,12 @@ No single lever above halves the cost, and together the kept ones reach about 0.
 | 1 ns clock edges, pad returned | 44.0 µs at tt, one decision a clock early | | edges stay at 3 ns |
 | raised-cosine edges from a B source | 44.0 µs at tt, "trouble with node clk_src", 8.5 iterations a point | | dropped |
 | StrongARM tail 0.5 µm wide | 37.5 µs at tt, 9.8 iterations a point | | dropped |
+| 1 fF on every inner node of the comparator, extracted core (9af150d) | 154.001 µs at tt, at a rising edge | not traced | not kept |
+| 2 fF on every inner node of the comparator, extracted core (0d742e0) | none, tt runs its whole sequence (below) | | kept |
+| `.option cshunt=1f` and `2f` in the test-mode deck, without the loads (9af150d) | both still running after 20 minutes, stopped by hand once the run above had finished | | not needed |
 | whole bench at ss_1v08_0c | the multiplier's ac deck needs the transient fallback | no working multiplier at ss (cmult-qfg.md) | the command fails within about a minute with that message |
+
+The comparator's inner nodes carry 2 fF each now (wire load estimates in circuits/comparator.sp). Its own bench runs with the same tester clock as this bench (3 ns edges, pad returned to 2·VDD), and with the loads it runs through at every corner (comparator.md).
 
 The stops come from single Newton iterates on nodes of a few fF driven by strong devices, so a stop moves with anything that changes the step sequence, and a wire load on one pair of nodes moved it to the next. Whether the filter bench's operating point converges also depends on such details: 2 fF on SM and SP as well, 1 fF on all six, or 2 fF returned to VDD instead of VSS each made it fall back at tt (hand runs of the command's op deck, 2026-12-24), although a capacitor plays no part in it.
 
@@ -85,4 +90,12 @@ The stops come from single Newton iterates on nodes of a few fF driven by strong
 | ff_1v32_70c | 1148 s, 1147 s | 471 | 95.0, 4.54 | the whole sequence, fault code 1022 (OUTP already below LVLB when the falling ramp armed), so no figure |
 | ss_1v08_0c | none | | | the multiplier's ac deck fails its operating point after 2 min 16 s (its transient fallback stops with the timestep too small), so no figure |
 
-At tt CMP changed at clocks 22, 244, 248, 433, 621, 625, 808 and 812, and its decisions agree clock by clock with the stopped run of 59b4224 over that run's 372 clocks and with the tt reference of the cut. The transient still takes 30 minutes at tt against the 20 of the budget, at 401 iterations a clock. The limit of 200000 accepted points is about three times the 62087 a whole sequence took, so a run that ends on it would take well over an hour, and no count limit that ends every corner within 20 minutes lets tt finish today.
+`signoff sim signoff/tidmul.toml selftest --corner tt` on the circuits of 0d742e0 (core extracted, 2 fF on every inner node of the comparator), 2026-12-24, alone on a lightly loaded machine:
+
+| Corner | Transient wall, CPU | Clocks | Points tried a clock, iterations a point | End |
+|---|---|---|---|---|
+| tt | 1583 s, 1573 s | 828 | 100.4, 3.98 (21.6 % rejected) | the whole sequence, count 402, Ceq 201.0 pF against 199.2 pF from the ac fit, ceq_error_pct 0.889 |
+
+That is 399 iterations a clock, about the same as before, so the run still takes 26 minutes against the 20 of the budget. Of the 78.4 accepted points a clock, 22.6 sit on the rising edge and 27.2 on the falling edge. CMP agreed with OUTP against the selected level at every clock (cmp_wrong_decisions 0).
+
+In the earlier run at 37e6960, CMP changed at clocks 22, 244, 248, 433, 621, 625, 808 and 812, and its decisions agree clock by clock with the stopped run of 59b4224 over that run's 372 clocks and with the tt reference of the cut. The transient still takes 30 minutes at tt against the 20 of the budget, at 401 iterations a clock. The limit of 200000 accepted points is about three times the 62087 a whole sequence took, so a run that ends on it would take well over an hour, and no count limit that ends every corner within 20 minutes lets tt finish today.
