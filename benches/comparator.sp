@@ -5,10 +5,11 @@
 vdd vdd 0 {vdd}
 vrstn rstn 0 pwl(0 0 1u 0 1.01u {vdd})
 
-* tester clock through 50 ohm and the pad
-vclk clk_src 0 pulse(0 {vdd} 2u 1n 1n 249n 500n)
+* tester clock through 50 ohm and the pad, as in the self-test bench
+vclk clk_src 0 pulse(0 {vdd} 2u 3n 3n 247n 500n)
 rclk clk_src clk 50
-cclk clk 0 2p
+vpad pad_return 0 {2*vdd}
+cclk clk pad_return 2p
 
 vlvla lvla_src 0 0.40
 rlvla lvla_src lvla 500
@@ -26,6 +27,11 @@ cin outp 0 10p
 xcomp vdd 0 clk outp lvla lvlb lvlsel rstn cmp comparator
 * logic input and wire
 ccmp cmp 0 5f
+
+* At the project's reltol of 1e-4 the truncation error on XP and XR early in an evaluation is
+* worth a few hundred uV at the input, so decisions within about 1 mV of the level came out
+* 1, 0, 1, 0 whenever the step sequence changed. 1e-5 resolves them.
+.option reltol=1e-5
 
 .control
 save v(outp) v(cmp) i(vdd)

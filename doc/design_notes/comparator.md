@@ -76,19 +76,30 @@ signoff/pending.
 
 ## Decisions near the level and reltol
 
-Every CMP change in the bench above sits within about 1 mV of the level, where the first
+Every CMP change in the tables above sits within about 1 mV of the level, where the first
 nanoseconds of an evaluation carry the whole decision. At the project's reltol of 1e-4 the
 truncation error on XP and XR there is worth a few hundred µV at the input, so such decisions
 follow the step sequence. With 1 fF of wire on every inner node the bench at tt gave 9 rises
-and 9 falls at LVLA; the same deck by hand with reltol 1e-5 gave one of each, at −0.44 and
-−0.55 mV (`ngspice -b` on the run's deck, 2026-12-24). The committed comparator with its deck
-at reltol 1e-5 (`signoff sim signoff/tidmul.toml comparator --corner tt,ss_1v08_0c,ff_1v32_70c`
-on 9af150d with the option added) read at tt −0.44 / −0.56 mV at LVLA and −0.68 / −0.79 mV at
-LVLB, one rise and one fall each, so a span error of −0.237 % against −0.135 % at 1e-4. At
-ff_1v32_70c it read −0.234 % as before, and at ss_1v08_0c it stopped with the timestep too
-small at 47 µs. The deck stays at 1e-4 because of that stop. The change counts at 1e-4 are
-therefore a mix of the comparator and the simulator, and the LVLA to LVLB offset difference of
-about 0.24 mV at tt is the comparator's own.
+and 9 falls at LVLA, and the same deck run by hand with reltol 1e-5 gave one of each, at −0.44
+and −0.55 mV (`ngspice -b` on the run's deck, 2026-12-24). The chatter at ss_1v08_0c above is
+therefore at least partly the simulator's, and the bench now runs at reltol 1e-5.
+
+The bench also takes the self-test bench's tester clock (3 ns edges, the pad returned to a
+rail at 2·VDD), because with 1 ns edges, reltol 1e-5 and no wire loads it stopped with the
+timestep too small at 47 µs at ss_1v08_0c. With both, and with the wire loads below
+(`signoff sim signoff/tidmul.toml comparator --corner tt,ss_1v08_0c,ff_1v32_70c -j 3` on the
+circuits of 0d742e0, 2026-12-24):
+
+| Figure | tt | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|
+| threshold at LVLA, rising / falling (mV) | −0.43 / −0.55 | −0.30 / −0.41 | −0.57 / −0.68 |
+| threshold at LVLB, rising / falling (mV) | −0.58 / −0.68 | −0.44 / −0.54 | −0.81 / −0.91 |
+| span_error_pct | −0.138 | −0.138 | −0.233 |
+| cmp_changes | 4 | 4 | 4 |
+
+Every corner now decides once each way at both levels. At ff_1v32_70c LVLB still decides
+0.24 mV lower than LVLA, which misses the span row by 0.033 % (signoff/pending). The same
+loads at reltol 1e-4 gave 6, 10 and 6 changes.
 
 ## Timestep too small
 
@@ -96,6 +107,18 @@ In scratch sweeps with OUTP straight from a source (`ngspice -b`, tt, 2026-12-24
 
 ## Wire loads
 
-2 fF of wire on OM, OP, XP and XR (about 20 µm of Metal1 each) carried the whole-circuit test-mode transient past its stops at tt and ff_1v32_70c (selftest-runtime.md), because without them a Newton iterate at a clock edge threw OM and OP to −3.5 and +4.1 V. With the loads the comparator bench (`signoff sim signoff/tidmul.toml comparator --corner tt`, 37e6960, 2026-12-24) read at LVLA −1.24 mV rising and −1.16 mV falling with five rises and five falls of CMP, against −0.54 and −0.66 mV with one of each before, and drew 87.7 nA against 54.7 nA. LVLB stayed clean.
+Every inner node of the comparator carries 2 fF of wire to VSS (about 20 µm of Metal1 each).
+Without them a Newton iterate at a clock edge of the whole-circuit test-mode transient threw
+OM and OP to −3.5 and +4.1 V (ff_1v32_70c), because the kit's OSDI models have no voltage
+limiting, and the transient stopped (selftest-runtime.md). With 2 fF on OM, OP, XP and XR only
+it still stopped at 137.5 µs at tt, with 1 fF on every node at 154.0 µs, and with 2 fF on every
+node it ran its whole sequence at tt.
 
-The loads are not in the circuit. Once the drawn core, the review's rows and the loads were merged, the filter bench's operating point at tt failed every stepping method and its transient stopped at 7.35 µs (`signoff sim signoff/tidmul.toml filter --corner tt` at 4fa3fd2, 2026-12-24), while the same tree without the loads gave 5.047 and 102.3 Hz. With 2 fF on OM and OP only the filter converged again (5.047, 102.3 Hz), but the test-mode transient at tt then stopped with the timestep too small at 267.25 µs.
+Earlier the loads cost the filter bench its operating point at tt (it failed every stepping
+method and the transient stopped at 7.35 µs, `signoff sim signoff/tidmul.toml filter --corner
+tt` at 4fa3fd2), although a capacitor plays no part in a DC solution. Since Newton starts from
+the working point (benches/op_guess.inc) the filter converges with them, at 5.05 and 101.5 Hz on
+the extracted core.
+
+The loads raise the supply current with the clock running from about 58 nA to 84 nA at tt and
+LVLA (the bench above), which is test-mode current only.

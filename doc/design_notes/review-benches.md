@@ -47,4 +47,6 @@ three diode units it works against are copies of one device on one source at the
 voltage, so the figure is set by their count. Mismatch samples would move it. It reads device parameters by name, which holds only while cmult_core is a schematic.
 
 comparator_span and comparator_decisions come from a sweep of 5 mV either side of each level
-(doc/design_notes/comparator.md).
+(doc/design_notes/comparator.md). The comparator's rows in the table predate its wire loads
+and the deck's reltol of 1e-5. With both, comparator_decisions reads 4 at every corner and
+comparator_span −0.138, −0.138 and −0.233 % (comparator.md, circuits of 0d742e0).
