@@ -31,7 +31,7 @@ rinn shn inn 1k
 
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
 + vddl rstn cmp injup injdn lvlsel sdol tidmul
-xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol selftest_cells
+xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol cmpen selftest_cells
 csdo sdo 0 10p
 
 

@@ -49,8 +49,8 @@ csdo sdo 0 10p
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim.vvp"]
 aadc [clk rstn tm cmp] [d_clk d_rstn d_tm d_cmp] to_digital
-alogic [d_cmp d_tm d_rstn d_clk] [d_sdol d_lvlsel d_injdn d_injup] selftest_logic
-adac [d_injup d_injdn d_lvlsel d_sdol] [injup injdn lvlsel sdol] to_analog
+alogic [d_cmp d_tm d_rstn d_clk] [d_cmpen d_sdol d_lvlsel d_injdn d_injup] selftest_logic
+adac [d_injup d_injdn d_lvlsel d_sdol d_cmpen] [injup injdn lvlsel sdol cmpen] to_analog
 
 * XSPICE cuts trtol to 1 as soon as an A device is present, which costs about a third more time
 * per clock edge. 7 is the SPICE default, and the comparator's decisions agreed with trtol = 1 to

@@ -16,7 +16,7 @@ set_max_fanout 8 [current_design]
 
 # drive and load
 set inputs [get_ports {rstn tm cmp}]
-set outputs [get_ports {inj_up inj_dn lvlsel sdo}]
+set outputs [get_ports {inj_up inj_dn lvlsel sdo cmp_en}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.01 $outputs
 

@@ -6,7 +6,7 @@ import re
 import sys
 
 SUBCKT = "selftest_cells"
-PORTS = ["VDDL", "VSS", "clk", "rstn", "tm", "cmp", "inj_up", "inj_dn", "lvlsel", "sdo"]
+PORTS = ["VDDL", "VSS", "clk", "rstn", "tm", "cmp", "inj_up", "inj_dn", "lvlsel", "sdo", "cmp_en"]
 
 
 def cell_pins(spice_path):

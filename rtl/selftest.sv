@@ -3,7 +3,8 @@
 // After reset and a 16-clock hold, the logic sinks the test current until OUTP is well below
 // LVLA, then times the rising ramp from LVLA to LVLB and the falling ramp from LVLB back to LVLA
 // into one 10-bit counter, so that a constant current at OUTP cancels. The sum, or a fault code,
-// is then shifted out on SDO behind a start bit of 1, MSB first, one bit per clock.
+// is then shifted out on SDO behind a start bit of 1, MSB first, one bit per clock. CMP_EN stops
+// the comparator in the states that ignore CMP.
 //
 // Result codes
 //   0 to 1019   Nup + Ndown
@@ -22,7 +23,8 @@ module selftest (
     output logic inj_up,
     output logic inj_dn,
     output logic lvlsel,
-    output logic sdo
+    output logic sdo,
+    output logic cmp_en
 );
 
     localparam logic [9:0] CODE_TIMEOUT   = 10'd1020;
@@ -38,6 +40,9 @@ module selftest (
 
     // A change of LVLSEL or of the current reaches the FSM through one comparator decision and
     // two synchroniser stages, so CMP is ignored for this many clocks after every such change.
+    // The same wait covers the comparator's restart after an overshoot, when it was stopped. An ARM
+    // state entered at edge k enables it from edge k+1, and the check at edge k+5 reads the
+    // decision of edge k+2, as it would with the comparator never stopped.
     localparam logic [9:0] BLANK_CLOCKS = 10'd4;
 
     typedef enum logic [3:0] {
@@ -278,6 +283,29 @@ module selftest (
                 end
             endcase
         end
+    end
+
+    // comparator enable
+    // The flop runs on the falling edge, so CMP_EN only changes while CLK is low and the comparator
+    // never starts or stops an evaluation halfway. HOLD stays enabled because DRAIN counts CMP from
+    // its first clock, and a comparator that had not yet decided would still show its reset level,
+    // which reads as below.
+    logic compare_state;
+
+    always_comb begin
+        case (state)
+            HOLD, DRAIN, UP_ARM, UP_WAIT, UP_COUNT, DOWN_ARM, DOWN_WAIT, DOWN_COUNT:
+                compare_state = 1'b1;
+            default:
+                compare_state = 1'b0;
+        endcase
+    end
+
+    always_ff @(negedge clk or negedge reset_sync) begin
+        if (!reset_sync)
+            cmp_en <= 1'b0;
+        else
+            cmp_en <= tm_sync && compare_state;
     end
 
 endmodule

@@ -4,7 +4,7 @@
 
 module selftest_cosim (
     input  logic [3:0] inputs,   // {cmp, tm, rstn, clk}
-    output logic [3:0] outputs   // {sdo, lvlsel, inj_dn, inj_up}
+    output logic [4:0] outputs   // {cmp_en, sdo, lvlsel, inj_dn, inj_up}
 );
 
     selftest core (
@@ -15,7 +15,8 @@ module selftest_cosim (
         .inj_up(outputs[0]),
         .inj_dn(outputs[1]),
         .lvlsel(outputs[2]),
-        .sdo   (outputs[3])
+        .sdo   (outputs[3]),
+        .cmp_en(outputs[4])
     );
 
 endmodule

@@ -24,11 +24,22 @@ module selftest_tb;
     logic rstn = 1'bx;
     logic tm = 1'b0;
     logic cmp;
-    wire  inj_up, inj_dn, lvlsel, sdo;
+    wire  inj_up, inj_dn, lvlsel, sdo, cmp_en;
 
     selftest dut (
         .clk(clk), .rstn(rstn), .tm(tm), .cmp(cmp),
-        .inj_up(inj_up), .inj_dn(inj_dn), .lvlsel(lvlsel), .sdo(sdo)
+        .inj_up(inj_up), .inj_dn(inj_dn), .lvlsel(lvlsel), .sdo(sdo), .cmp_en(cmp_en)
+    );
+
+    // The same logic on a comparator whose clock is never gated must give the same outputs at
+    // every clock, so the gating may drop only decisions that the FSM ignores.
+    logic cmp_free;
+    wire  inj_up_free, inj_dn_free, lvlsel_free, sdo_free, cmp_en_free;
+
+    selftest free_running (
+        .clk(clk), .rstn(rstn), .tm(tm), .cmp(cmp_free),
+        .inj_up(inj_up_free), .inj_dn(inj_dn_free), .lvlsel(lvlsel_free), .sdo(sdo_free),
+        .cmp_en(cmp_en_free)
     );
 
     int failures = 0;
@@ -52,7 +63,8 @@ module selftest_tb;
     // node model and comparator
     // Everything runs at the rising edge in the active region, so the logic's outputs read here are
     // the ones that held over the last period, and the comparator sees the old LVLSEL as the
-    // real one would. The decision reaches CMP 40 ns later.
+    // real one would. The decision reaches CMP 40 ns later. As on the chip, the comparator only
+    // decides on rising edges with cmp_en high and otherwise holds its last decision.
     real t_last = 0.0;
     real i_injected;
     real v_out;
@@ -74,6 +86,7 @@ module selftest_tb;
     int ref_start, ref_up, ref_down;
     logic seen_drain;
     logic decision;
+    logic decision_free;
 
     always @(posedge clk) begin
         i_injected = injected_current();
@@ -83,9 +96,14 @@ module selftest_tb;
         edge_index++;
 
         decision = decide(lvlsel === 1'b1 ? LEVEL_B : LEVEL_A);
-        if (cmp_stuck >= 0)
+        decision_free = decide(lvlsel_free === 1'b1 ? LEVEL_B : LEVEL_A);
+        if (cmp_stuck >= 0) begin
             decision = cmp_stuck[0];
-        cmp <= #40 decision;
+            decision_free = cmp_stuck[0];
+        end
+        if (cmp_en === 1'b1)
+            cmp <= #40 decision;
+        cmp_free <= #40 decision_free;
 
         case (ref_phase)
             REF_IDLE:
@@ -105,6 +123,38 @@ module selftest_tb;
         if (i_injected < 0.0) seen_drain = 1'b1;
     end
 
+    // comparator enable checks
+    // At a rising edge cmp_en still holds what the last falling edge registered from the state
+    // and tm_sync that the edge before set, and both are read here before this edge updates them.
+    function automatic logic compare_state(input string state);
+        return state == "HOLD" || state == "DRAIN" || state == "UP_ARM" || state == "UP_WAIT"
+            || state == "UP_COUNT" || state == "DOWN_ARM" || state == "DOWN_WAIT"
+            || state == "DOWN_COUNT";
+    endfunction
+
+    always @(posedge clk) begin
+        if (dut.reset_sync !== 1'b1 || dut.tm_sync !== 1'b1) begin
+            if (cmp_en !== 1'b0)
+                fail("cmp_en not low in reset or with TM low");
+        end else if (cmp_en !== compare_state(dut.state.name())) begin
+            fail($sformatf("cmp_en %b in %s", cmp_en, dut.state.name()));
+        end
+
+        if ({inj_up, inj_dn, lvlsel, sdo} !== {inj_up_free, inj_dn_free, lvlsel_free, sdo_free})
+            fail("outputs differ from the logic on a free-running comparator");
+    end
+
+    // Outside reset cmp_en may change only on a falling edge of CLK, so that the comparator never
+    // starts or stops an evaluation halfway.
+    realtime last_fall = -1.0;
+
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(cmp_en) begin
+        if (rstn === 1'b1 && !(clk === 1'b0 && $realtime == last_fall))
+            fail("cmp_en changed away from a falling edge of CLK");
+    end
+
     // output checks on every falling edge
     int  frame_bits;
     int  frame_value;
@@ -115,7 +165,7 @@ module selftest_tb;
         if (rstn === 1'b1 && tm === 1'b1) begin
             if (inj_up === 1'b1 && inj_dn === 1'b1)
                 fail("inj_up and inj_dn both high");
-            if (unknown(inj_up) || unknown(inj_dn) || unknown(lvlsel) || unknown(sdo))
+            if (unknown(inj_up) || unknown(inj_dn) || unknown(lvlsel) || unknown(sdo) || unknown(cmp_en))
                 fail("unknown output while running");
         end
 
@@ -183,7 +233,7 @@ module selftest_tb;
         end else begin
             result = frame_result;
         end
-        if (inj_up !== 1'b0 || inj_dn !== 1'b0 || sdo !== 1'b0 || lvlsel !== 1'b0)
+        if (inj_up !== 1'b0 || inj_dn !== 1'b0 || sdo !== 1'b0 || lvlsel !== 1'b0 || cmp_en !== 1'b0)
             fail("outputs not idle after the frame");
     endtask
 
@@ -220,20 +270,20 @@ module selftest_tb;
     // Inputs are left unknown, and the reset is first asserted with the clock stopped, so every
     // output must come from the asynchronous reset alone.
     task automatic reset_test();
-        logic [3:0] seen_unknown = '0;
+        logic [4:0] seen_unknown = '0;
         tm = 1'bx;
         cmp = 1'bx;
         #100;
         rstn = 1'b0;
         #400;
-        seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo)};
+        seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo), unknown(cmp_en)};
 
         clk_run = 1'b1;
         for (int i = 0; i < 40; i++) begin
             @(negedge clk);
-            seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo)};
+            seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo), unknown(cmp_en)};
         end
-        if ({inj_up, inj_dn, lvlsel, sdo} !== 4'b0000)
+        if ({inj_up, inj_dn, lvlsel, sdo, cmp_en} !== 5'b00000)
             fail("outputs not at their reset levels");
 
         // released with TM high, the logic must still idle for its 16 clocks
@@ -242,7 +292,7 @@ module selftest_tb;
         rstn = 1'b1;
         for (int i = 0; i < 18; i++) begin
             @(negedge clk);
-            seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo)};
+            seen_unknown |= {unknown(inj_up), unknown(inj_dn), unknown(lvlsel), unknown(sdo), unknown(cmp_en)};
             if ({inj_up, inj_dn, lvlsel, sdo} !== 4'b0000)
                 fail("logic left its hold early");
         end
@@ -331,7 +381,7 @@ module selftest_tb;
         repeat (200) @(posedge clk);
         tm = 1'b0;
         repeat (4) @(negedge clk);
-        if ({inj_up, inj_dn, lvlsel, sdo} !== 4'b0000)
+        if ({inj_up, inj_dn, lvlsel, sdo, cmp_en} !== 5'b00000)
             fail("outputs still driven after TM fell");
         check_sum("200 pF after an aborted run", 200e-12, 0.45, 0.0);
 
