@@ -18,13 +18,14 @@ vlvlb lvlb_src 0 0.50
 rlvlb lvlb_src lvlb 500
 clvlb lvlb 0 10p
 vsel lvlsel 0 0
+vcmpen cmpen 0 {vdd}
 
 * OUTP sweeps 5 mV either side of the level and back at 0.2 mV/us, 0.1 mV a clock
 vin outp_src 0 pwl(0 0.395 2u 0.395 52u 0.405 102u 0.395)
 rin outp_src outp 500
 cin outp 0 10p
 
-xcomp vdd 0 clk outp lvla lvlb lvlsel rstn cmp comparator
+xcomp vdd 0 clk cmpen outp lvla lvlb lvlsel rstn cmp comparator
 * logic input and wire
 ccmp cmp 0 5f
 

@@ -29,25 +29,27 @@ rinn shn inn 1k
 * low: where ngspice's transient fallback leaves the operating point with EN high at tt, node
 * near 0.058 V, M1 gates near 0.3 mV, ERRA and ERRB near 34 mV and VTR near 0.31 V
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
-+ vddl rstn cmp injup injdn lvlsel sdol tidmul
++ vddl rstn cmp injup injdn lvlsel sdol cmpen tidmul
 
 * high: the state the first cut stayed in at ff, node near 1.26 V and M1 gates near 5 mV
 xmref2 ibias2 refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 rinp2 shp inp2 1k
 rinn2 shn inn2 1k
 xdut2 vdd 0 inp2 inn2 outp2 outn2 ibias2 en tm clk sdo2 lvla lvlb
-+ vddl2 rstn2 cmp2 injup2 injdn2 lvlsel2 sdol2 tidmul
++ vddl2 rstn2 cmp2 injup2 injdn2 lvlsel2 sdol2 cmpen2 tidmul
 
 * the test logic is unpowered in normal mode: its outputs rest low
 rinjup injup 0 1meg
 rinjdn injdn 0 1meg
 rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
+rcmpen cmpen 0 1meg
 csdo sdo 0 10p
 rinjup2 injup2 0 1meg
 rinjdn2 injdn2 0 1meg
 rlvlsel2 lvlsel2 0 1meg
 rsdol2 sdol2 0 1meg
+rcmpen2 cmpen2 0 1meg
 csdo2 sdo2 0 10p
 
 * The values are held only for the operating point and released at the start of the transient.

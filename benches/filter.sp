@@ -31,13 +31,14 @@ cfiltp inp 0 10p
 cfiltn inn 0 10p
 
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
-+ vddl rstn cmp injup injdn lvlsel sdol tidmul
++ vddl rstn cmp injup injdn lvlsel sdol cmpen tidmul
 
 * the test logic is unpowered in normal mode: its outputs rest low
 rinjup injup 0 1meg
 rinjdn injdn 0 1meg
 rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
+rcmpen cmpen 0 1meg
 csdo sdo 0 10p
 
 * The multiplier's pseudo-resistor bias runs a few pA through 32 diode units, and the default

@@ -22,12 +22,13 @@ vdp inp cm dc 0
 vdn inn cm dc 0
 
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
-+ vddl rstn cmp injup injdn lvlsel sdol tidmul
++ vddl rstn cmp injup injdn lvlsel sdol cmpen tidmul
 
 rinjup injup 0 1meg
 rinjdn injdn 0 1meg
 rlvlsel lvlsel 0 1meg
 rsdol sdol 0 1meg
+rcmpen cmpen 0 1meg
 
 .option gmin=1e-15
 

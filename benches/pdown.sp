@@ -30,7 +30,7 @@ rinp shp inp 1k
 rinn shn inn 1k
 
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
-+ vddl rstn cmp injup injdn lvlsel sdol tidmul
++ vddl rstn cmp injup injdn lvlsel sdol cmpen tidmul
 xlogic vddl 0 clk rstn tm cmp injup injdn lvlsel sdol cmpen selftest_cells
 csdo sdo 0 10p
 

@@ -41,7 +41,7 @@ rinp shp inp 1k
 rinn shn inn 1k
 
 xdut vdd 0 inp inn outp outn ibias en tm clk sdo lvla lvlb
-+ vddl rstn cmp injup injdn lvlsel sdol tidmul
++ vddl rstn cmp injup injdn lvlsel sdol cmpen tidmul
 csdo sdo 0 10p
 
 * test logic in Icarus, behind 5 ns bridges

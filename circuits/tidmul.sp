@@ -2,7 +2,7 @@
 .include cmult.sp
 
 .subckt tidmul VDD VSS INP INN OUTP OUTN IBIAS EN TM CLK SDO LVLA LVLB
-+ VDDL RSTN CMP INJ_UP INJ_DN LVLSEL SDOL
++ VDDL RSTN CMP INJ_UP INJ_DN LVLSEL SDOL CMPEN
 
 * control and bias
 xwake VDD VSS EN TM READY VBN ENI ENB WAKE VDDL RSTN wake
@@ -16,7 +16,7 @@ xcmult VDD VSS OUTP OUTN VBP VBN WAKE ENI ENB cmult
 
 * test mode
 xinject VDD VSS TM RSTN INJ_UP INJ_DN SDOL SDO OUTP OUTN LVLA VBP VBN inject
-xcomp VDD VSS CLK OUTP LVLA LVLB LVLSEL RSTN CMP comparator
+xcomp VDD VSS CLK CMPEN OUTP LVLA LVLB LVLSEL RSTN CMP comparator
 
 * wire load estimates
 * OUTP and OUTN run to five blocks, about 300 um each at 0.1 fF/um on Metal2

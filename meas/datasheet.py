@@ -59,6 +59,7 @@ LOGIC_PORTS = [
     ("INJ_UP, INJ_DN", "test current into or out of OUTP, from the logic"),
     ("LVLSEL", "comparator level select (LVLA or LVLB), from the logic"),
     ("SDOL", "the logic's serial output, clamped onto SDO"),
+    ("CMPEN", "comparator enable, from the logic, low in the states that ignore CMP"),
 ]
 
 # signoff's netlist column: "configured" is the extracted core in the whole circuit, "layout" a block run alone

@@ -26,6 +26,7 @@ The test logic sits inside the IP. Its interface to the analog part comes out of
 | INJ_UP, INJ_DN | test current into or out of OUTP, from the logic |
 | LVLSEL | comparator level select (LVLA or LVLB), from the logic |
 | SDOL | the logic's serial output, clamped onto SDO |
+| CMPEN | comparator enable, from the logic, low in the states that ignore CMP |
 
 ## Modes
 
