@@ -61,7 +61,7 @@ adac [d_injup d_injdn d_lvlsel d_sdol d_cmpen] [injup injdn lvlsel sdol cmpen] t
 .option gmin=1e-15
 
 .control
-save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel) v(xdut.xcomp.ref)
+save v(clk) v(sdo) v(outp) v(outn) v(cmp) v(injup) v(injdn) v(lvlsel) v(xdut.xcomp.ref) v(cmpen)
 
 * The run is bounded by simulated time and by a count of accepted time points, about two and a
 * half times what a whole sequence needs. A run that stops on the count has no frame and fails.
@@ -94,9 +94,10 @@ let injdn = v(injdn)
 let lvlsel = v(lvlsel)
 let cmp = v(cmp)
 let cmpref = v(xdut.xcomp.ref)
+let cmpen = v(cmpen)
 set wr_singlescale
 set wr_vecnames
-wrdata selftest.txt clk sdo outp injup injdn lvlsel cmp cmpref
+wrdata selftest.txt clk sdo outp injup injdn lvlsel cmp cmpref cmpen
 rusage all
 .endc
 .end

@@ -78,22 +78,39 @@ def decisions(time, cmp, edges, threshold):
     return [int(value >= threshold) for value in samples]
 
 
-def wrong_decisions(time, node, level, edges, bits, margin):
-    """Clocks at which CMP disagrees with the node against its level by more than the margin."""
+def clocked(time, enable, edges, threshold):
+    """Whether the comparator's enable was high at each rising edge, one a clock.
+
+    With the enable low the comparator does not decide and CMP holds the decision before.
+    """
+    return [bool(value >= threshold) for value in np.interp(np.asarray(edges), time, enable)]
+
+
+def wrong_decisions(time, node, level, edges, bits, margin, enabled=None):
+    """Clocks at which CMP disagrees with the node against its level by more than the margin.
+
+    Clocks at which the comparator was stopped (enabled False) are left out.
+    """
     node_at_edge = np.interp(edges, time, node) - np.interp(edges, time, level)
     wrong = []
     for index, (difference, bit) in enumerate(zip(node_at_edge, bits)):
+        if enabled is not None and not enabled[index]:
+            continue
         if abs(difference) > margin and bit != int(difference > 0):
             wrong.append((index, float(difference)))
     return wrong
 
 
-def compare_decisions(reference, trial):
-    """Clock indices at which two runs' decisions differ, over the clocks both ran."""
+def compare_decisions(reference, trial, enabled=None):
+    """Clock indices at which two runs' decisions differ, over the clocks both ran.
+
+    Clocks at which the trial's comparator was stopped (enabled False) are left out.
+    """
     if not reference or not trial:
         raise MeasError("decisions: an empty run")
     shared = min(len(reference), len(trial))
-    return [index for index in range(shared) if reference[index] != trial[index]]
+    return [index for index in range(shared)
+            if reference[index] != trial[index] and (enabled is None or enabled[index])]
 
 
 def change_clocks(bits):

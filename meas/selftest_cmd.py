@@ -218,24 +218,33 @@ def budget(log, wave, vdd):
         print(f"accepted_{part.replace(' ', '_')} = {points:.1f}")
 
     bits = selftest_budget.decisions(wave["scale"], wave["cmp"], edges, vdd / 2)
+    enabled = selftest_budget.clocked(wave["scale"], wave["cmpen"], edges, vdd / 2)
+    print(f"gated_clocks = {enabled.count(False)}")
     wrong = selftest_budget.wrong_decisions(wave["scale"], wave["outp"], wave["cmpref"], edges, bits,
-                                            DECISION_MARGIN_V)
+                                            DECISION_MARGIN_V, enabled)
     print(f"cmp_wrong_decisions = {len(wrong)}")
     for index, difference in wrong:
         print(f"note: CMP at clock {index} disagrees with OUTP {difference * 1e3:+.2f} mV from its level",
               file=sys.stderr)
-    return bits
+    return bits, enabled
 
 
-def compare_with_reference(bits, corner):
-    """Clocks at which the decisions differ from the corner's reference run."""
+def compare_with_reference(bits, corner, enabled=None):
+    """Clocks at which the decisions differ from the corner's reference run.
+
+    The references predate the comparator's enable, so clocks at which this run's comparator was
+    stopped are not compared.
+    """
     path = DECISIONS / f"{corner}.txt"
     if not path.is_file():
         raise MeasError(f"no reference decisions for {corner} ({path}); "
                         "this run's are in decisions.txt")
     reference = selftest_budget.read_decisions(path.read_text())
-    differ = selftest_budget.compare_decisions(reference, bits)
-    print(f"decisions_compared = {min(len(reference), len(bits))}")
+    differ = selftest_budget.compare_decisions(reference, bits, enabled)
+    shared = min(len(reference), len(bits))
+    if enabled is not None:
+        shared -= enabled[:shared].count(False)
+    print(f"decisions_compared = {shared}")
     print(f"decisions_changed = {len(differ)}")
     if differ:
         print(f"note: decisions differ from {path.name} at clocks {differ}", file=sys.stderr)
@@ -284,18 +293,18 @@ def main():
     cpu_seconds = child_cpu_seconds() - cpu_before
     if cut_us is not None:
         print(f"tran_op_fallback = {int('Transient op started' in tran_log)}")
-    wave = read_table(folder / "selftest.txt", ["clk", "sdo", "outp", "injup", "injdn", "lvlsel", "cmp", "cmpref"],
-                      min_rows=100)
+    wave = read_table(folder / "selftest.txt",
+                      ["clk", "sdo", "outp", "injup", "injdn", "lvlsel", "cmp", "cmpref", "cmpen"], min_rows=100)
     print(f"tran_s = {seconds:.0f}")
     print(f"tran_cpu_s = {cpu_seconds:.0f}")
     print(f"tran_points = {echoed(tran_log, 'tran_points'):.0f}")
-    bits = budget(tran_log, wave, vdd)
+    bits, enabled = budget(tran_log, wave, vdd)
     (folder / "decisions.txt").write_text("\n".join(map(str, bits)) + "\n")
     if cut_us is not None:
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise MeasError("SIGNOFF_CORNER unset, so the reference decisions can't be chosen")
-        compare_with_reference(bits, corner)
+        compare_with_reference(bits, corner, enabled)
         return 0
 
     check_tran_end(tran_log, wave["scale"], bool((wave["sdo"] > vdd / 2).any()))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.selftest_budget import (change_clocks, compare_decisions, decisions, points_per_part,
+from meas.selftest_budget import (change_clocks, clocked, compare_decisions, decisions, points_per_part,
                                   read_decisions, rising_edges, rusage, wrong_decisions)
 from meas.table import MeasError
 
@@ -82,10 +82,17 @@ def test_decisions_follow_cmp_after_each_edge_and_flag_wrong_ones():
     assert wrong[0][1] == pytest.approx(0.01)
     assert wrong_decisions(time, 0.8 - node, np.full_like(time, 0.40), edges, bits, 2e-3) != []
 
+    # with the comparator gated off at the second edge, its held decision is not wrong
+    enable = np.where((time > edges[0] + 250e-9) & (time < edges[1] + 250e-9), 0.0, 1.2)
+    enabled = clocked(time, enable, edges, 0.6)
+    assert enabled == [True, False, True, True, True]
+    assert wrong_decisions(time, node, np.full_like(time, 0.40), edges, bits, 2e-3, enabled) == []
+
 
 def test_compare_decisions_both_orders_and_empty():
     assert compare_decisions([0, 0, 1, 1], [0, 1, 1, 1, 0]) == [1]
     assert compare_decisions([0, 1, 1, 1, 0], [0, 0, 1, 1]) == [1]
+    assert compare_decisions([0, 0, 1, 1], [0, 1, 1, 0], [True, False, True, True]) == [3]
     with pytest.raises(MeasError):
         compare_decisions([], [1])
 

@@ -116,6 +116,9 @@ def test_compare_with_reference_counts_changed_clocks(tmp_path, monkeypatch, cap
     command.compare_with_reference([0, 1, 1, 1, 0], "tt")
     out = capsys.readouterr().out
     assert "decisions_compared = 4" in out and "decisions_changed = 1" in out
+    command.compare_with_reference([0, 1, 1, 1, 0], "tt", [True, False, True, True, True])
+    out = capsys.readouterr().out
+    assert "decisions_compared = 3" in out and "decisions_changed = 0" in out
     with pytest.raises(MeasError, match="no reference decisions"):
         command.compare_with_reference([0, 1], "ss_1v08_0c")
 
