@@ -35,28 +35,28 @@ flow/selftest.sdc defines CLK on port clk at 500 ns (the 2 MHz tester clock), wi
 | Port | Direction | Budget against CLK | Note |
 |---|---|---|---|
 | rstn, tm, cmp | input | max 100 ns, min 0 | driven by sg13g2_buf_4 |
-| inj_up, inj_dn, lvlsel, sdo | output | max 100 ns, min 0 | 10 fF load |
+| inj_up, inj_dn, lvlsel, sdo, cmp_en | output | max 100 ns, min 0 | 10 fF load |
 
 The budgets are a fifth of the period and count from the mean clock arrival at the registers (`at_mean_arrival` from /opt/signoff/sdc.tcl). That arrival exists only after clock tree synthesis, which is why post_cts.tcl sets `::clock_tree_built`, reads the SDC again and only then runs `repair_timing_helper` and `detailed_placement`. The flow unsets SDC_FILE by then, so the path is passed as SELFTEST_SDC. All three inputs go into two-stage synchronisers (rstn into the reset-release pair), but we keep them as clocked inputs so that they get hold repair like every other path. `check_setup -verbose` on the final database reports nothing.
 
 ## Results
 
-Run with `signoff sim signoff/tidmul.toml flow` on 2026-12-24, and twice more with `make flow` on the same day, all three giving exactly these figures:
+Run with `signoff sim signoff/tidmul.toml flow` on 2026-12-24, with cmp_en in the logic:
 
 | Row | Figure | Limit |
 |---|---|---|
 | flow_routing | 0 violations | at most 0 |
-| flow_setup | 398.8018 ns | at least 0 |
-| flow_hold | 0.1152 ns | at least 0 |
+| flow_setup | 149.3974 ns | at least 0 |
+| flow_hold | 0.1176 ns | at least 0 |
 
 The per-corner report of that run:
 
 | Corner | Setup (ns) | Hold (ns) |
 |---|---|---|
-| slow | 398.8018 (asynchronous group) | 0.3500 |
-| fast | 399.3835 | 0.1152 (output lvlsel) |
+| slow | 149.3974 (output cmp_en) | 0.3576 |
+| fast | 149.6331 | 0.1176 (output sdo) |
 
-Worst hold is the output path to lvlsel at the fast corner, which the 0.1 ns margin sets. The block has 402 standard cells (5632 µm² of cells in a 17088 µm² core, die 168 µm square), 45 clock sinks, 6 hold buffers from the repair after the tree, and the detailed router reached 0 violations after its fourth iteration with no antenna violations. The bench takes about 2 minutes on two threads (1 min 55 s to 2 min 9 s over three runs).
+The worst setup path is the output cmp_en, because its flip-flop launches on the falling edge and so has half a period less than the other outputs. Before cmp_en the worst setup slack was 398.8018 ns in the asynchronous group. Worst hold is the output path to sdo at the fast corner, which the 0.1 ns margin sets. The block has 447 standard cells besides fill (5659 µm² of cells in a 17781 µm² core), 38 clock sinks and 6 hold buffers from the repair after the tree, and the detailed router reached 0 violations with no antenna violations. The bench took 2 min 40 s on two threads, next to other simulations.
 
 Note that the CTS step's metrics in 4_1_cts.json show a hold slack of −0.387 ns. The flow records them before POST_CTS_TCL runs, so they are from before our hold repair, and the global-route step already shows +0.131 ns.
 
