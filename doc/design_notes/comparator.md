@@ -1,6 +1,6 @@
 # Comparator latch
 
-The comparator is a StrongARM with NMOS inputs, OUTP against REF (LVLA or LVLB through a transmission gate, with 1 pF on REF). It evaluates while CLK is high and precharges OM and OP to VDD while CLK is low. A footer under the tail, switched by CMPEN from the logic, stops the evaluation while CMPEN is low (comparator-clock-gate.md). The decision is held through the low phase by an SR latch, and CMP is high when OUTP is above the selected level.
+The comparator is a StrongARM with NMOS inputs, OUTP against REF (LVLA or LVLB through a transmission gate, with 1 pF on REF). It evaluates while CLK is high and precharges OM and OP to VDD while CLK is low. A switch in series with the tail, driven by CMPEN from the logic, stops the evaluation while CMPEN is low (comparator-clock-gate.md). The decision is held through the low phase by an SR latch, and CMP is high when OUTP is above the selected level.
 
 The latch now hangs off OM and OP through a pair of inverters with a low threshold (NMOS 1u/0.13u against PMOS 0.3u/0.5u), and it is a NOR latch:
 

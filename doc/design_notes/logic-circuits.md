@@ -8,7 +8,7 @@ The test current comes from one NMOS sink of eight bias units (200 nA). For the 
 
 ## Comparator
 
-A StrongARM with NMOS inputs evaluates while CLK is high, and a latch holds the decision through the low phase (a NOR latch behind two buffers since the self-test pass, see comparator.md). While RSTN is low the latch is held with CMP low. CMP settles within a few ns of the rising edge, so the logic samples the decision of the previous edge. The selected level passes through a transmission gate onto REF, which carries a 1 pF cap_cmim. A footer under the tail, switched by the logic's CMPEN, stops the evaluation in the states that ignore CMP, and the latch then holds (comparator-clock-gate.md). Nothing draws static current while CLK idles low.
+A StrongARM with NMOS inputs evaluates while CLK is high, and a latch holds the decision through the low phase (a NOR latch behind two buffers since the self-test pass, see comparator.md). While RSTN is low the latch is held with CMP low. CMP settles within a few ns of the rising edge, so the logic samples the decision of the previous edge. The selected level passes through a transmission gate onto REF, which carries a 1 pF cap_cmim. A switch in series with the tail, driven by the logic's CMPEN, stops the evaluation in the states that ignore CMP, and the latch then holds (comparator-clock-gate.md). Nothing draws static current while CLK idles low.
 
 ## Wake
 

@@ -61,7 +61,7 @@ If TM falls at any point, the logic returns to HOLD with every output low.
 
 ## Comparator enable
 
-cmp_en switches the footer under the comparator's tail (comparator-clock-gate.md). It is registered on the falling edge of CLK from the state and the synchronised TM, so it changes only while CLK is low and the comparator never starts or stops an evaluation halfway. It is low in reset, with TM low, and in the states that ignore CMP, which are about 270 of the roughly 830 clocks of a run at 200 pF. While it is low the comparator holds its last decision.
+cmp_en drives a switch in series with the comparator's tail (comparator-clock-gate.md). It is registered on the falling edge of CLK from the state and the synchronised TM, so it changes only while CLK is low and the comparator never starts or stops an evaluation halfway. It is low in reset, with TM low, and in the states that ignore CMP, which are about 270 of the roughly 830 clocks of a run at 200 pF. While it is low the comparator holds its last decision.
 
 HOLD keeps the comparator running, because DRAIN counts CMP from its first clock and a comparator that had not yet decided would still show its reset level, which reads as below. After an overshoot the comparator restarts on the first clock of the ARM state. Its first decision reaches the state machine while CMP is still blanked, and the arming check reads the second, as it would with the comparator never stopped.
 
