@@ -72,6 +72,7 @@ cwop OP VSS 2f
 cwxp XP VSS 2f
 cwxr XR VSS 2f
 cwtail TAIL VSS 2f
+cwmid MID VSS 2f
 cwsm SM VSS 2f
 cwsp SP VSS 2f
 cwa A VSS 2f
