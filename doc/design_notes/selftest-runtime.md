@@ -50,7 +50,7 @@ A whole sequence takes about 830 clocks at tt. With the pad returned it costs ab
 | pad returned to 2·VDD | −17 % iterations at tt, decisions unchanged | kept |
 | wire loads on OM, OP, XP and XR (below) | not measured on a cut | taken out, the filter's operating point fell back with them |
 | precharge devices 0.5u/2u and 0.3u/2u instead of 0.13 µm long | −8 % iterations in a 45 µs cut, decisions unchanged, rising edge 6 points dearer | not kept, the comparator's own figures were not rerun |
-| comparator clock gated off in HOLD, both overshoots and SEND (about 300 of 830 clocks) | about −25 % from the idle-comparator cut | needs a logic output and a port on tidmul, not built |
+| comparator stopped by an enable in both overshoots and SEND (276 of 828 clocks, comparator-enable.md) | −18 % iterations and −14 % CPU time on a whole run at tt, count 401 against 402 | kept |
 | overshoot 64 clocks instead of 128 | about −30 % (some 250 clocks) | not taken, the 70 kΩ ESR needs 128 (logic-selftest.md) |
 | itl4 = 30 | no change, no point hit the iteration limit | dropped |
 | abstol 1e-11, cshunt 1e-16 | no change in points | dropped |
@@ -96,6 +96,6 @@ The stops come from single Newton iterates on nodes of a few fF driven by strong
 |---|---|---|---|---|
 | tt | 1583 s, 1573 s | 828 | 100.4, 3.98 (21.6 % rejected) | the whole sequence, count 402, Ceq 201.0 pF against 199.2 pF from the ac fit, ceq_error_pct 0.889 |
 
-That is 399 iterations a clock, about the same as before, so the run still takes 26 minutes against the 20 of the budget. Of the 78.4 accepted points a clock, 22.6 sit on the rising edge and 27.2 on the falling edge. CMP agreed with OUTP against the selected level at every clock (cmp_wrong_decisions 0).
+That is 399 iterations a clock, about the same as before, so the run still took 26 minutes against the 20 of the budget. With the comparator stopped in the states that ignore it (comparator-enable.md, 5d06095) the same run took 1354 s of CPU time, 327 iterations a clock, count 401 and ceq_error_pct 0.638. Of the 78.4 accepted points a clock, 22.6 sit on the rising edge and 27.2 on the falling edge. CMP agreed with OUTP against the selected level at every clock (cmp_wrong_decisions 0).
 
 In the earlier run at 37e6960, CMP changed at clocks 22, 244, 248, 433, 621, 625, 808 and 812, and its decisions agree clock by clock with the stopped run of 59b4224 over that run's 372 clocks and with the tt reference of the cut. The transient still takes 30 minutes at tt against the 20 of the budget, at 401 iterations a clock. The limit of 200000 accepted points is about three times the 62087 a whole sequence took, so a run that ends on it would take well over an hour, and no count limit that ends every corner within 20 minutes lets tt finish today.
