@@ -12,8 +12,9 @@ XMUXBP LVLB SELB REF VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XREFC REF VSS cap_cmim w=26u l=26u  ; 1 pF, matches the kickback on the multiplied node
 
 * StrongARM, evaluates while CLK and CMPEN are high
-* CMPEN switches a device between the input pair and the tail instead of gating CLK. A NAND gate
-* in front of the tail sharpened its edge, and the decisions at LVLA then wandered over 0.7 mV at tt.
+* CMPEN switches a device between the input pair and the tail instead of gating CLK. A gated clock
+* changed the edges at the tail and precharge devices, and the decisions at LVLA then wandered
+* over 0.7 mV at tt.
 XTAIL MID CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; strong, decides within ns
 XFOOT TAIL CMPEN MID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the tail, static while enabled
 XINP XP OUTP TAIL VSS sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small gate on the multiplied node, offset cancels

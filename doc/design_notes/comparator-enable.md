@@ -20,7 +20,7 @@ The whole-circuit test-mode transient (selftest-runtime.md) spends most of its N
 
 ## A series switch rather than a gated clock
 
-The first version gated CLK itself, with a NAND of CLK and CMPEN and an inverter driving the tail and the precharge devices. That gave the tail a 0.23 ns edge where CLK has 0.77 ns (10 to 90 %, comparator bench), and at LVLA the decisions then wandered. For example, on the rising sweep CMP read above from −0.8 to −0.5 mV, below from −0.4 to −0.2 mV and above again from −0.1 mV. A weaker inverter (PMOS 0.3 µm / 2 µm, NMOS 0.3 µm / 1 µm) still gave three rises and three falls, in a hand run of the bench deck at LVLA with `ngspice -b`. A switch in series with the tail leaves the tail's edge as it was.
+The first version gated CLK itself, with a NAND of CLK and CMPEN and an inverter driving the tail and the precharge devices. That gave the tail a 0.23 ns edge where CLK has 0.77 ns (10 to 90 %, comparator bench), and at LVLA the decisions then wandered. For example, on the rising sweep CMP read above from −0.8 to −0.5 mV, below from −0.4 to −0.2 mV and above again from −0.1 mV. A weaker inverter (PMOS 0.3 µm / 2 µm, NMOS 0.3 µm / 1 µm) still gave three rises and three falls, in a hand run of the bench deck at LVLA with `ngspice -b`. The precharge edge matters as much as the tail's. With only the precharge devices on the gated clock (the tail on CLK through the switch), CMP changed 12 times at tt, and with the tail alone fed through a transmission gate, 8 times. A switch in series with the tail leaves both edges as they were.
 
 The switch went below the tail first, between its source and VSS. At tt that bench matched main, but at ff_1v32_70c the comparator bench stopped with the timestep too small at a rising clock edge ("trouble with node clk") with the switch 2, 4 or 8 µm wide. Above the tail it ran through at every corner.
 
@@ -59,6 +59,16 @@ The reference decisions (benches/selftest_decisions) predate the enable. A stopp
 
 Iterations a clock, from the cut: if the 25 running clocks cost about 427 each as on main, a stopped clock costs about 175. A 45 µs hand run with the comparator's CLK tied to VSS took about 128 (selftest-runtime.md), so a stopped clock is close to the cost of the rest of the circuit. Over a whole run with about 270 of 830 clocks stopped this predicts about 20 % fewer iterations than main.
 
+The cut above ran on the circuits without the wire loads. With them the same cut gives (2026-12-25):
+
+| 60 µs cut at tt, with the wire loads | without the enable (0d742e0) | with the enable (e984a57) |
+|---|---|---|
+| transient wall time, CPU time (s) | 277, 258 | 141, 131 |
+| Newton iterations | 47766 | 25096 |
+| points tried a clock | 107.6 | 67.7 |
+| iterations a point | 4.03 | 3.37 |
+| decisions against the reference | 0 of 110 changed | 0 of 25 changed, 85 clocks stopped |
+
 The whole run at tt (`signoff sim signoff/tidmul.toml selftest --corner tt` on the circuits of 5d06095, with 2 fF of wire on every inner node of the comparator including the node between the switch and the tail, 2026-12-24) ran its whole sequence:
 
 | Whole run at tt | without the enable (0d742e0) | with the enable (5d06095) |
@@ -71,3 +81,14 @@ The whole run at tt (`signoff sim signoff/tidmul.toml selftest --corner tt` on t
 | decisions against OUTP, outside 1 mV | 0 wrong | 0 wrong |
 
 That is 18 % fewer Newton iterations and 14 % less CPU time, close to the cut's prediction, but still 22.6 minutes against the 20 of the budget (selftest-runtime.md).
+
+Without the wire loads the enable did not run through. Four whole runs at tt on the circuits before 0d742e0, with the switch in different places, each stopped with the timestep too small about 1 ns into a clock edge, with more than 1100 Newton iterations on the last time point and no node named. The same tree without the enable ran its whole sequence (`signoff sim signoff/tidmul.toml selftest --corner tt` at 9af150d: transient 1820 s, 1674 s of CPU time, count 402, 0.889 %).
+
+| Switch | Stop | Iterations up to the stop |
+|---|---|---|
+| above the tail, 2 µm (as kept) | 122.252 µs, clock 194, in UP_WAIT | 49844 |
+| below the tail, 2 µm | 193.501 µs, clock 337, in UP_COUNT | 103234 |
+| below the tail, 4 µm | 313.251 µs, clock 576, after UP_OVERSHOOT | not kept |
+| below the tail, 8 µm | 308.251 µs, clock 566, after UP_OVERSHOOT | 166574 |
+
+Every stop came at an edge of the running comparator, not at a stopped clock. The iteration counts are ngspice's "Total iterations", because its transient counters read double in an aborted run. Before the stops, a running clock cost about 404 iterations as on main and a stopped one about 162, in line with the whole run above.
