@@ -23,32 +23,33 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 ## Results
 
-Figures come from the CI run of 2e60c0c (`.ci/run` on a clean clone with an empty HOME, which
+Figures come from the CI run of e984a57 (`.ci/run` on a clean clone with an empty HOME, which
 runs `make check`: `make core`, `signoff run signoff/cmult.toml` and `signoff run
-signoff/tidmul.toml`), 2026-12-24, 25.9 minutes and 133 CPU-minutes on 8 cores, unless a row
+signoff/tidmul.toml`), 2026-12-25, 33.0 minutes and 120 CPU-minutes on 8 cores, unless a row
 names another run. Every bench simulates the extracted core. doc/datasheet/datasheet.md is built from the same run
 (`make datasheet`), and signoff/pending lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.047 | no figure (run stops) | 5.13 (sign-off run of ed8b2ce) | met at tt only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 102.3 Hz | no figure | 674 Hz (sign-off run of ed8b2ce) | met at tt only |
-| Ceq at 10 Hz (cmult_ac, extracted core) | 160 to 240 pF, 10 samples a corner | 199.2 pF, samples 200.6 to 226.1 | every operating point falls back (44 pF, no defined figure) | 32.6 to 36.7 pF, three samples give no fit | met at tt only |
-| smallest phase lag, 10 Hz to 1 kHz (extracted core) | at least 80 deg | 82.94 deg | fallen-back point | 74.67 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient on the extracted core stops at 129.6 us (0.249 % on the schematic core before) | no figure | no figure | open |
-| node loop phase margin (cmult_loop, extracted core) | at least 45 deg | 69.3 deg | no operating point | no crossover | met at tt only |
-| error-amplifier phase margin (extracted core) | at least 45 deg | 51.6 deg, from an operating point that fell back in the CI run (not defined) | no operating point | 90.0 deg | open at ss |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.05 | no figure (run stops) | 5.13 | met at tt only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 101.5 Hz | no figure | 673.3 Hz | met at tt only |
+| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 199.2 pF, samples 200.6 to 226.1 | every operating point falls back (44 pF, no defined figure) | 32.6 to 36.7 pF, three samples give no fit | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 82.94 deg | fallen-back point | 74.67 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient stops at 129.6 us (0.249 % on the schematic core before) | no figure | no figure | open |
+| node loop phase margin (cmult_loop) | at least 45 deg | 69.3 deg | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin | at least 45 deg | 51.6 deg, from an operating point that fell back (not defined) | no operating point | 90.0 deg | open at ss |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 58.7 deg | 62.8 deg | 53.2 deg | met |
-| active power | at most 4 uW at tt | 2.142 uW (signoff sim, power bench waking in its transient) | | | met at tt |
-| power-down current | at most 100 nA at ff | | | 92.11 nA | met |
-| wake-up | at most 1 ms | not settled (1500, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
-| start-up | at most 1 ms | not settled (1600, signoff sim, step held to 0.2 us) | no figure (settled point falls back) | not settled | open |
-| self-test Ceq against the ac fit | within 3 % | no figure, the transient stops at 210.75 us; 4.91 % (count 376) from signoff sim at 37e6960 with comparator wire loads that are not kept | no operating point | no figure | open |
-| model Ceq against the transistors | within 5 % | 0.017 % (sign-off run of ed8b2ce) | no figure | 0.028 % (ed8b2ce) | met where the multiplier runs |
+| active power | at most 4 uW at tt | 2.142 uW | | | met at tt |
+| power-down current | at most 100 nA at ff | | | 91.35 nA | met |
+| wake-up | at most 1 ms | no figure (operating point falls back); 1500, not settled, in signoff sim with the step held to 0.2 us | no figure | not settled | open |
+| start-up | at most 1 ms | no figure (operating point falls back); 1600, not settled, in signoff sim | no figure | 1559 us | open |
+| self-test Ceq against the ac fit | within 3 % | 0.638 % (count 401, 200.5 pF against 199.2 pF) | no operating point | no figure, the transient stops at 146.0 us | met at tt only |
+| model Ceq against the transistors | within 5 % | 0.013 % | no figure | 0.025 % | met where the multiplier runs |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 398.8 ns, 0.115 ns | | | met |
+| test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 149.4 ns, 0.118 ns | | | met |
 | fitted K at typical (k_tt, the project's own) | 89 to 109 | 99.88 | | | met |
-| planted faults caught (signoff/tidmul.toml, signoff/cmult.toml) | each fault | swapped_cmp_edge, vbp_park_gate, push_mirror_units (K 99.88 to 79.84), soa_segment_strap (lvs) | | | degeneration_node a listed miss |
+| comparator decisions a sweep (the project's own) | exactly 4 | 4 | 4 | 4 | met |
+| planted faults caught (signoff/tidmul.toml, signoff/cmult.toml) | each fault | swapped_cmp_edge, vbp_park_gate, degeneration_node, push_mirror_units, soa_segment_strap (lvs) | | | met |
 | drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean, 13273 um², XA 42.9 fF and XB 49.6 fF of wiring | | | met |
 
 The multiplier carries the whole technique (cross-coupled common-gate loads, the
@@ -58,9 +59,10 @@ work at the slow and fast corners yet (doc/design_notes/cmult-qfg.md has every a
 whole-circuit transients that power the circuit up stop with timestep too small: the kit's OSDI
 models have no voltage limiting, so a Newton step on a low-capacitance subthreshold node runs
 away (doc/design_notes/wake-startup.md). Whether the whole circuit's operating point with EN high
-converges also depends on small details, which is why the self-test figure comes and goes
-between runs; step limits of 0.2 us now let the wake, startup and power transients through at
-tt. The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
+converges also depends on small details. The benches that start with EN high now take a
+starting guess from the filter's working point, and 2 fF wire loads on the comparator's inner
+nodes carry the test-mode transient through its clock edges at tt, where it takes 22.6
+CPU-minutes against the 20 of the budget (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 43462 µm², 32.6% of one plain 200 pF
 (`signoff sim signoff/cmult.toml cmult_area`).
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,
