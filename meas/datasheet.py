@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from meas.table import FALLBACK, MeasError, read_table, run_script
+from meas.table import FALLBACK, MeasError, finite_float, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "meas/datasheet.py"
@@ -148,12 +148,7 @@ def read_values(path, corners):
             if len(fields) != len(VALUE_COLUMNS):
                 raise MeasError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
             name, where, text, unit, netlist = fields
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasError(f"{path}:{number}: unparsable value {text!r}") from None
-            if not math.isfinite(value):
-                raise MeasError(f"{path}:{number}: non-finite value {text!r}")
+            value = finite_float(text, f"{path}:{number}")
             if not name:
                 raise MeasError(f"{path}:{number}: empty row name")
             corner, sample, conditions = parse_where(where, corners)

@@ -2,13 +2,12 @@
 
 import argparse
 import json
-import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from meas.table import MeasError
+from meas.table import MeasError, finite_float
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
@@ -62,13 +61,7 @@ def corner_slacks(path):
 
         if section is None or len(fields) != 2:
             raise MeasError(f"{path}:{number}: unreadable line {line!r}")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise MeasError(f"{path}:{number}: unreadable slack {fields[1]!r}") from None
-        if not math.isfinite(value):
-            raise MeasError(f"{path}:{number}: non-finite slack")
-        slacks[section].append(value)
+        slacks[section].append(finite_float(fields[1], f"{path}:{number}: slack"))
 
     empty = [f"{corner} {check}" for (corner, check), values in slacks.items() if not values]
     if empty:

@@ -16,12 +16,11 @@ for example build/signoff/tidmul.sim.filter/spec/filter/tt/run.log after
 transient fallback is refused, since that point may be a dead state.
 """
 
-import math
 import re
 import sys
 from pathlib import Path
 
-from meas.table import FALLBACK, MeasError
+from meas.table import FALLBACK, MeasError, finite_float
 
 HEADER = "Initial Transient Solution"
 # nets of the tidmul instance that every whole-circuit bench names alike
@@ -54,13 +53,7 @@ def solution(log):
         if len(fields) != 2:
             raise MeasError(f"unparsed line in the initial solution: {line.strip()!r}")
         name, text = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasError(f"unparsed value in the initial solution: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasError(f"non-finite value for {name}")
-        values[name] = value
+        values[name] = finite_float(text, f"initial solution, {name}")
     return values
 
 

@@ -6,7 +6,6 @@ bodies in benches/ and the other leaves' schematics, run them in SIGNOFF_DIR and
 Ceq from the count with Ceq from the impedance fit at 10 Hz.
 """
 
-import math
 import os
 import re
 import resource
@@ -18,7 +17,7 @@ from pathlib import Path
 
 from meas import selftest_budget, zfit
 from meas.count import ceq_from_counts, decode_frame, error_pct, ramp_ceq, sample_on_edges
-from meas.table import MeasError, read_table, run_script
+from meas.table import MeasError, finite_float, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "tidmul.toml"
@@ -178,12 +177,7 @@ def nodesets(log, skip):
     for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE):
         if "#" in name or name in skip:
             continue
-        try:
-            finite = math.isfinite(float(value))
-        except ValueError:
-            finite = False
-        if not finite:
-            raise MeasError(f"operating point: unreadable value {value!r} for {name}")
+        finite_float(value, f"operating point, {name}")
         lines.append(f".nodeset v({name})={value}")
     if len(lines) < 100:
         raise MeasError(f"operating point: only {len(lines)} node voltages printed")

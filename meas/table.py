@@ -47,6 +47,17 @@ def read_table(path, columns, min_rows=8):
     return table
 
 
+def finite_float(text, what):
+    """The number in text, or MeasError naming what was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasError(f"{what}: unparsable value {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasError(f"{what}: non-finite value {text!r}")
+    return value
+
+
 def strictly_increasing(values, what):
     if np.any(np.diff(values) <= 0):
         raise MeasError(f"{what} is not strictly increasing (garbled or merged sweep)")

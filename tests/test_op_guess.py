@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from meas.op_guess import main, nodesets, solution
-from meas.table import MeasError
+from meas.table import MeasError, finite_float
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,3 +39,13 @@ def test_fallback_garbled_short_and_missing_fail(tmp_path):
         nodesets("Circuit: * filter\nno table here\n")
     with pytest.raises(MeasError):
         main(["op_guess", str(tmp_path / "missing.log")])
+
+
+def test_finite_float_reads_numbers_and_names_what_failed():
+    assert finite_float("-2.5e-3", "x") == -2.5e-3
+    with pytest.raises(MeasError, match="net7: unparsable"):
+        finite_float("0.4.5", "net7")
+    with pytest.raises(MeasError, match="net7: non-finite"):
+        finite_float("nan", "net7")
+    with pytest.raises(MeasError, match="non-finite"):
+        finite_float("-inf", "net7")
