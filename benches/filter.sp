@@ -46,8 +46,8 @@ csdo sdo 0 10p
 * in the multiplier's own benches. With 1 pS this operating point fails every stepping method.
 .option gmin=1e-15
 
-* Newton starts at the working point (meas/op_guess.py says why); the wake and startup benches
-* show the circuit reaching it from power-down and from a supply ramp.
+* Newton starts at the working point (meas/op_guess.py says why). The wake and startup benches
+* take no guess, so they are where the circuit must find it on its own.
 .include $ROOT/benches/op_guess.inc
 
 .control

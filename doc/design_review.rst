@@ -42,9 +42,9 @@ Serious findings
      - serious
      - Two counted ramps, up and down, so a constant current cancels to second order.
        T-switches with the middle node held in test mode, 20 nA idle per output device.
-     - selftest bench (row selftest): 4.91% at tt in a 37-minute run of the merged
-       multiplier (count 376, row 3%); in the sign-off run of ed8b2ce its transient
-       stopped at 21.6 us; mismatch samples not run
+     - selftest bench (row selftest): 0.638% at tt in the CI run of e984a57 (count 401,
+       row 3%); at ff_1v32_70c the transient stops at 146.0 us there and at ss_1v08_0c the
+       multiplier has no operating point; mismatch samples not run
    * - R4
      - The CMFB senses after source followers but compares with VCMREF directly, so the
        output common mode lands one VGS high, above what Gm2's PMOS pair can take.
@@ -157,8 +157,8 @@ Minor findings
      - Standard-cell transistors for the logic would break the 5-minute cap of the
        self-test bench.
      - Standard-cell transistors in the pdown and power benches only.
-     - not met yet: the self-test bench (row selftest) with d_cosim alone takes 36.6
-       minutes at tt
+     - not met yet: the self-test bench (row selftest) with d_cosim alone takes 22.6
+       CPU-minutes at tt (signoff sim at 5d06095, selftest_runtime in signoff/pending)
 
 Second reading
 --------------
@@ -200,8 +200,9 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - wake and startup (rows wake and startup) take their settled values from a dc sweep
        of the load to no load with EN high, and compare the transient with it; at tt both
        run to their ends unsettled (signoff sim runs, 2026-12-24,
-       doc/design_notes/wake-startup.md); at ss_1v08_0c the sweep falls back, so not
-       covered there (signoff/pending)
+       doc/design_notes/wake-startup.md), but in the CI run of e984a57 their operating
+       points at tt fall back, so they give no figure; at ss_1v08_0c the sweep falls back,
+       so not covered there (signoff/pending)
    * - S4
      - SDO has no start mark, so a die with half the capacitance (200 = 0011001000) looks
        like a good one (400 = 0110010000) to a tester that aligns on the first 1.
@@ -217,8 +218,10 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - serious
      - A configuration of kind analog for the drawn multiplier with Cb, holding ceq_10hz
        and phase_lag at the same limits and corners.
-     - not covered yet: the configuration of kind analog is not built (listed in
-       signoff/pending with the drawn core)
+     - signoff/cmult.toml, kind analog, holds the drawn core extracted with ceq_10hz and
+       phase_lag; not covered yet, because signoff holds a row of kind analog on extracted
+       netlists only and the multiplier's other leaves are not drawn (cmult:spec rows in
+       signoff/pending)
 
 Review of the first landing
 ---------------------------
@@ -263,13 +266,13 @@ for that cut.
      - serious
      - One equilibrium at every corner, by a start-up path or a topology without a second
        state.
-     - open: cmult_dead (row cmult_dead_left) leaves the dead state at tt, stops at 11.8
-       us at ss_1v08_0c and stays on the fast corner's own point at ff_1v32_70c;
-       cmult_rampup (row rampup_op) ends 3.42 mV from the operating point at tt and 14.26
-       mV at ff_1v32_70c and stops at 71.3 us at ss_1v08_0c; dead_state (rows
-       dead_state_low and dead_state_high, tt) stops at 16.8 us; the offset bench's
-       operating point (row working_point) lands on the working state at tt and
-       ff_1v32_70c; startup (row startup)
+     - open: in the CI run of e984a57 (extracted core) cmult_dead (row cmult_dead_left)
+       stops at 6.13 us at tt and 10.7 us at ss_1v08_0c and stays on the fast corner's own
+       point at ff_1v32_70c; cmult_rampup (row rampup_op) ends 3.50 mV from the operating
+       point at tt and 14.62 mV at ff_1v32_70c and stops at 48.4 us at ss_1v08_0c;
+       dead_state (rows dead_state_low and dead_state_high, tt) stops at 17.0 us; the
+       offset bench's operating point (row working_point), started from the filter's
+       working point, lands on it at tt and ff_1v32_70c; startup (row startup)
    * - F4
      - The node loop is held stable by 30 pF across the node and 1 pF on each M1 gate,
        which lifts ESR to 179 kΩ and the phase lag to 78°.
@@ -282,7 +285,7 @@ for that cut.
      - The self-test transient runs past its 7-minute limit, so no count exists.
      - serious
      - Find where the time steps go and bring one corner under 5 minutes.
-     - not met: the bench takes 36.6 minutes at tt (doc/design_notes/selftest-
+     - not met: the bench takes 22.6 CPU-minutes at tt (doc/design_notes/selftest-
        runtime.md); the high-resistance case ran through once with 1 ns clock edges
        (0.90%, two errors cancelling) and stopped at 205.75 us with the committed edges
    * - F6
@@ -295,8 +298,10 @@ for that cut.
      - the comparator resets from RSTN and no bench starts the latch with .ic except the
        dead-state benches, every bench uses the PMOS reference, and the filter, wake and
        startup posts refuse a fallen-back operating point; the power bench now wakes inside
-       its transient; operating points with EN high still converge or fall back on small
-       changes of the circuit (doc/design_notes/wake-startup.md), so open
+       its transient; the filter, offset and selftest benches start Newton from the
+       filter's working point (benches/op_guess.inc) and converge on it at tt and
+       ff_1v32_70c, but wake and startup, which take no guess, fall back at tt and
+       ss_1v08_0c in the CI run of e984a57 (doc/design_notes/wake-startup.md), so open
    * - F7
      - Power-down is 94.8 nA at ff_1v32_70c against 100 nA, so new blocks can use up the
        margin.
@@ -422,14 +427,17 @@ samples of the whole filter. Each case below held for that tree.
        and a whole run takes 36 minutes at tt.
      - A budget per clock from the measured factors, and the stops at clock edges found
        and fixed.
-     - selftest at every corner (row selftest); not met (signoff/pending)
+     - selftest at every corner (row selftest): 2 fF wire loads on the comparator's inner
+       nodes carry the transient through at tt (0.638% in the CI run of e984a57), but at
+       ff_1v32_70c it stops at 146.0 us there; not met (signoff/pending)
    * - F14
      - The planted degeneration fault catches nothing, because the patched filter stops at
        7.3 us and gives no value.
      - A circuit fault aimed at a bench that runs through with the slip, the degeneration
        fault kept as a listed miss.
-     - the faults check: push_mirror_units moves fc_tt from 102.3 to 127.6 Hz
-       (doc/design_notes/faults.md); degeneration_node stays a listed miss
+     - the faults check: push_mirror_units moves k_tt from 99.88 to 79.84, and on the
+       extracted core degeneration_node moves gain_tt from 5.05 to 6.128, so both are
+       caught (4 of 4 in the CI run of e984a57, doc/design_notes/faults.md)
    * - F15
      - signoff runs only benches that a row uses, so several benches that the review names
        as covers never ran in CI.
@@ -499,4 +507,7 @@ circuits and figures of 59b4224. Each case below held before its fix.
      - The cost model of the self-test left out 3.8 iterations a point and 23% rejected
        points, and none of its levers reaches 15 minutes.
      - A budget per clock from the measured factors, 20 minutes at the worst corner.
-     - not covered yet: no 60 us cut of the self-test transient exists
+     - the 60 us cut (`signoff sim signoff/tidmul.toml selftest --at cut_us=60`) prints
+       points tried a clock, iterations a point and the decisions against the reference;
+       not met: 22.6 CPU-minutes at tt after the pad return, the wire loads and the
+       comparator enable (doc/design_notes/selftest-runtime.md)

@@ -6,7 +6,7 @@ quasi-floating gates sit on pA, so Newton from zero volts lands where roundoff s
 the filter bench's operating point fail every stepping method. A nodeset starts Newton at the
 working point instead. It only guides the first iterations and changes no equation, and the
 benches that start from power-down or a supply ramp (wake, startup, dead_state) take none, so
-they still show that the circuit reaches the working point on its own.
+they still test whether the circuit reaches the working point on its own.
 
     python -m meas.op_guess RUN_LOG > benches/op_guess.inc
 
