@@ -61,7 +61,8 @@ selftest: corner-ok venv logic $(CORE_GDS)
 # The filter bench reads the present guess, so a changed circuit starts from the old one.
 op-guess: venv $(CORE_GDS)
 	$(SIM) filter --corner tt
-	$(PYTHON) -m meas.op_guess build/signoff/tidmul.sim.filter/spec/filter/tt/run.log > build/op_guess.inc
+	$(PYTHON) -m meas.op_guess build/signoff/tidmul.sim.filter/spec/filter/tt/run.log \
+	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches || echo ' with changes')" > build/op_guess.inc
 	mv build/op_guess.inc benches/op_guess.inc
 
 test: venv

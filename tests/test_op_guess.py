@@ -38,7 +38,7 @@ def test_fallback_garbled_short_and_missing_fail(tmp_path):
     with pytest.raises(MeasError):
         nodesets("Circuit: * filter\nno table here\n")
     with pytest.raises(MeasError):
-        main(["op_guess", str(tmp_path / "missing.log")])
+        main(["op_guess", str(tmp_path / "missing.log"), "abc1234"])
 
 
 def test_finite_float_reads_numbers_and_names_what_failed():
@@ -49,3 +49,11 @@ def test_finite_float_reads_numbers_and_names_what_failed():
         finite_float("nan", "net7")
     with pytest.raises(MeasError, match="non-finite"):
         finite_float("-inf", "net7")
+
+
+def test_main_names_the_commit_and_needs_it(tmp_path, capsys):
+    main(["op_guess", str(CASES / "op_solution.log"), "abc1234"])
+    out = capsys.readouterr().out
+    assert "on the circuits of abc1234" in out and out.count(".nodeset") >= 100
+    with pytest.raises(SystemExit):
+        main(["op_guess", str(CASES / "op_solution.log")])
