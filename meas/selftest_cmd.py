@@ -9,6 +9,7 @@ Ceq from the count with Ceq from the impedance fit at 10 Hz.
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -21,6 +22,7 @@ from meas.table import MeasError, finite_float, read_table, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "tidmul.toml"
+COSIM = "build/logic/selftest_cosim.vvp"
 LVLA_SOURCE_OHM = 500.0
 TRAN_END_S = 700e-6
 TM_RISE_S = 20e-6
@@ -35,6 +37,7 @@ LOG_FAILURES = {
     r"^\s*Error": "ngspice reported an error",
     r"Transient op started": "the operating point converged only by the transient fallback",
     r"XSPICE time is behind vtime": "the logic co-simulation lost step with the analog time",
+    r"Unable to open input file|mismatched XSPICE/co-simulator": "the logic co-simulation did not load its design",
 }
 
 
@@ -118,9 +121,25 @@ def deck(body_path, env, name, extra=(), control=None, tran_end_us=None):
     leaves = [f".include {path}" for path in missing_leaves(Path(env["SIGNOFF_NETLIST"]))]
     text = "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                       *leaves, f".param vdd={env['SIGNOFF_VDD']}", *extra, *rest]) + "\n"
-    path = Path(env["SIGNOFF_DIR"]) / f"{name}.sp"
+    folder = Path(env["SIGNOFF_DIR"])
+    if f"$ROOT/{COSIM}" in text:
+        text = text.replace(f"$ROOT/{COSIM}", local_cosim(folder))
+    path = folder / f"{name}.sp"
     path.write_text(text.replace("$ROOT", str(ROOT)))
     return path
+
+
+def local_cosim(folder):
+    """The logic's Icarus image, copied into the run folder, by the name a deck gives it.
+
+    ngspice lowercases the d_cosim model line, sim_args included, so an absolute path with a
+    capital letter in it (a temporary folder, say) names a file that isn't there.
+    """
+    source = ROOT / COSIM
+    if not source.is_file():
+        raise MeasError(f"{source}: no logic image, run make logic")
+    shutil.copyfile(source, Path(folder) / source.name)
+    return source.name
 
 
 def run(path, allow_fallback=False):

@@ -138,3 +138,43 @@ def test_run_names_ngspice_error(tmp_path, monkeypatch):
     path.write_text("* deck\n.end\n")
     with pytest.raises(MeasError, match="Transient op failed, timestep too small"):
         command.run(path)
+
+
+def test_deck_runs_the_logic_from_a_copy_in_the_run_folder(tmp_path, monkeypatch):
+    import meas.selftest_cmd as command
+
+    root = tmp_path / "Project"
+    (root / "benches").mkdir(parents=True)
+    (root / "build" / "logic").mkdir(parents=True)
+    (root / "build" / "logic" / "selftest_cosim.vvp").write_text("#! vvp image\n")
+    (root / "benches" / "b.sp").write_text(
+        '* b\n.model l d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim.vvp"]\n.end\n')
+    monkeypatch.setattr(command, "ROOT", root)
+    monkeypatch.setattr(command, "missing_leaves", lambda netlist: [])
+    run_folder = tmp_path / "Run"
+    run_folder.mkdir()
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(run_folder),
+           "SIGNOFF_VDD": "1.2"}
+    text = command.deck("benches/b.sp", env, "b").read_text()
+    assert 'sim_args=["selftest_cosim.vvp"]' in text and str(root) not in text
+    assert (run_folder / "selftest_cosim.vvp").read_text() == "#! vvp image\n"
+    (root / "build" / "logic" / "selftest_cosim.vvp").unlink()
+    with pytest.raises(MeasError, match="no logic image"):
+        command.deck("benches/b.sp", env, "b")
+
+
+def test_run_fails_when_the_logic_did_not_load(tmp_path, monkeypatch):
+    import subprocess
+
+    import meas.selftest_cmd as command
+
+    class Result:
+        returncode = 0
+        stdout = "Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n"
+        stderr = "/tmp/x/selftest_cosim.vvp: Unable to open input file.\n"
+
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: Result())
+    path = tmp_path / "deck.sp"
+    path.write_text("* deck\n.end\n")
+    with pytest.raises(MeasError, match="did not load its design"):
+        command.run(path)
