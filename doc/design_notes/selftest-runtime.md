@@ -14,6 +14,10 @@ The `selftest` command bench (meas/selftest_cmd.py) runs three ngspice decks at 
 
 The command prints what the transient cost besides its figures: accepted and rejected points, Newton iterations, points tried a clock, iterations a point, accepted points in each part of the clock cycle, its CPU time, and `cmp_wrong_decisions`, the clocks at which CMP, read 100 ns after the rising edge, disagrees with OUTP against the selected level by more than 1 mV.
 
+## Logic image path
+
+ngspice lowercases the d_cosim model line, the path in sim_args included. A CI run of 9b75dda in a clone under a temporary folder with capital letters (/tmp/ci.jOZ9) therefore loaded no logic: Icarus reported "Unable to open input file", ngspice only warned of mismatched co-simulator port counts, CMPEN and the injection stayed low for all 1350 clocks, and the command failed with "no SDO frame" at tt and ff_1v32_70c. The command now copies build/logic/selftest_cosim.vvp into the run folder and names it there, and it fails with its own message when the co-simulator does not load. The 60 µs cut at tt then ran in a clone under /tmp/UpperCase with the same 25096 Newton iterations as before.
+
 ## Budget
 
 The transient's cost is Newton iterations times the cost of one. `signoff sim signoff/tidmul.toml selftest --corner C --at cut_us=60` runs only the first 60 µs from TM rising (110 clocks, with the drain's LVLA crossing at clock 22), skips the ac fit, and compares the decisions with the corner's reference in benches/selftest_decisions, which the same cut made before the changes below (commit 608e865). At ss_1v08_0c both operating points fall back to the transient solver, so the logic stays in reset and OUTP sits within 1 mV of LVLA. The cut runs from there anyway, because it gives no figure of the row.
