@@ -31,9 +31,9 @@ cwoutn outn 0 30f
 xcn outp outn cap_cmim w=163u l=163u
 xcore vdd 0 outp outn xa xb caa cab vg1a vg1b daa dab sna snb sc soa sob vtr vcn vcp vbn cmult_core
 xfeed vdd 0 caa cab daa dab vg1a vg1b vbp vbn vfn cmult_feed
-xktune vdd 0 vk vpr vtr vcn vcp vbp vbn wake eni enb cmult_ktune
-xoutput vdd 0 outp outn gp gn soa sob vcn eni enb cmult_output
-xerramp vdd 0 sna snb soa sob erra errb vk vpr wake vbp enb cmult_erramp
+xktune vdd 0 vk vpr prb vtr vcn vcp vbp vbn wake eni enb cmult_ktune
+xoutput vdd 0 outp outn gp gn soa sob vcn wake eni enb cmult_output
+xerramp vdd 0 sna snb soa sob erra errb vk vpr prb wake vbp enb cmult_erramp
 xadapt vdd 0 vg1a vg1b sc caa cab vfn vtr vbp vbn eni enb cmult_adapt
 
 * differential Tian probes, one a side, injected in antiphase

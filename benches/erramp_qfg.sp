@@ -14,7 +14,7 @@ xmrefd refd refd vddref vddref sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u
 xmref ibias refd vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xbias vdd 0 ibias eni enb vbn vbp vcmref ready bias
-xktune vdd 0 vk vpr vtr vcn vcp vbp vbn wake eni enb cmult_ktune
+xktune vdd 0 vk vpr prb vtr vcn vcp vbp vbn wake eni enb cmult_ktune
 
 * samplers at their idle levels, through their own resistance
 vsn snsrc 0 75m
@@ -25,7 +25,7 @@ rsoa sosrc soa 140k
 rsob sosrc sob 140k
 
 * amplifier with the output devices' gates as its load
-xerramp vdd 0 sna snb soa sob erra errb vk vpr wake vbp enb cmult_erramp
+xerramp vdd 0 sna snb soa sob erra errb vk vpr prb wake vbp enb cmult_erramp
 cla erra 0 150f
 clb errb 0 150f
 

@@ -43,17 +43,17 @@ csdo sdo 0 10p
 * 1 fS, because 1 pS across the pseudo-resistor bias junctions would carry more than their pA
 .option gmin=1e-15
 
-* WAKE releases the presets about 390 us after EN at tt (wake bench), so the window from
-* 0.8 to 1.0 ms holds the active state. The step is held to 0.2 us: the kit's OSDI models have
+* WAKE releases the presets about 650 us after EN at tt (wake bench), so the window from
+* 1.2 to 1.4 ms holds the active state. The step is held to 0.2 us: the kit's OSDI models have
 * no voltage limiting, and with 0.5 us steps the power-up transients ran away to NaN
 * (doc/design_notes/wake-startup.md).
 
 .control
 save i(vdd) v(vdd) v(outp) v(outn) v(vddl) v(xdut.wake)
-tran 10u 1.0m 0 0.2u
-meas tran iavg avg i(vdd) from=0.8m to=1.0m
-meas tran vsup avg v(vdd) from=0.8m to=1.0m
-meas tran wake_min min v(xdut.wake) from=0.8m to=1.0m
+tran 10u 1.4m 0 0.2u
+meas tran iavg avg i(vdd) from=1.2m to=1.4m
+meas tran vsup avg v(vdd) from=1.2m to=1.4m
+meas tran wake_min min v(xdut.wake) from=1.2m to=1.4m
 let active_uw = -iavg*vsup*1e6
 * With WAKE high the presets are closed, so the window does not hold the active state and no
 * figure is printed.

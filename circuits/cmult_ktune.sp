@@ -1,6 +1,6 @@
 * Gate lines of the capacitance multiplier: VK, VPR, VTR and the cascode lines
 
-.subckt cmult_ktune VDD VSS VK VPR VTR VCN VCP VBP VBN WAKE ENI ENB
+.subckt cmult_ktune VDD VSS VK VPR PRB VTR VCN VCP VBP VBN WAKE ENI ENB
 
 * sampler gate line, three NMOS diodes
 * The samplers' gate leakage grows about tenfold from 0.6 V to VDD, so the line sits
@@ -59,17 +59,21 @@ xmcpd VCP VCP VDD VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd
 xmcpoff VCP ENI VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 * pseudo-resistor gate line
-* A bias of a few tens of pA through a replica of four pseudo-resistor units sets VPR, so
+* A bias of a few tens of pA through a replica of pseudo-resistor units sets VPR, so
 * the pseudo-resistors' conductance follows the bias current and not the corner.
 xmpb10 VDD VBP pb1_1 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ four in series, about 0.25 nA
 xmpb11 pb1_1 VBP pb1_2 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpb12 pb1_2 VBP pb1_3 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpb13 pb1_3 VBP pb1 VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpb2 pb1 pb1 VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high density diode
-xmpb30 VPR pb1 pb3_1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ four in series, a few pA
-xmpb31 pb3_1 pb1 pb3_2 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpb32 pb3_2 pb1 pb3_3 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpb33 pb3_3 pb1 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb13 pb1_3 VBP PRB VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb2 PRB PRB VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high density diode
+xmpb30 VPR PRB pb3_1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two chains of four in series, a few pA each
+xmpb31 pb3_1 PRB pb3_2 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb32 pb3_2 PRB pb3_3 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb33 pb3_3 PRB VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb40 VPR PRB pb4_1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb41 pb4_1 PRB pb4_2 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb42 pb4_2 PRB pb4_3 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpb43 pb4_3 PRB VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr0 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pseudo-resistor unit as a diode, 32 share the bias
 xmpr1 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr2 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -102,6 +106,6 @@ xmpr28 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0
 xmpr29 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr30 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr31 VPR VPR VK VK sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpboff pb1 ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
+xmpboff PRB ENB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ park
 
 .ends cmult_ktune

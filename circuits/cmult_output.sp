@@ -1,6 +1,6 @@
 * Class-AB output stage of the capacitance multiplier
 
-.subckt cmult_output VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN ENI ENB
+.subckt cmult_output VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN WAKE ENI ENB
 
 * side A: sink from OUTN, push into OUTP
 xm5a0 c5a ERRA SOA VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 8 units of the VK replica's unit, 40 nA idle
@@ -44,7 +44,9 @@ xm9b2 OUTN p8b VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xm9b3 OUTN p8b VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmparkb p8b ENI VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ parks the push mirror
 
-* short in power-down
-xmshort OUTP ENB OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ closes OUTP to OUTN
+* short while WAKE is high, in power-down too
+* The node must stand still when the presets open. Otherwise the Cb current of that moment
+* becomes the K path's zero, and the multiplier goes on driving K times it into the node.
+xmshort OUTP WAKE OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ closes OUTP to OUTN
 
 .ends cmult_output

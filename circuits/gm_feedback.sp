@@ -38,9 +38,11 @@ XTAILA6_5 SA VBP TA6_4 VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=
 XPAIRA1 FA OUTP SA SA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 30 nA a unit, same density in both transconductors, well at source
 
 * side A fold
+* The fold carries 45 nA, so the output keeps its range with an offset of the node on top of
+* full scale. With 20 nA the fold cut off near 150 mV and the filter snapped to 440 mV.
 * The fold node sits near 0.1 V at ff and 70 C, where the sinks are in weak
 * saturation, so a booster per side holds the cascode's input impedance low.
-XSINKA1_1 FA VBN KA1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for output resistance, tail plus 20 nA fold
+XSINKA1_1 FA VBN KA1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for output resistance, six stacks for the tail and a 45 nA fold
 XSINKA1_2 KA1 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKA2_1 FA VBN KA2 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKA2_2 KA2 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -48,13 +50,19 @@ XSINKA3_1 FA VBN KA3 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 XSINKA3_2 KA3 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKA4_1 FA VBN KA4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKA4_2 KA4 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKA5_1 FA VBN KA5 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKA5_2 KA5 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKA6_1 FA VBN KA6 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKA6_2 KA6 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASNA1 DA GA FA VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit
 XBOOSTA1 GA FA HA VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series set the fold node
 XBOOSTA2 HA FA VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBLOADA1 BA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for 12.5 nA
 XBLOADA2 GA VBP BA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADA1 LA VCMC LMA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for half the CMFB diode current
+XLOADA1 LA VCMC LMA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, two stacks of 2 in series carry the fold
 XLOADA2 LMA VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADA3 LA VCMC LNA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADA4 LNA VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPA1 DA VPC LA LA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 
 * side B tail
@@ -93,7 +101,7 @@ XTAILB6_5 SB VBP TB6_4 VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=
 XPAIRB1 FB OUTN SB SB sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 30 nA a unit, same density in both transconductors, well at source
 
 * side B fold
-XSINKB1_1 FB VBN KB1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for output resistance, tail plus 20 nA fold
+XSINKB1_1 FB VBN KB1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for output resistance, six stacks for the tail and a 45 nA fold
 XSINKB1_2 KB1 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKB2_1 FB VBN KB2 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKB2_2 KB2 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -101,13 +109,19 @@ XSINKB3_1 FB VBN KB3 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 XSINKB3_2 KB3 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKB4_1 FB VBN KB4 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSINKB4_2 KB4 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKB5_1 FB VBN KB5 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKB5_2 KB5 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKB6_1 FB VBN KB6 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSINKB6_2 KB6 VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASNB1 DB GB FB VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit
 XBOOSTB1 GB FB HB VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series set the fold node
 XBOOSTB2 HB FB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBLOADB1 BB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for 12.5 nA
 XBLOADB2 GB VBP BB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADB1 LB VCMC LMB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for half the CMFB diode current
+XLOADB1 LB VCMC LMB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, two stacks of 2 in series carry the fold
 XLOADB2 LMB VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADB3 LB VCMC LNB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADB4 LNB VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPB1 DB VPC LB LB sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 
 * degeneration, matched segments
