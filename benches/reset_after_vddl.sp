@@ -7,7 +7,7 @@
 * The supply comes up with EN low, EN rises at 100 us, TM only once the wake-up hold is long over.
 vdd vdd 0 dc {vdd} pwl(0 0 50u {vdd})
 ven en 0 dc 0 pwl(0 0 100u 0 100.1u {vdd})
-vtm tm_src 0 dc 0 pwl(0 0 650u 0 650.1u {vdd})
+vtm tm_src 0 dc 0 pwl(0 0 950u 0 950.1u {vdd})
 rtm tm_src tm 500
 vclk clk 0 0
 * the tester's levels come up with the supply
@@ -44,11 +44,12 @@ csdo sdo 0 10p
 
 .control
 save v(tm) v(vddl) v(rstn) v(xdut.wake)
-tran 0.2u 670u 0 0.2u
+tran 0.2u 970u 0 0.2u
 let vs = @vdd[dc]
 let half = vs/2
 
-* every measure starts from an impossible value, because a failed one keeps it
+* every measure starts from an impossible value, because a failed one keeps it; a level at
+* ground can read a few microvolts below zero, so the test for -1 is against -0.5
 let t_tm = -1
 let t_rstn = -1
 let t_vddl = -1
@@ -63,13 +64,13 @@ if t_tm < 0 or t_rstn < 0 or t_vddl < 0 or vddl_at_rstn < 0
 end
 let wake_at_tm = -1
 meas tran wake_at_tm find v(xdut.wake) at=$&t_tm
-if wake_at_tm < 0 or wake_at_tm > half
+if wake_at_tm < -0.5 or wake_at_tm > half
   echo "reset_after_vddl: WAKE still high when TM rose, the bench would not test VDDL"
   quit 1
 end
 let rstn_before = -1
 meas tran rstn_before max v(rstn) from=0 to=$&t_vddl
-if rstn_before < 0
+if rstn_before < -0.5
   echo "reset_after_vddl: no RSTN level before VDDL was up"
   quit 1
 end
