@@ -88,7 +88,7 @@ model: corner-ok venv $(MODELS) $(CORE_GDS)
 	@grep -E '^[a-z_0-9]+ = ' build/models/model_filter.log
 
 # datasheet from a finished sign-off folder; LABEL names its run (for example "CI run of 1af27e4")
-# and EXTRA lists signoff sim folders that hold the offset and cmult_area runs
+# and EXTRA lists signoff sim folders that hold the cmult_area run
 SIGNOFF_DIR ?= build/signoff/tidmul
 LABEL ?=
 EXTRA ?=

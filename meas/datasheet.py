@@ -30,10 +30,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 
-# an offset run whose output common mode is further from 0.45 V than this sits in a dead state
-VCM_WORKING = 0.45
-VCM_WORKING_BAND = 0.05
-
 # plots: 600 x 400 px
 FIGURE_SIZE = (6.0, 4.0)
 DPI = 100
@@ -80,23 +76,36 @@ reference at IBIAS.
 MODES = [
     ("Normal", "high", "low", "the filter runs with its output common mode at 0.45 V, and the test logic is unpowered"),
     ("Power-down", "low", "any", "IBIAS is opened, every bias gate is parked at its rail, OUTP and OUTN are shorted together and the test logic is unpowered"),
-    ("Wake-up", "rising", "low", "WAKE presets the multiplier's quasi-floating gates until the bias is ready and for a fixed hold after"),
+    ("Wake-up", "rising", "low", "WAKE presets the multiplier's quasi-floating gates and shorts OUTP to OUTN until the bias is ready and for a fixed hold after"),
     ("Test mode", "high", "high", "the transconductors leave the node, OUTN is held at LVLA and the multiplier is timed by a 200 nA test current, and the count leaves on SDO"),
 ]
 
 MODES_TEXT = """\
-In normal operation EN is high and TM low. Pulling EN low powers the IP down, with OUTP and OUTN
-shorted so that the filter wakes with no differential charge on its output.
+In normal operation EN is high and TM low. Pulling EN low powers the IP down.
 On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every
-pseudo-resistor of the multiplier's error amplifier. It is released once READY shows every bias
-mirror near its final current, after a fixed hold that lets the shunt devices settle, so the
-AC-coupled K path sees no step.
+pseudo-resistor of the multiplier's error amplifier and shorts OUTP to OUTN, so the node stands
+still when the presets open. WAKE falls once READY shows every bias mirror near its final
+current and a fixed hold of about 620 µs has let the shunt devices settle, about 650 µs after EN
+at tt. The output then settles from zero on the filter's own time constant. The wake-up row
+covers EN raised with the supply up. After power-on with EN high the output is not settled
+within the start-up row's millisecond (see Open rows).
 
 In test mode (TM high, CLK running) the multiplier is measured on the chip. OUTN is clamped to
 LVLA, and the logic sinks and sources 200 nA at OUTP and counts the clocks OUTP takes between LVLA
 and LVLB on both ramps. Ceq = Itest·(Nup + Ndown)/(2·fclk·ΔV), so a count of about 400 is
 200 pF at 2 MHz and 100 mV. The sum is shifted out on SDO, MSB first. A sum that reaches 1023, or
 a crossing that never comes or was already passed when the logic armed, is a fault code.
+"""
+
+
+RESULT_NOTES = """\
+The CMFB phase margins (`cmfb_pm`) come from the cmfb_loop bench, which loads OUTP and OUTN with
+a 200 pF capacitor and 1.5 pF to ground on each side in place of the multiplier. With the
+multiplier in place the ss_1v08_0c margin is not measured, because the whole circuit has no
+operating point at that corner. The DC gain at ss_1v08_0c fails. The filter bench gives no
+figure there, but the wake_offset bench, which wakes the whole filter and steps it by ±20 mV,
+runs through and reads a full-scale step gain of 3.678 against the 4.5 limit (`signoff sim
+signoff/tidmul.toml wake_offset --corner ss_1v08_0c` at b2f9a65, without mismatch).
 """
 
 
@@ -534,54 +543,35 @@ def fell_back(folder):
     return any(FALLBACK in log.read_text(errors="replace") for log in Path(folder).glob("*.log"))
 
 
-def working(figures, folder):
-    """The offset run sat at the working point: output common mode near 0.45 V, reached without the fallback."""
-    return ("vcm_out_v" in figures and abs(figures["vcm_out_v"] - VCM_WORKING) <= VCM_WORKING_BAND
-            and not fell_back(folder))
+FULL_SCALE_MV = 100.0
 
 
-def offset_section(folders, corners):
-    found = collect(folders, "offset", ["offset_uv", "gain_dc", "vcm_out_v"], corners)
+def wake_offset_section(folders, corners):
+    """Output at zero input and step gain of every wake_offset run, with the largest output."""
+    found = collect(folders, "wake_offset", ["out_zero_mv", "step_gain"], corners)
     if not found:
-        return f"Input-referred offset: {NOT_RUN}."
+        return f"Offset after wake-up: {NOT_RUN}."
     lines = []
-    for corner in corners:
-        nominal = next(((figures, path) for where, sample, figures, path in found if where == corner and sample is None), None)
-        runs = [(figures, path) for where, sample, figures, path in found if where == corner and sample is not None]
-        if nominal is None and not runs:
-            continue
+    for corner, sample, figures, path in found:
+        where = corner if sample is None else f"{corner} sample {sample}"
+        cells = [number(figures[name]) if name in figures else f"{NO_FIGURE} (the run stopped)"
+                 for name in ("out_zero_mv", "step_gain")]
+        lines.append([where, *cells])
+    text = table(["Run", "Output at zero input, 10 ms after EN (mV)", "Full-scale step gain"], lines)
 
-        if not nominal or "offset_uv" not in nominal[0]:
-            text = NO_FIGURE
-        elif working(*nominal):
-            text = number(nominal[0]["offset_uv"])
-        else:
-            text = f"{number(nominal[0]['offset_uv'])}, {dead_text(*nominal)}"
-
-        samples = [figures["offset_uv"] for figures, path in runs if "offset_uv" in figures and working(figures, path)]
-        left = len(runs) - len(samples)
-        if len(samples) >= 2:
-            spread = (f"{number(statistics.fmean(samples))} mean, {number(statistics.stdev(samples))} σ, "
-                      f"{number(max(samples, key=abs))} largest ({len(samples)} samples)")
-        elif samples:
-            spread = f"{number(samples[0])} (1 sample)"
-        else:
-            spread = NOT_RUN if not runs else NO_FIGURE
-        if left:
-            spread += f", {left} of {len(runs)} samples left out (no figure, off the working point or through the fallback)"
-        lines.append([corner, text, spread])
-    return table(["Corner", "Offset without mismatch (µV)", "Mismatch samples (µV)"], lines)
-
-
-def dead_text(figures, folder):
-    parts = ["operating point only through the transient fallback" if fell_back(folder) else ""]
-    if "vcm_out_v" not in figures:
-        parts.append("no output common mode")
-    elif abs(figures["vcm_out_v"] - VCM_WORKING) > VCM_WORKING_BAND:
-        parts.append(f"output common mode {number(figures['vcm_out_v'])} V, off the working point")
-    if "gain_dc" in figures:
-        parts.append(f"gain {number(figures['gain_dc'])}")
-    return f"not valid ({', '.join(part for part in parts if part)})"
+    samples = [(figures["out_zero_mv"], corner, sample) for corner, sample, figures, _ in found
+               if sample is not None and "out_zero_mv" in figures]
+    if not samples:
+        return text
+    worst = max(samples, key=lambda entry: abs(entry[0]))
+    outside = sum(abs(value) > FULL_SCALE_MV for value, _, _ in samples)
+    summary = (f"The largest output at zero input is {number(worst[0])} mV ({worst[1]} sample {worst[2]}). ")
+    if outside:
+        summary += (f"On {outside} of {len(samples)} samples the output at zero input leaves the ±100 mV full "
+                    "scale after a wake-up, which fails the row.")
+    else:
+        summary += f"All {len(samples)} samples stay inside the ±100 mV full scale."
+    return text + "\n\n" + summary
 
 
 def area_section(folders, corners):
@@ -680,12 +670,13 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     runs = [["R1", label, verdict_text(report)],
             ["R2", f"{shown(deck)} run by `make datasheet` on {today}", "no verdict, the model deck has no limits"]]
     if extras:
-        runs.append(["R3", "`signoff sim signoff/tidmul.toml` of the offset and area benches at the commit of R1",
-                     "no verdict, these runs are not a sign-off"])
+        runs.append(["R3", "`signoff sim signoff/tidmul.toml cmult_area` at the commit of R1",
+                     "no verdict, this run is not a sign-off"])
     page += [table(["Run", "What", "Verdict"], runs), ""]
     page += ["Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest "
              "value over the mismatch samples, and \"missed\" marks a value outside the limit.", ""]
     page += [results_section(rows, corners, values, pending), ""]
+    page += [RESULT_NOTES.replace("\n", " ").strip(), ""]
 
     page += ["### Filter model", ""]
     page += [f"The Verilog-A model of the whole filter (Gm1 = 630 nS, Gm2 = 126 nS) with the multiplier fitted at tt ({deck_parameters(deck)}). Source: model, run R2.", ""]
@@ -694,10 +685,15 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     page += [table(["Figure", "Value", "Unit"], [[text, number(model[key]) if key in model else NO_FIGURE, unit]
                                                 for key, text, unit in names]), ""]
 
-    page += ["### Offset and capacitor area", ""]
-    page += ["Offset is input-referred with the inputs shorted at 40 mV common mode (bench `offset`, schematic). "
-             f"Area is the cap_cmim area in the multiplier's netlist (bench `cmult_area`). Both are from run R3{'' if extras else ', which was not given'}.", ""]
-    page += [offset_section(extras, corners), "", area_section(extras, corners), ""]
+    page += ["### Offset after wake-up", ""]
+    page += ["The filter is woken from power-down on the kit's mismatch samples at tt, with its inputs at zero until "
+             "10 ms after EN and then at +20 and −20 mV (bench `wake_offset`, rows `wake_zero` and `wake_gain`, run R1). "
+             "This is the offset a user sees. The `offset` bench's DC operating points start Newton at the nominal "
+             "working point, which is not where a mismatch sample goes from power-down, so they are not given here.", ""]
+    page += [wake_offset_section([folder], corners), ""]
+    page += ["### Capacitor area", ""]
+    page += [f"The cap_cmim area in the multiplier's netlist (bench `cmult_area`), from run R3{'' if extras else ', which was not given'}.", ""]
+    page += [area_section(extras, corners), ""]
 
     page += ["## Open rows", ""]
     page += ["These rows of the specification are not met yet, as the sign-off's pending list states them.", ""]
@@ -734,7 +730,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Build doc/datasheet/datasheet.md and its plots.")
     parser.add_argument("folder", nargs="?", default="build/signoff/tidmul", help="finished sign-off folder")
     parser.add_argument("--extra", action="append", default=[], metavar="DIR",
-                        help="signoff sim folder with the offset and cmult_area runs (repeatable)")
+                        help="signoff sim folder with the cmult_area run (repeatable)")
     parser.add_argument("--label", help='name of the sign-off run, such as "CI run of <commit>"')
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet"), help="output folder")
     parser.add_argument("--osdi", default=str(MODEL_OSDI), help="compiled filter model")

@@ -87,35 +87,34 @@ def test_run_figures(tmp_path):
     assert datasheet.run_figures(tmp_path) == {"outp_end": [0.4069404], "offset_uv": [-312.5], "gain": [5.047]}
 
 
-def offset_run(folder, name, offset, vcm=0.457):
-    path = folder / "spec" / "offset" / name
+def wake_run(folder, name, zero=None, gain=None):
+    path = folder / "spec" / "wake_offset" / name
     path.mkdir(parents=True)
-    (path / "run.log").write_text(f"gain_dc = 5.0\noffset_uv = {offset}\nvcm_out_v = {vcm}\n")
+    lines = [f"out_zero_mv = {zero}" if zero is not None else "", f"step_gain = {gain}" if gain is not None else ""]
+    (path / "run.log").write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
-def test_offset_largest_in_both_orders(tmp_path, order):
-    offsets = {1: 100.0, 2: -900.0, 3: 400.0}
-    offset_run(tmp_path, "tt", 12.5)
+def test_wake_offset_largest_in_both_orders(tmp_path, order):
+    zeros = {1: 40.0, 2: -148.0, 3: 102.0}
     for sample in order:
-        offset_run(tmp_path, f"tt_sample_{sample}", offsets[sample])
-    text = datasheet.offset_section([tmp_path], CORNERS)
-    assert "| tt | 12.5 | -133.3 mean, 680.7 σ, -900 largest (3 samples) |" in text
+        wake_run(tmp_path, f"tt_sample_{sample}", zeros[sample], 5.1)
+    text = datasheet.wake_offset_section([tmp_path], CORNERS)
+    assert "| tt sample 2 | -148 | 5.1 |" in text
+    assert text.endswith("The largest output at zero input is -148 mV (tt sample 2). On 2 of 3 samples the output "
+                         "at zero input leaves the ±100 mV full scale after a wake-up, which fails the row.")
 
 
-def test_offset_off_the_working_point(tmp_path):
-    offset_run(tmp_path, "tt", 18528.6, vcm=0.0566)
-    offset_run(tmp_path, "tt_sample_1", 300.0)
-    offset_run(tmp_path, "tt_sample_2", 5000.0, vcm=1.1)
-    offset_run(tmp_path, "tt_sample_3", 200.0)
-    (tmp_path / "spec" / "offset" / "tt_sample_3" / "run.log").open("a").write("Note: Transient op started\n")
-    row = datasheet.offset_section([tmp_path], CORNERS).splitlines()[-1]
-    assert row == ("| tt | 18529, not valid (output common mode 0.0566 V, off the working point, gain 5) "
-                   "| 300 (1 sample), 2 of 3 samples left out (no figure, off the working point or through the fallback) |")
+def test_wake_offset_inside_and_stopped(tmp_path):
+    wake_run(tmp_path, "tt_sample_1", -99.5, 4.98)
+    wake_run(tmp_path, "tt_sample_2")
+    text = datasheet.wake_offset_section([tmp_path], CORNERS)
+    assert "| tt sample 2 | no figure (the run stopped) | no figure (the run stopped) |" in text
+    assert text.endswith("All 1 samples stay inside the ±100 mV full scale.")
 
 
 def test_offset_and_area_not_run(tmp_path):
-    assert datasheet.offset_section([tmp_path], CORNERS).endswith(f"{datasheet.NOT_RUN}.")
+    assert datasheet.wake_offset_section([tmp_path], CORNERS).endswith(f"{datasheet.NOT_RUN}.")
     assert datasheet.area_section([], CORNERS).endswith(f"{datasheet.NOT_RUN}.")
     path = tmp_path / "spec" / "cmult_area" / "tt"
     path.mkdir(parents=True)
@@ -205,7 +204,7 @@ def test_build(tmp_path, osdi):
     page = datasheet.build(tmp_path / "run", out, label="test run", osdi=osdi, work=tmp_path / "work").read_text()
     assert "| R1 | test run |" in page
     assert "| 160 to 240 | pF | 196.3 to 218.8 (2 samples) | no figure | 33.5 to 36.6 (2 samples), missed | schematic | R1 |" in page
-    assert "Input-referred offset: not run." in page
+    assert "Offset after wake-up: not run." in page
     assert "| DC gain | 4.987 |  |" in page
     for name in ("step", "bode", "zin", "wake", "thd"):
         size = (out / f"{name}.png").stat().st_size

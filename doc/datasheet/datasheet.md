@@ -34,10 +34,10 @@ The test logic sits inside the IP. Its interface to the analog part comes out of
 |---|---|---|---|
 | Normal | high | low | the filter runs with its output common mode at 0.45 V, and the test logic is unpowered |
 | Power-down | low | any | IBIAS is opened, every bias gate is parked at its rail, OUTP and OUTN are shorted together and the test logic is unpowered |
-| Wake-up | rising | low | WAKE presets the multiplier's quasi-floating gates until the bias is ready and for a fixed hold after |
+| Wake-up | rising | low | WAKE presets the multiplier's quasi-floating gates and shorts OUTP to OUTN until the bias is ready and for a fixed hold after |
 | Test mode | high | high | the transconductors leave the node, OUTN is held at LVLA and the multiplier is timed by a 200 nA test current, and the count leaves on SDO |
 
-In normal operation EN is high and TM low. Pulling EN low powers the IP down, with OUTP and OUTN shorted so that the filter wakes with no differential charge on its output. On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every pseudo-resistor of the multiplier's error amplifier. It is released once READY shows every bias mirror near its final current, after a fixed hold that lets the shunt devices settle, so the AC-coupled K path sees no step.
+In normal operation EN is high and TM low. Pulling EN low powers the IP down. On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every pseudo-resistor of the multiplier's error amplifier and shorts OUTP to OUTN, so the node stands still when the presets open. WAKE falls once READY shows every bias mirror near its final current and a fixed hold of about 620 µs has let the shunt devices settle, about 650 µs after EN at tt. The output then settles from zero on the filter's own time constant. The wake-up row covers EN raised with the supply up. After power-on with EN high the output is not settled within the start-up row's millisecond (see Open rows).
 
 In test mode (TM high, CLK running) the multiplier is measured on the chip. OUTN is clamped to LVLA, and the logic sinks and sources 200 nA at OUTP and counts the clocks OUTP takes between LVLA and LVLB on both ramps. Ceq = Itest·(Nup + Ndown)/(2·fclk·ΔV), so a count of about 400 is 200 pF at 2 MHz and 100 mV. The sum is shifted out on SDO, MSB first. A sum that reaches 1023, or a crossing that never comes or was already passed when the logic armed, is a fault code.
 
@@ -47,37 +47,39 @@ The Source column says whether a figure was simulated on the schematic, on the e
 
 | Run | What | Verdict |
 |---|---|---|
-| R1 | CI run of e984a57 | SIGNOFF OPEN, spec check open |
+| R1 | make check on b2f9a65, 2026-12-25 | SIGNOFF FAIL, spec check fail |
 | R2 | benches/model_filter.sp run by `make datasheet` on 2026-12-25 | no verdict, the model deck has no limits |
-| R3 | `signoff sim signoff/tidmul.toml` of the offset and area benches at the commit of R1 | no verdict, these runs are not a sign-off |
+| R3 | `signoff sim signoff/tidmul.toml cmult_area` at the commit of R1 | no verdict, this run is not a sign-off |
 
 Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest value over the mismatch samples, and "missed" marks a value outside the limit.
 
 | Row | Limit | Unit | tt | ss_1v08_0c | ff_1v32_70c | Source | Run |
 |---|---|---|---|---|---|---|---|
-| multiplied capacitance at 10 Hz, untrimmed, with fixed-seed mismatch (`ceq_10hz`) * | 160 to 240 | pF | 199.2 to 226.1 (10 samples) | no figure | 32.58 to 36.67 (7 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
-| smallest phase lag of the multiplier's input impedance from 10 Hz to 1 kHz (phase at or below -80 degrees) (`phase_lag`) * | at least 80 | deg | 82.94 | 90.02 | 74.67, missed | schematic | R1 |
+| multiplied capacitance at 10 Hz, untrimmed, with fixed-seed mismatch (`ceq_10hz`) * | 160 to 240 | pF | 174.6 to 219.1 (10 samples) | no figure | 28.6 to 36.36 (6 samples), missed | schematic, from the run logs of a row that is not complete | R1 |
+| smallest phase lag of the multiplier's input impedance from 10 Hz to 1 kHz (phase at or below -80 degrees) (`phase_lag`) * | at least 80 | deg | 83.09 | 90.02 | 74.23, missed | schematic | R1 |
 | THD of the multiplied node at 100 mV peak differential and 100 Hz (`thd`) * | at most 5 | % | no figure | no figure | no figure | no figure |  |
 | stretch goal for the same THD (`thd_stretch`, stretch) | at most 3 | % | no figure | no figure | no figure | no figure |  |
-| EN rising until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`wake`) * | at most 1000 | us | no figure | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
-| stretch goal for the same wake-up (`wake_stretch`, stretch) | at most 300 | us | no figure | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
-| Ceq from the test-mode count against the ac-fit Ceq at 10 Hz, whole circuit on transistors (`selftest`) * | at most 3 | % | 0.638 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
-| active power with test mode off (`active_power`) | at most 4 | uW | 2.142 | not specified | not specified | schematic | R1 |
-| supply current in power-down (`pd_current`) | at most 100 | nA | not specified | not specified | 91.35 | schematic | R1 |
-| DC gain of the whole filter, differential output over differential input (`gain_tt`) | 4.75 to 5.25 |  | 5.05 | not specified | not specified | schematic | R1 |
-| corner frequency of the whole filter (`fc_tt`) | 90 to 110 | Hz | 101.5 | not specified | not specified | schematic | R1 |
-| DC gain of the whole filter at every corner (`gain`) * | 4.5 to 5.5 |  | 5.05 | no figure | 5.13 | schematic, from the run logs of a row that is not complete | R1 |
-| corner frequency of the whole filter at every corner, with the untrimmed Ceq and rhigh spread (`fc`) * | 60 to 160 | Hz | 101.5 | no figure | 673.3, missed | schematic, from the run logs of a row that is not complete | R1 |
-| phase margin of the output common-mode loop (`cmfb_pm`) | at least 45 | deg | 58.66 | 62.85 | 53.21 | schematic | R1 |
-| phase margin of the multiplied-node loop (node, follower, Cb, shunt device, output stage) with the node's real loads (`cmult_pm`) * | at least 45 | deg | 69.3 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
-| phase margin of the multiplier's error-amplifier loop (`erramp_pm`) * | at least 45 | deg | no figure | no figure | 89.95 | schematic, from the run logs of a row that is not complete | R1 |
-| supply ramp with EN high until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`startup`) * | at most 1000 | us | no figure | no figure | 1559, missed | schematic, from the run logs of a row that is not complete | R1 |
-| model Ceq at 10 Hz from block runs at the same corner, against the transistors (`model`) * | at most 5 | % | 0.0133 | no figure | 0.0254 | model against schematic, from the run logs of a row that is not complete | R1 |
+| EN rising until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`wake`) * | at most 1000 | us | 1500, missed | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
+| stretch goal for the same wake-up (`wake_stretch`, stretch) | at most 300 | us | 1500, missed | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
+| Ceq from the test-mode count against the ac-fit Ceq at 10 Hz, whole circuit on transistors (`selftest`) * | at most 3 | % | 1.44 to 8.91 (2 samples), missed | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
+| active power with test mode off (`active_power`) | at most 4 | uW | 2.202 | not specified | not specified | schematic | R1 |
+| supply current in power-down (`pd_current`) | at most 100 | nA | not specified | not specified | 92.16 | schematic | R1 |
+| DC gain of the whole filter, differential output over differential input (`gain_tt`) | 4.75 to 5.25 |  | 5.06 | not specified | not specified | schematic | R1 |
+| corner frequency of the whole filter (`fc_tt`) | 90 to 110 | Hz | 101.2 | not specified | not specified | schematic | R1 |
+| DC gain of the whole filter at every corner (`gain`) * | 4.5 to 5.5 |  | 5.06 | no figure | 5.117 | schematic, from the run logs of a row that is not complete | R1 |
+| corner frequency of the whole filter at every corner, with the untrimmed Ceq and rhigh spread (`fc`) * | 60 to 160 | Hz | 101.2 | no figure | 678, missed | schematic, from the run logs of a row that is not complete | R1 |
+| phase margin of the output common-mode loop (`cmfb_pm`) | at least 45 | deg | 53.53 | 57.64 | 47.06 | schematic | R1 |
+| phase margin of the multiplied-node loop (node, follower, Cb, shunt device, output stage) with the node's real loads (`cmult_pm`) * | at least 45 | deg | 67.85 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
+| phase margin of the multiplier's error-amplifier loop (`erramp_pm`) * | at least 45 | deg | 52.08 | no figure | 89.53 | schematic, from the run logs of a row that is not complete | R1 |
+| supply ramp with EN high until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`startup`) * | at most 1000 | us | 1600, missed | no figure | 1600, missed | schematic, from the run logs of a row that is not complete | R1 |
+| model Ceq at 10 Hz from block runs at the same corner, against the transistors (`model`) * | at most 5 | % | 0.0121 | no figure | 0.0748 | model against schematic, from the run logs of a row that is not complete | R1 |
 | self-checking bench of the test logic around its model (`logic_bench`) | at most 0 |  | 0 | not specified | not specified | RTL simulation | R1 |
 | outputs still unknown after reset in Icarus (`logic_reset`) | at most 0 |  | 0 | not specified | not specified | RTL simulation | R1 |
 | violations after routing the test logic with the kit's stock OpenROAD flow (`flow_routing`) | at most 0 |  | 0 | not specified | not specified | test logic layout (stock flow) | R1 |
 | worst setup slack at the slow and fast corners with a 5% derate (`flow_setup`) | at least 0 | ns | 149.4 | not specified | not specified | test logic layout (stock flow) | R1 |
 | worst hold slack at the slow and fast corners with a 5% derate (`flow_hold`) | at least 0 | ns | 0.1176 | not specified | not specified | test logic layout (stock flow) | R1 |
+
+The CMFB phase margins (`cmfb_pm`) come from the cmfb_loop bench, which loads OUTP and OUTN with a 200 pF capacitor and 1.5 pF to ground on each side in place of the multiplier. With the multiplier in place the ss_1v08_0c margin is not measured, because the whole circuit has no operating point at that corner. The DC gain at ss_1v08_0c fails. The filter bench gives no figure there, but the wake_offset bench, which wakes the whole filter and steps it by ±20 mV, runs through and reads a full-scale step gain of 3.678 against the 4.5 limit (`signoff sim signoff/tidmul.toml wake_offset --corner ss_1v08_0c` at b2f9a65, without mismatch).
 
 ### Filter model
 
@@ -92,17 +94,28 @@ The Verilog-A model of the whole filter (Gm1 = 630 nS, Gm2 = 126 nS) with the mu
 | 10 to 90 % rise | 3.494 | ms |
 | Time constant | 1.59 | ms |
 
-### Offset and capacitor area
+### Offset after wake-up
 
-Offset is input-referred with the inputs shorted at 40 mV common mode (bench `offset`, schematic). Area is the cap_cmim area in the multiplier's netlist (bench `cmult_area`). Both are from run R3.
+The filter is woken from power-down on the kit's mismatch samples at tt, with its inputs at zero until 10 ms after EN and then at +20 and −20 mV (bench `wake_offset`, rows `wake_zero` and `wake_gain`, run R1). This is the offset a user sees. The `offset` bench's DC operating points start Newton at the nominal working point, which is not where a mismatch sample goes from power-down, so they are not given here.
 
-| Corner | Offset without mismatch (µV) | Mismatch samples (µV) |
+| Run | Output at zero input, 10 ms after EN (mV) | Full-scale step gain |
 |---|---|---|
-| tt | -3.168 | 4257 mean, 12069 σ, 17649 largest (8 samples), 2 of 10 samples left out (no figure, off the working point or through the fallback) |
+| tt sample 1 | 148 | 5.259 |
+| tt sample 2 | -56.12 | 5.134 |
+| tt sample 3 | 16.41 | 4.985 |
+| tt sample 4 | 71.41 | 5.199 |
+| tt sample 5 | 102.1 | 5.431 |
+| tt sample 6 | 68 | 5.182 |
+
+The largest output at zero input is 148 mV (tt sample 1). On 2 of 6 samples the output at zero input leaves the ±100 mV full scale after a wake-up, which fails the row.
+
+### Capacitor area
+
+The cap_cmim area in the multiplier's netlist (bench `cmult_area`), from run R3.
 
 | cap_cmim area of the multiplier (µm²) | One plain 200 pF cap_cmim (µm²) | Ratio (%) |
 |---|---|---|
-| 43462 | 133333 | 32.6 |
+| 56780 | 133333 | 42.58 |
 
 ## Open rows
 
@@ -110,26 +123,27 @@ These rows of the specification are not met yet, as the sign-off's pending list 
 
 | Row | State | Where it stands |
 |---|---|---|
-| `ceq_10hz` | unmet | 197.7 pF at tt, 176.1 to 217.3 pF over its 10 samples (met there); at ss_1v08_0c every run's operating point needs the transient fallback (nine samples then read 44.8 pF, which is not a defined figure) and sample 3 gives none; at ff_1v32_70c seven samples read 28.9 to 36.8 pF (K 20.6) and three give no value; seven recorded attempts at the corners in doc/design_notes/cmult-qfg.md, best ff figure 129.4 pF with the typical operating point lost, so it waits until the whole specification is built |
-| `phase_lag` | unmet | 83.17 deg at tt (80.09 in the worst sample); no operating point at ss_1v08_0c; 74.5 deg at ff_1v32_70c; same attempts as ceq_10hz |
-| `thd` | unmet | 0.2491 % at tt with 104.1 mV peak; the power-up transients at ss_1v08_0c and ff_1v32_70c stop with timestep too small (a Newton runaway to NaN in the kit's OSDI models, which have no voltage limiting); the thd deck lists the leaves, so it now simulates the extracted core, and at tt its transient stops with timestep too small at 129.6 us (signoff sim at 8a9685d); in the CI run of e984a57 the transient stops with timestep too small at 129.6 us at tt, 115.7 us at ss_1v08_0c and 1682 us at ff_1v32_70c |
-| `gain` | unmet | 5.05 at tt on the extracted core (signoff sim at 9af150d); 5.13 at ff_1v32_70c on the schematic core; the ss_1v08_0c transient stops with timestep too small at 23.6 us; CI run of e984a57: 5.05 at tt and 5.13 at ff_1v32_70c on the extracted core, the ss_1v08_0c operating point falls back and its transient stops at 23.6 us |
-| `fc` | unmet | 101.5 Hz at tt on the extracted core (signoff sim at 9af150d); 674 Hz at ff_1v32_70c on the schematic core, where the multiplier gives about 36 pF; no figure at ss_1v08_0c; CI run of e984a57: 101.5 Hz at tt and 673.3 Hz at ff_1v32_70c on the extracted core, no figure at ss_1v08_0c |
-| `cmult_pm` | unmet | 77.55 deg at tt; no operating point at ss_1v08_0c and no crossover at ff_1v32_70c, where the multiplier does not multiply |
-| `erramp_pm` | unmet | 60.91 deg at tt and 89.98 deg at ff_1v32_70c; no operating point at ss_1v08_0c; on the extracted core the bench read 51.56 deg at tt in the CI run of 2e60c0c, but its operating point there converged only by the transient fallback, so that figure is not defined (69.30 deg for cmult_loop converged) |
-| `wake` | unmet | with the step held to 0.2 us the wake transient at tt runs to its end, and with no load wake_us reads 1500 (not settled): the start-up follower holds VTR 2.6 mV high until the release, and the output gates settle 3.1 mV off their operating point (signoff sim, 2026-12-24); a thick-oxide stop on the follower gave 396.7 us at tt but cost the operating points of cmult_ac and thd, so it was not kept (doc/design_notes/wake-startup.md); at ss_1v08_0c the settled point falls back; at ff_1v32_70c it ends on a dead state; in the CI run of e984a57 the operating point at tt and ss_1v08_0c falls back to the transient solver (this bench takes no starting guess, so that it shows the circuit finding its working point from power-down), so no figure, and ff_1v32_70c reads 1500 (not settled) |
-| `startup` | unmet | with the step held to 0.2 us the startup transient at tt runs to its end, settle_us 1600 (not settled, ERRA 5.2 mV off at the end, the node still slewing from its asymmetric power-up when WAKE releases; signoff sim, 2026-12-24); at ss_1v08_0c the settled point falls back; 1552 us at ff_1v32_70c on a dead state; in the CI run of e984a57 the operating point at tt and ss_1v08_0c falls back, so no figure, and ff_1v32_70c reads 1559 us |
-| `selftest` | unmet | 0.638 % at tt (count 401, 200.5 pF against 199.2 pF from the ac fit; signoff sim at 5d06095, transient 1354 s of CPU time), met there, since 2 fF wire loads on every inner node of the comparator carry the transient through the clock edges where Newton ran away before (doc/design_notes/selftest-runtime.md); no operating point at ss_1v08_0c, where the multiplier's ac deck falls back; at ff_1v32_70c the whole sequence ran before the comparator's enable and counted 69, 34.5 pF against 36.39 pF from the ac fit, 5.2 % (signoff sim at 0d742e0, transient 1481 s), where the multiplier does not multiply (tidmul:spec:ceq_10hz), and with the enable it stopped with timestep too small at 146.0 us (CI run of e984a57); the count at tt is the same figure in that CI run |
-| `model` | unmet | 0.0169 % at tt and 0.0275 % at ff_1v32_70c; no figure at ss_1v08_0c, where the multiplier's ac deck has no operating point; CI run of e984a57: 0.0133 % at tt and 0.0254 % at ff_1v32_70c |
-| `ramp_k` | unmet | -0.43 % at tt; 0.14 % at ff_1v32_70c, where the multiplier gives 38 pF; -6.30 % at ss_1v08_0c, where the 2 nA ramps read 189.5 pF against 202.2 pF at 0.2 nA; cause not traced; in the CI run of e984a57 (extracted core) -2.92 % at tt, -6.96 % at ss_1v08_0c and 0.17 % at ff_1v32_70c |
-| `cmult_dead_left` | unmet | 1 at tt; at ss_1v08_0c the transient stops with timestep too small at 11.8 us (node refd); 0 at ff_1v32_70c, which ends with the M1 gates at 0.81 V and SNA at 196 mV, the fast corner's own operating point where the multiplier does not multiply (review F9); in the CI run of e984a57 (extracted core) the transient stops with timestep too small at 6.13 us at tt and 10.7 us at ss_1v08_0c, and ff_1v32_70c reads 0 |
-| `rampup_op` | unmet | 3.42 mV at tt; at ss_1v08_0c the ramp stops with timestep too small at 71.3 us (node refd); 14.26 mV at ff_1v32_70c, ERRA at 0.110 V after the ramp against 0.096 V at the operating point; CI run of e984a57 (extracted core): 3.50 mV at tt, 14.62 mV at ff_1v32_70c, the ss_1v08_0c ramp stops at 48.4 us |
-| `dead_state_low` | unmet | no value at tt, where the operating point falls back to the transient solver and the transient stops with timestep too small at 16.8 us (node lvla); outside the row's corners it stops at 23.7 us at ss_1v08_0c and finds no operating point at ff_1v32_70c; in the CI run of e984a57 the transient stops with timestep too small at 17.0 us at tt |
+| `ceq_10hz` | unmet | met at typical, 1.2 V and 27 °C, 199.1 pF and 174.6 to 219.1 pF over its 10 samples (make check on b2f9a65, 2026-12-25); at typical process and 70 °C Ceq at 10 Hz reads 188.9 pF but the K path's coupling corner moves to 6 Hz (65 pF at 1 Hz, K 117.8), and at 0 °C the ac run finds no operating point (signoff sim signoff/tidmul.toml cmult_ac --corner tt --at temp=0,70 at b2f9a65); at ss_1v08_0c every operating point needs the transient fallback (about 44.5 pF, not a defined figure); at ff_1v32_70c 35.9 pF (K 20.6), six samples read 28.6 to 36.4 pF and four give no value; seven recorded attempts at the corners in doc/design_notes/cmult-qfg.md, best ff figure 129.4 pF with the typical operating point lost, so it waits until the whole specification is built |
+| `phase_lag` | unmet | 83.09 deg at tt, 81.65 deg in the worst of its samples (make check on b2f9a65, 2026-12-25); no operating point at ss_1v08_0c; 74.23 deg at ff_1v32_70c; same attempts as ceq_10hz |
+| `thd` | unmet | the transient stops with timestep too small at 128.8 us at tt, 114.8 us at ss_1v08_0c and 125.1 us at ff_1v32_70c (make check on b2f9a65, 2026-12-25), a Newton runaway in the kit's OSDI models, which have no voltage limiting (power_up_transients); 0.2491 % at tt with 104.1 mV peak on the schematic core in the sign-off run of 2026-12-24, before the core was extracted |
+| `gain` | unmet | 5.06 at tt and 5.117 at ff_1v32_70c (make check on b2f9a65, 2026-12-25); the gain at ss_1v08_0c fails: the filter bench's transient stops with timestep too small at 23.1 us, and wake_offset, which wakes the whole filter and steps it by +-20 mV, runs through there and reads a full-scale step gain of 3.678 against 4.5 (signoff sim signoff/tidmul.toml wake_offset --corner ss_1v08_0c at b2f9a65) |
+| `fc` | unmet | 101.2 Hz at tt and 678 Hz at ff_1v32_70c, where the multiplier gives about 36 pF; no figure at ss_1v08_0c, where the filter bench's transient stops at 23.1 us (make check on b2f9a65, 2026-12-25) |
+| `cmult_pm` | unmet | 67.85 deg at tt (make check on b2f9a65, 2026-12-25); no operating point at ss_1v08_0c and no crossover at ff_1v32_70c, where the multiplier does not multiply |
+| `erramp_pm` | unmet | 52.08 deg at tt and 89.53 deg at ff_1v32_70c (make check on b2f9a65, 2026-12-25), both from operating points that converged; at ss_1v08_0c the operating point needs the transient fallback |
+| `wake` | unmet | 1500 at tt (not settled): the settled point converges now, WAKE falls 656 us after EN, and ERRA ends 2.6 mV from its operating point against a band of 1.8 mV, because it moves 3.1 mV after the release (make check on b2f9a65, 2026-12-25); at ss_1v08_0c the settled point needs the transient fallback; ff_1v32_70c reads 1500 (not settled, 28 mV off at the end, on the fast corner's own operating point where the multiplier does not multiply) |
+| `startup` | unmet | 1600 at tt (not settled, ERRA 2.6 mV off at the end, WAKE released 633 us after the supply is up) and 1600 at ff_1v32_70c (make check on b2f9a65, 2026-12-25); at ss_1v08_0c the settled point needs the transient fallback; the output at zero input after power-on with EN high (a 50 us supply ramp, wake_offset with EN tied high, nominal at tt) stays within 0.06 mV of its value after EN rising, but the start-up row judges the bias gates and the common mode and is not met |
+| `selftest` | unmet | 1.44 % at tt (count 404, 202.0 pF against 199.1 pF from the ac fit, transient 2165 s of CPU time on a loaded machine), met there (make check on b2f9a65, 2026-12-25); no operating point at ss_1v08_0c, where the multiplier's ac deck falls back; at ff_1v32_70c the transient stops with timestep too small at 146.0 us, where the multiplier does not multiply (tidmul:spec:ceq_10hz) |
+| `model` | unmet | 0.0121 % at tt and 0.0748 % at ff_1v32_70c (make check on b2f9a65, 2026-12-25); no figure at ss_1v08_0c, where the multiplier's ac deck has no operating point |
+| `ramp_k` | unmet | -2.60 % at tt, -6.87 % at ss_1v08_0c and 0.16 % at ff_1v32_70c (make check on b2f9a65, 2026-12-25); cause not traced |
+| `cmult_dead_left` | unmet | the transient stops with timestep too small at 5.89 us at tt and 10.6 us at ss_1v08_0c, and ff_1v32_70c reads 0, the fast corner's own operating point where the multiplier does not multiply (make check on b2f9a65, 2026-12-25) |
+| `rampup_op` | unmet | 7.05 mV at tt and 32.1 mV at ff_1v32_70c, and the ss_1v08_0c ramp stops with timestep too small at 48.4 us (make check on b2f9a65, 2026-12-25) |
+| `dead_state_low` | unmet | no value at tt, where the transient stops with timestep too small at 16.2 us (make check on b2f9a65, 2026-12-25) |
 | `dead_state_high` | unmet | no value, the same run as dead_state_low |
-| `qfg_mismatch` | unmet | 0.17 mV at tt and 0.005 mV at ff_1v32_70c; 166.5 mV at ss_1v08_0c, where the plus inputs sit 184.6 mV and the minus inputs 351.1 mV under their sources, set by leakage rather than by the pseudo-resistors (doc/design_notes/cmult-qfg.md); in the CI run of 2e60c0c the ss_1v08_0c operating point of erramp_qfg converged only by the transient fallback, so the ss figure is not defined |
+| `qfg_mismatch` | unmet | 0.196 mV at tt and 0.0067 mV at ff_1v32_70c; 164.4 mV at ss_1v08_0c from an operating point that needs the transient fallback, so not a defined figure (make check on b2f9a65, 2026-12-25); at ss the inputs' shifts are set by leakage rather than by the pseudo-resistors (doc/design_notes/cmult-qfg.md) |
 | `comparator_span` | unmet | -0.138 % at tt and ss_1v08_0c; -0.233 % at ff_1v32_70c, where LVLB decides 0.24 mV lower than LVLA (signoff sim at 0d742e0 with the deck at reltol 1e-5 and the self-test's tester clock); cause of the level dependence not traced |
 | `latch_ratio` | unmet | no value under signoff run, because the bench reads gm of the M4 and diode devices by name, which holds only with signoff sim --schematic (0.333 at every corner there); in the run the core is extracted and the devices renumbered, so the ratio needs an ac measurement at DAA and DAB (CI run of 8a9685d) |
-| `rstn_after_vddl` | open | 22.5 ns at tt in the CI run of 2e60c0c and on the extracted core in signoff sim at 9af150d (met there), but the same bench stopped with timestep too small at 650.08 us at the TM edge (node tm) in the signoff sim runs of 59b4224 and 8a9685d, so whether it runs through depends on the trajectory (power_up_transients); kept listed until it runs through reliably |
+| `wake_zero` | unmet | woken from power-down on its six mismatch samples at tt the output at zero input reads 148.0, -56.1, 16.4, 71.4, 102.1 and 68.0 mV, so samples 1 and 5 leave the +-100 mV full scale (make check on b2f9a65, 2026-12-25); followed for 3 s sample 1 stays between 135 and 161 mV (signoff sim signoff/tidmul.toml wake_offset --samples 2 --at tstop=3.03 --at tmax=0.5m at b2f9a65); what is left is the matching of the multiplier's two output idles, 7.05 nA sigma of differential current at DC over 20 samples of the multiplier alone, and the attempts at it are in doc/design_notes/wake-mismatch.md; the offset bench's DC points start Newton at the nominal working point and are not the offset after a wake-up |
+| `rstn_after_vddl` | open | 22.4 ns at tt with TM raised at 950 us, after the longer wake-up hold (signoff sim signoff/tidmul.toml reset_after_vddl at b2f9a65 with the bench's level test mended), but the same bench stopped with timestep too small at 650.08 us at the TM edge (node tm) in the signoff sim runs of 59b4224 and 8a9685d, so whether it runs through depends on the trajectory (power_up_transients); kept listed until it runs through reliably |
 
 Other open items of the sign-off:
 
@@ -137,14 +151,14 @@ Other open items of the sign-off:
 |---|---|
 | `one_equilibrium` | open: the multiplier alone lands at its working point, but whole-circuit operating points with EN high (filter, power, selftest, offset) converged or fell back to the transient solver on small changes of the circuit or stimulus, and a fallen-back point sits on a dead state (node near 0.06 V, WAKE high); these benches now start Newton from the filter's working point (benches/op_guess.inc), which lands filter, offset, power and pdown on it at tt and ff_1v32_70c on the extracted core (signoff sim at 9af150d), but a starting guess shows no more than that the working point is a solution |
 | `power_up_transients` | open: the kit's PSP103 and r3_cmc OSDI models have no voltage limiting, so a Newton step on a low-capacitance subthreshold stack node runs to about 1e8 V and NaN (traced with a floating-point trap preloaded into ngspice, doc/design_notes/wake-startup.md); step limits of 0.2 us (wake, startup, power) and 0.1 us (selftest) let those transients through at tt, and the comparator's wire loads carry the selftest through its clock edges at tt, but thd at ss_1v08_0c and ff_1v32_70c still stops, and whether a transient finishes depends on its exact trajectory (1 fF instead of 2 fF on the comparator's nodes stopped the selftest at 154.0 us) |
-| `selftest_runtime` | open: the whole-circuit test-mode transient takes 1354 s of CPU time at tt with the comparator stopped in the overshoots and SEND (signoff sim at 5d06095: 828 clocks, 276 of them stopped, 85.4 points tried a clock, 3.82 iterations a point, 327 iterations a clock) against 20 minutes; at ff_1v32_70c it took 1481 s before the enable (0d742e0); the three levers taken so far are the pad's return to 2*VDD (-17 % iterations), the comparator's enable (-18 %) and the wire loads that let it run through, and the next are a cheaper precharge (about -8 % in a 45 us cut) and fewer points after each edge (doc/design_notes/selftest-runtime.md); the limit of 200000 accepted points does not end a run within 20 minutes |
+| `selftest_runtime` | open: the whole-circuit test-mode transient took 2165 s of CPU time at tt on a machine loaded with the rest of the sign-off (make check on b2f9a65, 2026-12-25: 829 clocks, 276 of them stopped, 85.5 points tried a clock, 3.82 iterations a point, 270508 iterations, the same count as the 1354 s run at 5d06095 on a quieter machine) against 20 minutes; the three levers taken so far are the pad's return to 2*VDD (-17 % iterations), the comparator's enable (-18 %) and the wire loads that let it run through, and the next are a cheaper precharge (about -8 % in a 45 us cut) and fewer points after each edge (doc/design_notes/selftest-runtime.md); the limit of 200000 accepted points does not end a run within 20 minutes |
 | `adaptive_bias_run` | open: with the adaptive bias frozen at rest, K at 2 nA falls to -22.4 % and the smallest output current to 0.24 nA (cmult_ramp, doc/design_notes/adaptive-bias.md); the test-mode count of that copy is not run, because the selftest does not reach a count reliably |
-| `offset_mismatch` | not run in CI: ten samples of the offset bench at tt cost about 26 CPU-minutes; with Newton started from the working point and the core extracted (signoff sim signoff/tidmul.toml offset --corner tt --samples 10 on 9af150d, 2026-12-24) eight samples land on it, with input-referred offsets from -12.6 to +17.7 mV (mean 4.3 mV, sigma 12.1 mV over the eight, against 5.4 mV sigma expected from the input pair alone in the design review) and output common modes from 0.421 to 0.474 V; sample 2 falls back to the transient solver and lands on a dead state (0.066 V) and sample 9 has no operating point; the same run on e984a57 for the datasheet gives the same eight figures within 0.05 mV, with sample 9 falling back to a dead state (0.058 V); the cause of the spread beyond the input pair is not traced |
 | `k_range_1000` | not built yet: the second K range (1000) for a 10 Hz corner |
 | `cmult:spec:ceq_10hz` | not measured: signoff holds a row of kind analog on extracted netlists only, and bias, cmult_feed, cmult_ktune, cmult_output, cmult_erramp and cmult_adapt are not drawn yet |
-| `cmult:spec:ceq_10hz/schematic` | unmet: 199.2 pF at tt, 200.6 to 226.1 pF over its 10 samples (met there); at ss_1v08_0c every run's operating point needs the transient fallback (44.4 pF, 43.9 to 44.7 pF over the samples, K 20.4, not a defined figure); at ff_1v32_70c 36.4 pF (K 20.6), seven samples read 32.6 to 36.7 pF and three give no value (sample 1: the impedance fit misses the sweep by 7.19 %); the multiplier does not work at its corners yet and its schematic misses the same way (tidmul:spec:ceq_10hz) |
+| `cmult:spec:ceq_10hz/schematic` | unmet: met at typical, 1.2 V and 27 °C: 199.1 pF, 174.6 to 219.1 pF over its 10 samples; at ss_1v08_0c every run's operating point needs the transient fallback (about 44.5 pF, K 20.4, not a defined figure); at ff_1v32_70c 35.9 pF (K 20.6), six samples read 28.6 to 36.4 pF and four give no value (sample 1: the impedance fit misses the sweep by 8.47 %) (make check on b2f9a65, 2026-12-25); the multiplier does not work at its corners yet and its schematic misses the same way (tidmul:spec:ceq_10hz) |
 | `cmult:spec:phase_lag` | not measured, for the same reason as cmult:spec:ceq_10hz |
-| `cmult:spec:phase_lag/schematic` | unmet: 82.94 deg at tt; 74.67 deg at ff_1v32_70c; 90.02 deg at ss_1v08_0c from a fallen-back operating point (not a defined figure); same cause as cmult:spec:ceq_10hz/schematic |
+| `cmult:spec:phase_lag/schematic` | unmet: 83.09 deg at tt; 74.23 deg at ff_1v32_70c; 90.02 deg at ss_1v08_0c from a fallen-back operating point (not a defined figure) (make check on b2f9a65, 2026-12-25); same cause as cmult:spec:ceq_10hz/schematic |
+| `selftest_mismatch` | not run in CI: the self-test on mismatch samples takes two whole test-mode runs of about 25 CPU-minutes each, because a row needs at least two samples, and that is more than the CI budget leaves; run once on two samples at tt (make check on b2f9a65, 2026-12-25 with the row in place): sample 2 reads 6.03 % (count 374, 187.0 pF against its own ac fit of 199.0 pF, the up ramp at 172.0 pF and the down ramp at 185.5 pF), sample 1 reads 8.91 % (count 318, 159.0 pF against its own ac fit of 174.6 pF, the up ramp at 175.4 pF and the down ramp at 210.5 pF); on sample 2 both ramps read low, as K at the test current would (nominal: 1.44 %, ramps at 192.6 and 195.9 pF), and on sample 1 the count reads less than either ramp's waveform, which is not traced yet |
 
 ## Plots
 
@@ -170,7 +184,7 @@ Made by meas/datasheet.py (`make datasheet`) on 2026-12-25, from spec/cmult_ac/C
 
 ![Wake-up](wake.png)
 
-Made by meas/datasheet.py (`make datasheet`) on 2026-12-25, from spec/wake/CORNER/wake.txt of R1 at ff_1v32_70c.
+Made by meas/datasheet.py (`make datasheet`) on 2026-12-25, from spec/wake/CORNER/wake.txt of R1 at tt, ff_1v32_70c.
 
 ### THD against amplitude
 

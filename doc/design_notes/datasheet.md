@@ -2,9 +2,9 @@
 
 `make datasheet` runs meas/datasheet.py, which writes doc/datasheet/datasheet.md and its plots from a finished sign-off folder:
 
-    make datasheet SIGNOFF_DIR=build/signoff/tidmul LABEL="CI run of <commit>" EXTRA="build/runs/offset build/runs/area"
+    make datasheet SIGNOFF_DIR=build/signoff/tidmul LABEL="CI run of <commit>" EXTRA=build/runs/area
 
-SIGNOFF_DIR defaults to build/signoff/tidmul. LABEL names the run on the page, and without it the page names the folder and its date. EXTRA lists `signoff sim` folders that hold runs of the `offset` and `cmult_area` benches, which no row uses, so `signoff run` never runs them. Without EXTRA both figures read "not run".
+SIGNOFF_DIR defaults to build/signoff/tidmul. LABEL names the run on the page, and without it the page names the folder and its date. EXTRA lists `signoff sim` folders that hold a run of the `cmult_area` bench, which no row uses, so `signoff run` never runs it. Without EXTRA the area reads "not run".
 
 ## What it reads
 
@@ -21,7 +21,7 @@ The model deck prints only figures, so the generator runs a copy of it in build/
 
 A missing or garbled values.csv, table.md, report.json or waveform table stops the generator with a message. A row with no value at a corner reads "no figure", and a corner outside a row's own list reads "not specified". A plot with no data is deleted from doc/datasheet and the page says why.
 
-An offset run counts only if its output common mode is within 50 mV of 0.45 V and its operating point did not need ngspice's transient fallback. Otherwise its value is printed with "not valid" and the reason, and samples like that are left out of the mean and σ.
+The offset is taken from the sign-off folder's wake_offset runs, one line a sample with the output at zero input and the step gain, and a run that stopped reads "no figure". The page names the largest output and says on how many samples it leaves the ±100 mV full scale. The `offset` bench's DC points are not used, because their Newton starts at the nominal working point, which is not where a mismatch sample goes from power-down.
 
 ## Trial runs
 
