@@ -511,3 +511,20 @@ circuits and figures of 59b4224. Each case below held before its fix.
        points tried a clock, iterations a point and the decisions against the reference;
        not met: 22.6 CPU-minutes at tt after the pad return, the wire loads and the
        comparator enable (doc/design_notes/selftest-runtime.md)
+
+Wake-up with mismatch
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Mismatch samples at tt woke 310 mV off, with step gains up to 8.1.
+     - Node shorted while WAKE is high, later release, matched error-amplifier sides, wider
+       Gm2 fold.
+     - rows wake_zero and wake_gain; the self-test on two mismatch samples runs outside CI

@@ -10,7 +10,7 @@ The input samplers are triode units on the VTR line. Both run into a shared leg 
 
 The adaptive bias is a rectifier: PMOS level shifters on VG1A and VG1B, and a cross pair whose summed current grows as cosh of the gate difference. A quarter of the sum goes into each feed (below the feed cascode, so it costs no PLR), and the same quarter twice into the idle loop's reference, so the loop accepts the lift instead of removing it.
 
-The K path is AC-coupled through the quasi-floating-gate error amplifier in cmult_erramp. The plus input of side A gets SNA through 5 pF and VK through a pseudo-resistor, the minus input gets SOA through 5 pF and ERRA through a pseudo-resistor, so ERRA sits at VK at DC and M5 idles at 40 nA whatever M1 carries. VPR comes from a replica of 32 pseudo-resistor units carrying a pA bias, which puts the coupling corner near 0.7 Hz. Each output sampler has nine segments of three units against fifteen units in the input sampler, so the output current is 45 times the M1 signal (the push replica M7 shares the sampler with M5, a factor 1.25). M9 mirrors M7 four times, so each side pushes what it sinks. With 40 pF across the node, Ceq is about 200 pF.
+The K path is AC-coupled through the quasi-floating-gate error amplifier in cmult_erramp. The plus input of side A gets SNA through 10 pF and VK through a pseudo-resistor, the minus input gets SOA through 10 pF and ERRA through a pseudo-resistor, so ERRA sits at VK at DC and M5 idles at 40 nA whatever M1 carries. VPR comes from a replica of 32 pseudo-resistor units carrying a pA bias, which puts the coupling corner near 0.8 Hz. The minus pseudo-resistor of each side takes its gate from a replica of 16 units on its own ERR, so its conductance, and with it the minus input's leakage shift, does not follow an offset of ERR (wake-mismatch.md). Each output sampler has nine segments of three units against fifteen units in the input sampler, so the output current is 45 times the M1 signal (the push replica M7 shares the sampler with M5, a factor 1.25). M9 mirrors M7 four times, so each side pushes what it sinks. With 40 pF across the node, Ceq is about 200 pF.
 
 Each error amplifier runs on 50 nA in each of its two stages, with a 0.15u/3.3u input pair in moderate inversion and a 1.2 pF Miller capacitor. The slew rate (about 40 mV/us) is what holds K at the test current.
 
@@ -33,12 +33,12 @@ In power-down three parks used to hold VDD across an off NMOS branch (VCP over i
 |---|---|
 | Cb, 2 pF | 1332 |
 | node capacitor, 40 pF | 26569 |
-| coupling capacitors, 4 x 5 pF | 13317 |
+| coupling capacitors, 4 x 10 pF | 26634 |
 | Miller capacitors, 2 x 1.2 pF | 1568 |
 | idle loop capacitor, 1 pF | 676 |
-| total | 43462 |
+| total | 56779 |
 
-That is 33% of a plain 200 pF cap_cmim (133333 um2).
+That is 43% of a plain 200 pF cap_cmim (133333 um2).
 
 ## Levels
 

@@ -46,3 +46,17 @@ I/(nUT + V_SO), about 1 nA per mV of its gate. The input pair can't grow, becaus
 leakage through the pseudo-resistors shifts the quasi-floating inputs (25 to 30 mV now), and a
 lower idle costs ESR and the K at the test current. So the offset that is left stands in the
 wake_offset rows.
+
+## Where it stands
+
+From `make check` on b2f9a65, wake_offset on its six samples at tt: outputs at zero input of
+148.0, −56.1, 16.4, 71.4, 102.1 and 68.0 mV, step gains of 4.98 to 5.43. Without mismatch the
+output reads 0.06 mV and the gain 5.039, also after a power-on with EN high. Followed for 3 s
+(`--at tstop=3.03 --at tmax=0.5m`), sample 1 stays between 135 and 161 mV and sample 2 between
+−70 and −55 mV, where the old circuit drifted from −368 to −437 mV. The self-test on the same
+run's two mismatch samples read 8.91 % and 6.03 % against each sample's own ac fit, where it
+had read 21.6 % on a sample of the old circuit. Two whole test-mode runs cost about 70
+CPU-minutes more than the CI budget leaves, so that figure stays outside CI.
+
+The wake_offset deck holds its step to breakpoints 0.5 µs apart from 90 to 900 µs. With 1 µs or
+5 µs steps some samples stopped with timestep too small between 129 µs and 1 ms.

@@ -2,7 +2,7 @@
 
 ## Design
 
-WAKE closes the multiplier's presets. It is the inverted output of a Schmitt trigger on a 1.4 pF timing capacitor, which a PMOS recharges to VDD while any of these holds:
+WAKE closes the multiplier's presets and shorts OUTP to OUTN. It is the inverted output of a Schmitt trigger on a 2.5 pF timing capacitor, which a PMOS recharges to VDD while any of these holds:
 
 | Condition | Source |
 |---|---|
@@ -11,7 +11,7 @@ WAKE closes the multiplier's presets. It is the inverted output of a Schmitt tri
 | supply low | VDDLOW from the supply-level detector (trips near 0.65 V at tt) |
 | TM has just fallen | a pulse of about 40 ns from the TM edge detector |
 
-Once all four are released, seven bias units in series (about 3.6 nA from VBN) discharge the capacitor to the Schmitt threshold, a fixed hold of about 350 us at tt. WAKE then falls from 4 pF through a stack of two minimum NMOS, with 0.2 pF on DONE, so the release is spread over about 0.2 us. A faster release made the Newton iterate on WAKE run away (see below).
+Once all four are released, seven bias units in series (about 3.6 nA from VBN) discharge the capacitor to the Schmitt threshold, a fixed hold of about 620 us at tt, because the shunt devices come up 350 to 450 us after EN and the presets must open after them (wake-mismatch.md). WAKE then falls from 4 pF through a stack of two minimum NMOS, with 0.2 pF on DONE, so the release is spread over about 0.2 us. A faster release made the Newton iterate on WAKE run away (see below).
 
 RSTN is EN and TM and not WAKE and VDDL up. VDDL is sensed by an inverter that trips near 60% of VDD behind a slow stage (about 20 ns), so the logic leaves reset with its supply fully up. The comparator's output latch is reset by RSTN too and holds CMP low while the logic is in reset.
 
