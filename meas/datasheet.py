@@ -87,8 +87,10 @@ pseudo-resistor of the multiplier's error amplifier and shorts OUTP to OUTN, so 
 still when the presets open. WAKE falls once READY shows every bias mirror near its final
 current and a fixed hold of about 620 µs has let the shunt devices settle, about 650 µs after EN
 at tt. The output then settles from zero on the filter's own time constant. The wake-up row
-covers EN raised with the supply up. After power-on with EN high the output is not settled
-within the start-up row's millisecond (see Open rows).
+covers EN raised with the supply up. After power-on with EN high the output at zero input
+settles the same way (0.06 mV at tt without mismatch, 10 ms after a 50 µs supply ramp, from
+wake_offset at b2f9a65 with its EN source tied high), but the
+start-up row, which judges the bias gates and the common mode, is not met (Open rows).
 
 In test mode (TM high, CLK running) the multiplier is measured on the chip. OUTN is clamped to
 LVLA, and the logic sinks and sources 200 nA at OUTP and counts the clocks OUTP takes between LVLA

@@ -37,7 +37,7 @@ The test logic sits inside the IP. Its interface to the analog part comes out of
 | Wake-up | rising | low | WAKE presets the multiplier's quasi-floating gates and shorts OUTP to OUTN until the bias is ready and for a fixed hold after |
 | Test mode | high | high | the transconductors leave the node, OUTN is held at LVLA and the multiplier is timed by a 200 nA test current, and the count leaves on SDO |
 
-In normal operation EN is high and TM low. Pulling EN low powers the IP down. On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every pseudo-resistor of the multiplier's error amplifier and shorts OUTP to OUTN, so the node stands still when the presets open. WAKE falls once READY shows every bias mirror near its final current and a fixed hold of about 620 µs has let the shunt devices settle, about 650 µs after EN at tt. The output then settles from zero on the filter's own time constant. The wake-up row covers EN raised with the supply up. After power-on with EN high the output is not settled within the start-up row's millisecond (see Open rows).
+In normal operation EN is high and TM low. Pulling EN low powers the IP down. On EN rising (and at power-on and on TM falling) WAKE closes a preset switch across every pseudo-resistor of the multiplier's error amplifier and shorts OUTP to OUTN, so the node stands still when the presets open. WAKE falls once READY shows every bias mirror near its final current and a fixed hold of about 620 µs has let the shunt devices settle, about 650 µs after EN at tt. The output then settles from zero on the filter's own time constant. The wake-up row covers EN raised with the supply up. After power-on with EN high the output at zero input settles the same way (0.06 mV at tt without mismatch, 10 ms after a 50 µs supply ramp, from wake_offset at b2f9a65 with its EN source tied high), but the start-up row, which judges the bias gates and the common mode, is not met (Open rows).
 
 In test mode (TM high, CLK running) the multiplier is measured on the chip. OUTN is clamped to LVLA, and the logic sinks and sources 200 nA at OUTP and counts the clocks OUTP takes between LVLA and LVLB on both ramps. Ceq = Itest·(Nup + Ndown)/(2·fclk·ΔV), so a count of about 400 is 200 pF at 2 MHz and 100 mV. The sum is shifted out on SDO, MSB first. A sum that reaches 1023, or a crossing that never comes or was already passed when the logic armed, is a fault code.
 
