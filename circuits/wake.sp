@@ -65,9 +65,9 @@ XPRN3 PREB VDDLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XPRN4 PREB TMFALL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
 
 * fixed hold, 3.6 nA from VBN discharging 2.5 pF from VDD to the Schmitt threshold, about 620 us
-* The multiplier's shunt devices come up about 350 us after EN. The presets must open only once
-* their idle has settled, because the K path holds any later change for seconds (a mismatch
-* sample released at 400 us ended 370 mV off at the output).
+* The multiplier's shunt devices come up 350 to 450 us after EN. The presets must open only once
+* their idle has settled, because the K path holds any later change for seconds
+* (doc/design_notes/wake-mismatch.md).
 XPRE VC PREB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; recharges the cap within the 40 ns TM pulse
 XTC VC VSS cap_cmim w=40.5u l=40.5u  ; 2.5 pF timing cap
 XTS1 VC VBN TS1 VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; seven bias units in series, about 3.6 nA
