@@ -28,4 +28,7 @@ cwvbn VBN VSS 40f
 cwvbp VBP VDD 40f
 cwvcmc VCMC VSS 20f
 cwlvla LVLA VSS 30f
+* the logic's synchroniser input and its wire; without it CMP was a bare inverter output, and at
+* the first time step of a clock edge Newton now and then put it at the other rail for 3 ns
+cwcmp CMP VSS 5f
 .ends tidmul
