@@ -11,7 +11,7 @@ SIM = signoff sim $(CONFIG)
 RUNS = build/signoff/tidmul.sim.$(1)/spec/$(1)/$(CORNER)
 CORE_GDS := build/core/cmult_core.gds
 
-.PHONY: all venv logic flow tran ac wake selftest op-guess check test core core-gds core-png model datasheet corner-ok block-ok clean
+.PHONY: all venv logic flow tran ac wake selftest selftest-mismatch op-guess check test core core-gds core-png model datasheet corner-ok block-ok clean
 
 all: venv logic
 
@@ -56,6 +56,16 @@ wake: corner-ok venv $(CORE_GDS)
 
 selftest: corner-ok venv logic $(CORE_GDS)
 	$(SIM) selftest --corner $(CORNER)
+
+# The self-test on fixed-seed mismatch samples at tt (signoff/selftest_mismatch.toml), outside CI
+# because each whole test-mode run costs 25 to 35 CPU-minutes. The record names the commit and
+# keeps failed runs; the sign-off's own exit status does not stop it.
+RECORD_LABEL = `signoff run signoff/selftest_mismatch.toml` of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches meas signoff || echo ' with changes')
+selftest-mismatch: venv logic $(CORE_GDS)
+	-signoff run signoff/selftest_mismatch.toml
+	mkdir -p doc/records
+	$(PYTHON) -m meas.selftest_record build/signoff/selftest_mismatch --label "$(RECORD_LABEL)" > build/selftest_mismatch.md
+	mv build/selftest_mismatch.md doc/records/selftest_mismatch.md
 
 # Newton's starting guess for the benches that start with EN high, from the filter bench at tt.
 # The filter bench reads the present guess, so a changed circuit starts from the old one.
