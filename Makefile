@@ -60,7 +60,7 @@ selftest: corner-ok venv logic $(CORE_GDS)
 # The self-test on fixed-seed mismatch samples at tt (signoff/selftest_mismatch.toml), outside CI
 # because each whole test-mode run costs 25 to 35 CPU-minutes. The record names the commit and
 # keeps failed runs; the sign-off's own exit status does not stop it.
-RECORD_LABEL = `signoff run signoff/selftest_mismatch.toml` of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches meas signoff || echo ' with changes')
+RECORD_LABEL = signoff run signoff/selftest_mismatch.toml of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches meas rtl signoff/selftest_mismatch.toml || echo ' with changes')
 selftest-mismatch: venv logic $(CORE_GDS)
 	-signoff run signoff/selftest_mismatch.toml
 	mkdir -p doc/records

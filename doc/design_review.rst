@@ -528,3 +528,19 @@ Wake-up with mismatch
      - Node shorted while WAKE is high, later release, matched error-amplifier sides, wider
        Gm2 fold.
      - rows wake_zero and wake_gain; the self-test on two mismatch samples runs outside CI
+
+Self-test with mismatch
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - Mismatch samples at tt counted up to 26% low; the retreating output fell to 0.3 nA.
+     - Rectifier on the output gates, a quarter more M1 idle.
+     - row selftest_mismatch, outside CI (make selftest-mismatch)

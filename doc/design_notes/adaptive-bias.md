@@ -1,14 +1,17 @@
 # Adaptive bias off
 
-The adaptive bias lifts both M1 feeds by a cosh of the M1 gate difference, so that the side
-that gives up current in a large swing does not run out. To see what it buys, we ran the
-multiplier with the lift frozen at its rest value. The patch is tests/cases/adaptive_bias_off.patch.
-It ties each rectifier device's gate to its own side, so the rectifier sees only the common
-mode and delivers its 2 nA a side at every signal level. Nothing else changes, and at rest
-the two circuits are the same.
+The adaptive bias lifts both M1 feeds by a cosh of the output devices' gate difference,
+ERRA − ERRB, so that the side that gives up current in a large swing does not run out. Until
+5bc9682 the rectifier read the M1 gate difference instead, which mismatch offsets at rest
+(doc/design_notes/selftest-mismatch.md). To see what the lift buys, we ran the multiplier with
+the lift frozen at its rest value. The patch is tests/cases/adaptive_bias_off.patch, now
+written for the output gates. It ties each rectifier device's gate to its own side, so the
+rectifier sees only the common mode and delivers its 2 nA a side at every signal level.
+Nothing else changes, and at rest the two circuits are the same.
 
-Both versions were run on 2026-12-24 at tt on the schematic, the patched one in a copy of the
-project with the patch applied:
+Both versions were run on 2026-12-24, on the circuits of that day with the rectifier on the M1
+gates, at tt on the schematic, the patched one in a copy of the project with the patch applied;
+they were not run again on the output-gate rectifier:
 
     signoff sim signoff/tidmul.toml cmult_ramp --corner tt -j 1 --samples 0
     signoff sim signoff/tidmul.toml thd --corner tt -j 1 --samples 0
