@@ -4,7 +4,8 @@ The self-test row (count against the ac fit at 10 Hz, 3 %) held at tt without mi
 mismatch samples of the circuits of 81d73f6 it read 8.91 % and 6.03 % (make check on b2f9a65),
 and up to 26 % on other seeds. The row now runs on two fixed-seed samples at tt from
 signoff/selftest_mismatch.toml by `make selftest-mismatch`, outside CI because each whole
-test-mode run costs 25 to 35 CPU-minutes; its figures are in doc/records/selftest_mismatch.md.
+test-mode run costs 25 to 50 CPU-minutes; the target writes its figures to
+doc/records/selftest_mismatch.md, failed runs included.
 
 ## Cause: the retreating output ran dry
 
@@ -76,3 +77,14 @@ flip there, since the StrongARM had not started to evaluate; CMP now carries the
 5 fF, as in the comparator bench. The comparator's own offset on mismatch samples is −5 to +3 mV
 with the span between the levels within −0.44 to +0.56 % (comparator bench, 8 samples, three
 of them outside its ±5 mV sweep), and an offset common to both levels cancels in the count.
+
+## Runs of the row
+
+make check on 1a07658 read the self-test at tt without mismatch at 0.288 % (count 418, 209.0 pF
+against 208.4 pF) and at ff_1v32_70c 4.63 % (count 69, 34.5 pF against 36.17 pF, where the
+multiplier does not multiply); before, ff stopped at 146.0 µs. The first `make
+selftest-mismatch`, run alongside it, gave no figure: both samples reached the bench's
+60-minute limit on the loaded machine. The copy of the kept circuit without CMP's load
+(`signoff sim signoff/tidmul.toml selftest --samples 3`) gave the two failures described above
+on samples 2 and 3; its nominal run and sample 1 reached the 60-minute limit on the machine
+loaded by the other scratch runs.
