@@ -45,7 +45,7 @@ yet, with its reason.
 | power-down current | at most 100 nA at ff | | | 92.17 nA | met |
 | wake-up | at most 1 ms | 1500, not settled (3.6 mV off at the end) | settled point falls back | 1500, not settled | open |
 | start-up | at most 1 ms | 1600, not settled | settled point falls back | 1600, not settled | open |
-| self-test Ceq against the ac fit | within 3 % | 0.288 % without mismatch (count 418, 209.0 pF against 208.4 pF); fails on mismatch samples (41.5 % on one sample, see signoff/pending) | no operating point | 4.63 % (count 69, 34.5 pF against 36.17 pF) | fails at tt with mismatch |
+| self-test Ceq against the ac fit | within 3 % | 0.288 % without mismatch (count 418, 209.0 pF against 208.4 pF); fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % (count 69, 34.5 pF against 36.17 pF) | fails at tt with mismatch |
 | model Ceq against the transistors | within 5 % | 0.0108 % | no figure | 0.037 % | met where the multiplier runs |
 | step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.39 | | | met |
 | output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −55.9 to 148.3 mV, one sample outside | | | open |

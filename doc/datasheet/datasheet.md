@@ -158,7 +158,7 @@ Other open items of the sign-off:
 | `cmult:spec:ceq_10hz/schematic` | unmet: met at typical, 1.2 V and 27 °C: 208.4 pF, 188.7 to 222.5 pF over its 10 samples; at ss_1v08_0c every run's operating point needs the transient fallback (about 44.5 pF, K 20.4, not a defined figure); at ff_1v32_70c 36.17 pF (K 20.55), six samples read 29.9 to 36.37 pF and four give no value (sample 1: the impedance fit misses the sweep by 7.37 %) (make check on 1a07658, 2026-12-25); the multiplier does not work at its corners yet and its schematic misses the same way (tidmul:spec:ceq_10hz) |
 | `cmult:spec:phase_lag` | not measured, for the same reason as cmult:spec:ceq_10hz |
 | `cmult:spec:phase_lag/schematic` | unmet: 83.0 deg at tt; 73.61 deg at ff_1v32_70c; 90.01 deg at ss_1v08_0c from a fallen-back operating point (not a defined figure) (make check on 1a07658, 2026-12-25); same cause as cmult:spec:ceq_10hz/schematic |
-| `selftest_mismatch:spec:selftest_mismatch` | unmet: the self-test on two fixed-seed mismatch samples at tt, each against its own ac fit at 10 Hz, run by make selftest-mismatch outside CI; on 1a07658 alongside make check both samples hit the bench's 60-minute limit on the loaded machine (no figure); in a copy of the circuits of 5bc9682 without CMP's 5 fF load (signoff sim signoff/tidmul.toml selftest --samples 3), sample 2 read 41.5 % (count 238, 119 pF against 203.3 pF, ramps at 188.3 and 178.6 pF), where CMP sat at the other rail for 3.4 ns at a clock edge and ended the rising count 63 mV under LVLB, and sample 3 stopped with timestep too small at 332.5 us; at tt without mismatch the row reads 0.288 % (tidmul:spec:selftest); cause and attempts in doc/design_notes/selftest-mismatch.md |
+| `selftest_mismatch:spec:selftest_mismatch` | unmet: on its two fixed-seed samples at tt, each against its own ac fit at 10 Hz, sample 2 reads 6.56 % (count 380, 190.0 pF against 203.3 pF, ramps at 187.9 and 189.3 pF, so the count follows the node and K at the test current sits 7 % under K at 10 Hz) and sample 1 stops with timestep too small at 520 us (second run of make selftest-mismatch on 1a07658, 2026-12-25, doc/records/selftest_mismatch.md; the first run, alongside make check, reached the 60-minute limit on both samples); in a copy without CMP's 5 fF load sample 2 read 41.5 % after a 3.4 ns excursion of CMP at a clock edge; at tt without mismatch the row reads 0.288 % (tidmul:spec:selftest); cause, mend and seven attempts in doc/design_notes/selftest-mismatch.md; run outside CI by make selftest-mismatch, because each test-mode run costs 25 to 55 CPU-minutes |
 
 ## Plots
 

@@ -87,4 +87,8 @@ selftest-mismatch`, run alongside it, gave no figure: both samples reached the b
 60-minute limit on the loaded machine. The copy of the kept circuit without CMP's load
 (`signoff sim signoff/tidmul.toml selftest --samples 3`) gave the two failures described above
 on samples 2 and 3; its nominal run and sample 1 reached the 60-minute limit on the machine
-loaded by the other scratch runs.
+loaded by the other scratch runs. The second `make selftest-mismatch`, with CMP's load, ran
+through on sample 2: count 380, 190.0 pF against its ac fit of 203.3 pF, 6.56 %, with ramps
+at 187.9 and 189.3 pF, so the count follows the node, and the 7 % is K at the test current
+against K at 10 Hz (What is left). Sample 1 stopped with timestep too small at 520 µs
+(doc/records/selftest_mismatch.md, 55 CPU-minutes a sample).
