@@ -62,7 +62,7 @@ change sizes and gate nets, not the device count, except the last.
 With the kept circuit, at tt: cmult_loop 65.2 deg, erramp_loop 50.4 deg, cmfb_loop 53.5 deg,
 filter gain 5.055 and fc 96.67 Hz, active power 2.208 uW, wake_offset gain 4.98 to 5.39 over its
 six samples; at ff_1v32_70c gain 5.115, power-down current 92.17 nA, erramp_loop 89.5 deg,
-cmfb_loop 47.06 deg (each `signoff sim` on 5bc9682's circuits before the commit).
+cmfb_loop 47.06 deg (each `signoff sim` on a copy of 5bc9682's circuits without CMP's load; make check on 1a07658 gave the same figures).
 
 ## What is left
 
