@@ -45,10 +45,11 @@ rsdol sdol 0 1meg
 rcmpen cmpen 0 1meg
 csdo sdo 0 10p
 
-* Breakpoints every 0.5 us from 90 to 900 us hold the step there, where the bias lines come up
-* and WAKE falls. With 1 us steps in that window the kit's OSDI models ran away on some mismatch
-* samples (doc/design_notes/wake-startup.md); the quiet remainder runs on steps of up to tmax.
-vtick tick 0 pulse(0 1 90u 0.5u 0.5u 0.5u 2u 405)
+* Breakpoints every 0.5 us from 0 to 900 us hold the step there, through the supply ramp, while
+* the bias lines come up and until WAKE falls. With 1 us steps from 90 us, or free steps during
+* the supply ramp, the kit's OSDI models ran away on some mismatch samples
+* (doc/design_notes/wake-startup.md); the quiet remainder runs on steps of up to tmax.
+vtick tick 0 pulse(0 1 0 0.5u 0.5u 0.5u 2u 450)
 rtick tick 0 1meg
 
 .option gmin=1e-15

@@ -59,10 +59,10 @@ XBOOSTA1 GA FA HA VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBOOSTA2 HA FA VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBLOADA1 BA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for 12.5 nA
 XBLOADA2 GA VBP BA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADA1 LA VCMC LMA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, two stacks of 2 in series carry the fold
+XLOADA1 LA VCMC LMA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VCMC, the common-mode loop's hold on this side (13.9 nA at tt)
 XLOADA2 LMA VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADA3 LA VCMC LNA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADA4 LNA VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADA3 LA VBP LNA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt: on VCMC this stack raised the common-mode loop gain by a fifth and took 6 deg off its margin
+XLOADA4 LNA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPA1 DA VPC LA LA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 
 * side B tail
@@ -118,10 +118,10 @@ XBOOSTB1 GB FB HB VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBOOSTB2 HB FB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBLOADB1 BB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series for 12.5 nA
 XBLOADB2 GB VBP BB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADB1 LB VCMC LMB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, two stacks of 2 in series carry the fold
+XLOADB1 LB VCMC LMB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VCMC, the common-mode loop's hold on this side (13.9 nA at tt)
 XLOADB2 LMB VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADB3 LB VCMC LNB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADB4 LNB VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOADB3 LB VBP LNB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt: on VCMC this stack raised the common-mode loop gain by a fifth and took 6 deg off its margin
+XLOADB4 LNB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPB1 DB VPC LB LB sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 
 * degeneration, matched segments

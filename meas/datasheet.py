@@ -18,6 +18,7 @@ from meas.table import FALLBACK, MeasError, finite_float, read_table, run_script
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "meas/datasheet.py"
 LIMITS = ROOT / "signoff" / "tidmul.limits.toml"
+CONFIG = ROOT / "signoff" / "tidmul.toml"
 PENDING = ROOT / "signoff" / "pending"
 TOP = ROOT / "circuits" / "tidmul.sp"
 MODEL_DECK = ROOT / "benches" / "model_filter.sp"
@@ -129,6 +130,48 @@ def read_limits(path=LIMITS):
     for row in rows:
         row.setdefault("corners", corners)
     return corners, rows
+
+
+# The project's own rows that a reader needs beside a locked row: the locked row's bench and what
+# the project row adds to it.
+BESIDE = {
+    "cmfb_pm": ("cmfb_loop bench, 200 pF and 1.5 pF a side standing in for the multiplier", "cmfb_pm_whole"),
+}
+
+
+def read_project_rows(path=CONFIG, names=None):
+    """{name: row} of the [[spec]] rows of the project's configuration, the BESIDE rows by default."""
+    path = Path(path)
+    names = [name for _, name in BESIDE.values()] if names is None else names
+    if not path.is_file():
+        raise MeasError(f"{path}: configuration missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasError(f"{path}: unreadable configuration ({error})") from None
+    found = {row.get("name"): row for row in data.get("spec", [])}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasError(f"{path}: no [[spec]] row {', '.join(missing)}")
+    return {name: dict(found[name]) for name in names}
+
+
+def with_beside(rows, project, corners, beside=None):
+    """The locked rows with each BESIDE row's bench named and its project row placed under it."""
+    beside = BESIDE if beside is None else beside
+    out = []
+    for row in rows:
+        if row["name"] not in beside:
+            out.append(row)
+            continue
+        bench, name = beside[row["name"]]
+        if name not in project:
+            raise MeasError(f"project row {name} missing, which stands beside {row['name']}")
+        out.append({**row, "about": f"{row.get('about', row['name'])}, on the {bench}"})
+        extra = dict(project[name])
+        extra.setdefault("corners", corners)
+        out.append(extra)
+    return out
 
 
 def parse_where(where, corners):
@@ -602,6 +645,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     if not folder.is_dir():
         raise MeasError(f"{folder}: no sign-off folder")
     corners, rows = read_limits()
+    rows = with_beside(rows, read_project_rows(), corners)
     values = read_values(folder / "spec" / "values.csv", corners)
     values += values_from_runs(folder, rows, corners, values)
     if not (folder / "spec" / "table.md").is_file():

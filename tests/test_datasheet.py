@@ -275,3 +275,34 @@ def test_build_skips_the_cut_table_of_a_failed_run(tmp_path, osdi):
     cut.write_text("frequency zre zim\n0.1 1 2\n")
     datasheet.build(tmp_path / "run", tmp_path / "out", osdi=osdi, work=tmp_path / "work")
     assert "zin.txt of R1 at tt." in (tmp_path / "out" / "datasheet.md").read_text()
+
+
+def test_project_row_stands_under_its_locked_row(tmp_path):
+    config = tmp_path / "tidmul.toml"
+    config.write_text('[[spec]]\nname = "pm_whole"\nfigure = "whole.pm_deg"\nmin = 45\ncorners = ["tt"]\n'
+                      '[[spec]]\nname = "other"\nfigure = "x.y"\nmax = 1\n')
+    project = datasheet.read_project_rows(config, ["pm_whole"])
+    rows = [GAIN, {"name": "pm", "figure": "loop.pm_deg", "min": 45, "about": "margin", "corners": CORNERS}, CEQ]
+    out = datasheet.with_beside(rows, project, CORNERS, {"pm": ("loop bench, a stand-in", "pm_whole")})
+    assert [row["name"] for row in out] == ["gain", "pm", "pm_whole", "ceq_10hz"]
+    assert out[1]["about"] == "margin, on the loop bench, a stand-in"
+    assert out[2]["corners"] == ["tt"]
+    assert rows[1]["about"] == "margin"
+
+
+def test_project_row_missing_fails(tmp_path):
+    config = tmp_path / "tidmul.toml"
+    config.write_text('[[spec]]\nname = "other"\nfigure = "x.y"\nmax = 1\n')
+    with pytest.raises(MeasError):
+        datasheet.read_project_rows(config, ["pm_whole"])
+    with pytest.raises(MeasError):
+        datasheet.read_project_rows(tmp_path / "none.toml", ["pm_whole"])
+    with pytest.raises(MeasError):
+        datasheet.with_beside([{"name": "pm", "figure": "a.b", "min": 1}], {}, CORNERS, {"pm": ("bench", "pm_whole")})
+    config.write_text("[[spec]\n")
+    with pytest.raises(MeasError):
+        datasheet.read_project_rows(config, ["pm_whole"])
+
+
+def test_project_rows_of_the_configuration():
+    assert set(datasheet.read_project_rows()) == {"cmfb_pm_whole"}
