@@ -544,3 +544,19 @@ Self-test with mismatch
      - Mismatch samples at tt counted up to 26% low; the retreating output fell to 0.3 nA.
      - Rectifier on the output gates, a quarter more M1 idle.
      - row selftest_mismatch, outside CI (make selftest-mismatch)
+
+Common-mode loop with the multiplier
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - With the multiplier in place the common-mode loop read 42.3 deg at ff_1v32_70c.
+     - One Gm2 load stack a side on VBP instead of VCMC.
+     - row cmfb_pm_whole (cmfb_whole bench)

@@ -102,10 +102,12 @@ a crossing that never comes or was already passed when the logic armed, is a fau
 
 
 RESULT_NOTES = """\
-The CMFB phase margins (`cmfb_pm`) come from the cmfb_loop bench, which loads OUTP and OUTN with
-a 200 pF capacitor and 1.5 pF to ground on each side in place of the multiplier. With the
-multiplier in place the ss_1v08_0c margin is not measured, because the whole circuit has no
-operating point at that corner. The DC gain at ss_1v08_0c fails. The filter bench gives no
+The CMFB phase margins of `cmfb_pm` are the stand-in's: the cmfb_loop bench loads OUTP and OUTN
+with a 200 pF capacitor and 1.5 pF to ground on each side in place of the multiplier. The row
+under it, `cmfb_pm_whole`, gives the margins with the multiplier in place: the cmfb_whole bench
+breaks the loop at VCMC in the whole circuit, with the multiplier, inject and comparator on the
+outputs. It is not measured at ss_1v08_0c, because the whole circuit has no operating point at
+that corner. The DC gain at ss_1v08_0c fails. The filter bench gives no
 figure there, but the wake_offset bench, which wakes the whole filter and steps it by ±20 mV,
 runs through and reads a full-scale step gain of 3.678 against the 4.5 limit (`signoff sim
 signoff/tidmul.toml wake_offset --corner ss_1v08_0c` at b2f9a65, without mismatch).
