@@ -116,15 +116,20 @@ signoff/tidmul.toml wake_offset --corner ss_1v08_0c` at b2f9a65, without mismatc
 
 # sign-off tables
 
-def read_limits(path=LIMITS):
-    """(corner names, rows) from the locked limits file, rows in file order."""
+def read_toml(path, what):
+    """The table of a TOML file; WHAT names the file in errors."""
     path = Path(path)
     if not path.is_file():
-        raise MeasError(f"{path}: limits file missing")
+        raise MeasError(f"{path}: {what} missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise MeasError(f"{path}: unreadable limits ({error})") from None
+        raise MeasError(f"{path}: unreadable {what} ({error})") from None
+
+
+def read_limits(path=LIMITS):
+    """(corner names, rows) from the locked limits file, rows in file order."""
+    data = read_toml(path, "limits file")
     corners = [corner["name"] for corner in data.get("corner", [])]
     rows = data.get("spec", [])
     if not corners or not rows:
@@ -136,21 +141,17 @@ def read_limits(path=LIMITS):
 
 # The project's own rows that a reader needs beside a locked row: the locked row's bench and what
 # the project row adds to it.
+# The third entry is what the project row's cell says at a corner where it does not run.
 BESIDE = {
-    "cmfb_pm": ("cmfb_loop bench, 200 pF and 1.5 pF a side standing in for the multiplier", "cmfb_pm_whole"),
+    "cmfb_pm": ("cmfb_loop bench, 200 pF and 1.5 pF a side standing in for the multiplier", "cmfb_pm_whole",
+                "not run: no operating point"),
 }
 
 
 def read_project_rows(path=CONFIG, names=None):
     """{name: row} of the [[spec]] rows of the project's configuration, the BESIDE rows by default."""
-    path = Path(path)
-    names = [name for _, name in BESIDE.values()] if names is None else names
-    if not path.is_file():
-        raise MeasError(f"{path}: configuration missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasError(f"{path}: unreadable configuration ({error})") from None
+    names = [entry[1] for entry in BESIDE.values()] if names is None else names
+    data = read_toml(path, "configuration")
     found = {row.get("name"): row for row in data.get("spec", [])}
     missing = [name for name in names if name not in found]
     if missing:
@@ -166,11 +167,11 @@ def with_beside(rows, project, corners, beside=None):
         if row["name"] not in beside:
             out.append(row)
             continue
-        bench, name = beside[row["name"]]
+        bench, name, absent = beside[row["name"]]
         if name not in project:
             raise MeasError(f"project row {name} missing, which stands beside {row['name']}")
         out.append({**row, "about": f"{row.get('about', row['name'])}, on the {bench}"})
-        extra = dict(project[name])
+        extra = {**project[name], "absent": absent}
         extra.setdefault("corners", corners)
         out.append(extra)
     return out
@@ -573,7 +574,7 @@ def results_section(rows, corners, values, pending):
         cells = []
         for corner in corners:
             if corner not in row["corners"]:
-                cells.append("not specified")
+                cells.append(row.get("absent", "not specified"))
             else:
                 cells.append(cell_text(row, [entry for entry in chosen if entry["corner"] == corner]))
         name = row["about"] if "about" in row else row["name"]
@@ -718,7 +719,7 @@ def build(folder, out, extras=(), label=None, deck=MODEL_DECK, osdi=MODEL_OSDI, 
     runs = [["R1", label, verdict_text(report)],
             ["R2", f"{shown(deck)} run by `make datasheet` on {today}", "no verdict, the model deck has no limits"]]
     if extras:
-        runs.append(["R3", "`signoff sim signoff/tidmul.toml cmult_area` at the commit of R1",
+        runs.append(["R3", "`signoff sim signoff/cmult.toml cmult_area` at the commit of R1",
                      "no verdict, this run is not a sign-off"])
     page += [table(["Run", "What", "Verdict"], runs), ""]
     page += ["Rows marked * are open in the sign-off and are described under Open rows. A range is the least and greatest "

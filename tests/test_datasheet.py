@@ -283,11 +283,16 @@ def test_project_row_stands_under_its_locked_row(tmp_path):
                       '[[spec]]\nname = "other"\nfigure = "x.y"\nmax = 1\n')
     project = datasheet.read_project_rows(config, ["pm_whole"])
     rows = [GAIN, {"name": "pm", "figure": "loop.pm_deg", "min": 45, "about": "margin", "corners": CORNERS}, CEQ]
-    out = datasheet.with_beside(rows, project, CORNERS, {"pm": ("loop bench, a stand-in", "pm_whole")})
+    out = datasheet.with_beside(rows, project, CORNERS, {"pm": ("loop bench, a stand-in", "pm_whole", "not run")})
     assert [row["name"] for row in out] == ["gain", "pm", "pm_whole", "ceq_10hz"]
     assert out[1]["about"] == "margin, on the loop bench, a stand-in"
     assert out[2]["corners"] == ["tt"]
     assert rows[1]["about"] == "margin"
+    table = datasheet.results_section(out, CORNERS, [], {})
+    line = next(text for text in table.splitlines() if "`pm_whole`" in text)
+    assert line.count("not run") == 2 and "not specified" not in line
+    line = next(text for text in table.splitlines() if "`gain`" in text)
+    assert "not run" not in line
 
 
 def test_project_row_missing_fails(tmp_path):
@@ -298,7 +303,7 @@ def test_project_row_missing_fails(tmp_path):
     with pytest.raises(MeasError):
         datasheet.read_project_rows(tmp_path / "none.toml", ["pm_whole"])
     with pytest.raises(MeasError):
-        datasheet.with_beside([{"name": "pm", "figure": "a.b", "min": 1}], {}, CORNERS, {"pm": ("bench", "pm_whole")})
+        datasheet.with_beside([{"name": "pm", "figure": "a.b", "min": 1}], {}, CORNERS, {"pm": ("bench", "pm_whole", "not run")})
     config.write_text("[[spec]\n")
     with pytest.raises(MeasError):
         datasheet.read_project_rows(config, ["pm_whole"])

@@ -23,32 +23,33 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 ## Results
 
-Figures come from `make check` on 1a07658 in the working tree (`make core`, `signoff run
-signoff/cmult.toml` and `signoff run signoff/tidmul.toml`), 2026-12-25, 65 minutes on 8 cores
-shared with two test-mode runs of `make selftest-mismatch` (CPU time not taken), unless a row
-names another run. Its verdict is SIGNOFF OPEN for both configurations, every failing item being
+Figures come from `make check` on b5696ee in the working tree (`make core`, `signoff run
+signoff/cmult.toml` and `signoff run signoff/tidmul.toml`), 2026-12-26, 75 minutes on 8 cores
+and 287 CPU-minutes, shared from its 47th minute with two test-mode runs of `make
+selftest-mismatch`, unless a row names another run. Its verdict is SIGNOFF OPEN for both configurations, every failing item being
 in signoff/pending. Every bench simulates the extracted core. doc/datasheet/datasheet.md is
 built from the same run (`make datasheet`), and signoff/pending lists every row that is not met
 yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.055 | fails: the filter bench stops, and wake_offset read a step gain of 3.678 (on b2f9a65) | 5.115 | met at tt and ff only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 96.67 Hz | no figure | 673.3 Hz | met at tt only |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.056 | fails: the filter bench stops, and wake_offset read a step gain of 3.678 (on b2f9a65) | 5.115 | met at tt and ff only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 96.66 Hz | no figure | 673.3 Hz | met at tt only |
 | Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 208.4 pF, samples 188.7 to 222.5 | every operating point falls back (44 pF, no defined figure) | 29.9 to 36.4 pF, four samples give no fit | met at tt only |
 | smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.0 deg | fallen-back point | 73.61 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient stops at 129.3 us | no figure | no figure | open |
-| node loop phase margin (cmult_loop) | at least 45 deg | 65.21 deg | no operating point | no crossover | met at tt only |
-| error-amplifier phase margin | at least 45 deg | 50.36 deg | no operating point | 89.52 deg | open at ss |
-| CMFB phase margin (cmfb_loop, 200 pF standing in for the multiplier) | at least 45 deg | 53.53 deg | 57.64 deg | 47.06 deg | met with the stand-in; with the multiplier in place ss_1v08_0c has no operating point, so no margin is measured there |
+| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient had not finished after the bench's 30 minutes | no figure | no figure | open |
+| node loop phase margin (cmult_loop) | at least 45 deg | 65.25 deg | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin | at least 45 deg | 50.36 deg | no operating point | 89.53 deg | open at ss |
+| CMFB phase margin with the multiplier in place (cmfb_whole, row cmfb_pm_whole, the project's own) | at least 45 deg | 51.39 deg | no operating point | 49.19 deg | met at tt and ff; not measured at ss |
+| CMFB phase margin on the stand-in (cmfb_loop, row cmfb_pm: 200 pF and 1.5 pF a side in place of the multiplier) | at least 45 deg | 59.07 deg | 63.19 deg | 53.42 deg | met on the stand-in |
 | active power | at most 4 uW at tt | 2.208 uW | | | met at tt |
-| power-down current | at most 100 nA at ff | | | 92.17 nA | met |
+| power-down current | at most 100 nA at ff | | | 91.56 nA | met |
 | wake-up | at most 1 ms | 1500, not settled (3.6 mV off at the end) | settled point falls back | 1500, not settled | open |
 | start-up | at most 1 ms | 1600, not settled | settled point falls back | 1600, not settled | open |
-| self-test Ceq against the ac fit | within 3 % | 0.288 % without mismatch (count 418, 209.0 pF against 208.4 pF); fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % (count 69, 34.5 pF against 36.17 pF) | fails at tt with mismatch |
+| self-test Ceq against the ac fit | within 3 % | 0.288 % without mismatch on 1a07658 (count 418, 209.0 pF against 208.4 pF), and no figure in the run above, which reached its 60-minute limit; fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % on 1a07658 (count 69, 34.5 pF against 36.17 pF); the run above stopped with timestep too small at 146 us | fails at tt with mismatch |
 | model Ceq against the transistors | within 5 % | 0.0108 % | no figure | 0.037 % | met where the multiplier runs |
-| step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.39 | | | met |
-| output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −55.9 to 148.3 mV, one sample outside | | | open |
+| step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.40 | | | met |
+| output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −56.3 to 148.3 mV, two samples outside (148.3 and 100.03 mV) | | | open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 149.4 ns, 0.118 ns | | | met |
 | fitted K at typical (k_tt, the project's own) | 89 to 109 | 104.6 | | | met |
@@ -67,9 +68,9 @@ output gates; not run since). It does not work at the slow and fast corners yet
 (doc/design_notes/cmult-qfg.md has every attempt).
 
 Woken from power-down on the six mismatch samples of rows wake_zero and wake_gain, the
-filter's full-scale step gain stays within 4.98 to 5.39, but its output at zero input reads
-−56 to +148 mV, so it leaves the ±100 mV full scale on one sample and sits at its edge (99.8 mV)
-on another. The offset left is the
+filter's full-scale step gain stays within 4.98 to 5.40, but its output at zero input reads
+−56 to +148 mV, so it leaves the ±100 mV full scale on one sample and passes its edge by 0.03 mV
+(100.03 mV) on another. The offset left is the
 matching of the multiplier's two output idles, which reach the node at 8 mV per nA
 (doc/design_notes/wake-mismatch.md). Followed for 3 s, the sample at 148 mV stayed between 135
 and 161 mV (`signoff sim signoff/tidmul.toml wake_offset --samples 2 --at tstop=3.03 --at
@@ -79,9 +80,9 @@ models have no voltage limiting, so a Newton step on a low-capacitance subthresh
 away (doc/design_notes/wake-startup.md). Whether the whole circuit's operating point with EN high
 converges also depends on small details. The benches that start with EN high now take a
 starting guess from the filter's working point, and 2 fF wire loads on the comparator's inner
-nodes carry the test-mode transient through its clock edges at tt, where it took 48
-CPU-minutes in the run above, on a machine shared with other runs (22.6 on a quieter one at
-5d06095), against the 20 of the budget (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
+nodes carried the test-mode transient through its clock edges at tt on 1a07658, where it took 48
+CPU-minutes on a machine shared with other runs (22.6 on a quieter one at 5d06095), against the
+20 of the budget; in the run above it reached the bench's 60-minute limit (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
 (`signoff sim signoff/cmult.toml cmult_area`).
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,

@@ -56,3 +56,17 @@ and 0.01 of gain of the circuit before. The deck's 0.5 us breakpoints now start 
 90 us. With them sample 1 runs through: 148.32 mV and a step gain of 5.263 on the kept copy,
 148.28 mV and 5.274 on the circuit before, as make check on 1a07658 read without them, and
 sample 2 −56.30 and −55.89 mV.
+
+## In make check on b5696ee
+
+cmfb_pm_whole 51.39 deg at tt and 49.19 deg at ff_1v32_70c, cmfb_pm 59.07 / 63.19 / 53.42 deg;
+the other figures as in the copy above, except these runs, whose course changed with the
+circuit: the thd transient at tt no longer stops at 129.3 us but had not finished after the
+bench's 30 minutes (run alone it had reached 1.83 ms of its 60 ms after 7.8 CPU-minutes); the
+dead_state runs at tt now run through and meet their rows; the filter bench at ss_1v08_0c stops
+at 31.7 us instead of 7.39 us; the self-test at ff_1v32_70c stops with timestep too small at
+146 us (4.63 % before) and at tt reached its 60-minute limit (0.288 % in 48 CPU-minutes on
+1a07658). The tt test-mode run was then repeated on this circuit and on the same tree with Gm2's
+loads as before, side by side and with a longer limit: both were past 51 CPU-minutes without an
+end, so the longer test-mode run is not shown to come from this change. make check took 287
+CPU-minutes in all.
