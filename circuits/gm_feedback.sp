@@ -61,7 +61,7 @@ XBLOADA1 BA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XBLOADA2 GA VBP BA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLOADA1 LA VCMC LMA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VCMC, the common-mode loop's hold on this side (13.9 nA at tt)
 XLOADA2 LMA VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADA3 LA VBP LNA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt: on VCMC this stack raised the common-mode loop gain by a fifth and took 6 deg off its margin
+XLOADA3 LA VBP LNA VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt, so VCMC drives one stack a side: a second one there adds a fifth to the common-mode loop gain and costs 6 deg of margin
 XLOADA4 LNA VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPA1 DA VPC LA LA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 
@@ -120,7 +120,7 @@ XBLOADB1 BB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XBLOADB2 GB VBP BB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLOADB1 LB VCMC LMB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VCMC, the common-mode loop's hold on this side (13.9 nA at tt)
 XLOADB2 LMB VCMC VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLOADB3 LB VBP LNB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt: on VCMC this stack raised the common-mode loop gain by a fifth and took 6 deg off its margin
+XLOADB3 LB VBP LNB VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, 2 in series on VBP, a fixed 12.7 nA at tt, so VCMC drives one stack a side: a second one there adds a fifth to the common-mode loop gain and costs 6 deg of margin
 XLOADB4 LNB VBP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCASPB1 DB VPC LB LB sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit, raises the output resistance
 

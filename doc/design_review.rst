@@ -557,6 +557,6 @@ Common-mode loop with the multiplier
      - Fix
      - Covered by
    * - L1
-     - With the multiplier in place the common-mode loop read 42.3 deg at ff_1v32_70c.
+     - With the multiplier in place the common-mode loop read 42.25 deg at ff_1v32_70c.
      - One Gm2 load stack a side on VBP instead of VCMC.
      - row cmfb_pm_whole (cmfb_whole bench)
