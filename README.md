@@ -46,7 +46,7 @@ yet, with its reason.
 | power-down current | at most 100 nA at ff | | | 91.56 nA | met |
 | wake-up | at most 1 ms | 1500, not settled (3.6 mV off at the end) | settled point falls back | 1500, not settled | open |
 | start-up | at most 1 ms | 1600, not settled | settled point falls back | 1600, not settled | open |
-| self-test Ceq against the ac fit | within 3 % | 0.288 % without mismatch on 1a07658 (count 418, 209.0 pF against 208.4 pF), and no figure in the run above, which reached its 60-minute limit; fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % on 1a07658 (count 69, 34.5 pF against 36.17 pF); the run above stopped with timestep too small at 146 us | fails at tt with mismatch |
+| self-test Ceq against the ac fit | within 3 % | 0.768 % without mismatch on b5696ee (count 420, 210.0 pF against 208.4 pF; `signoff sim` alone with the limit raised to 110 minutes, 3577 CPU-seconds), and no figure in the run above, which reached its 60-minute limit; fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % on 1a07658 (count 69, 34.5 pF against 36.17 pF); the run above stopped with timestep too small at 146 us | fails at tt with mismatch |
 | model Ceq against the transistors | within 5 % | 0.0108 % | no figure | 0.037 % | met where the multiplier runs |
 | step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.40 | | | met |
 | output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −56.3 to 148.3 mV, two samples outside (148.3 and 100.03 mV) | | | open |
@@ -82,7 +82,8 @@ converges also depends on small details. The benches that start with EN high now
 starting guess from the filter's working point, and 2 fF wire loads on the comparator's inner
 nodes carried the test-mode transient through its clock edges at tt on 1a07658, where it took 48
 CPU-minutes on a machine shared with other runs (22.6 on a quieter one at 5d06095), against the
-20 of the budget; in the run above it reached the bench's 60-minute limit (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
+20 of the budget; on b5696ee it took 3577 CPU-seconds alone on a quiet machine, and in the run
+above it reached the bench's 60-minute limit (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
 (`signoff sim signoff/cmult.toml cmult_area`).
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,

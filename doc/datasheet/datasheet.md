@@ -133,7 +133,7 @@ These rows of the specification are not met yet, as the sign-off's pending list 
 | `erramp_pm` | unmet | 50.36 deg at tt and 89.53 deg at ff_1v32_70c (make check on b5696ee, 2026-12-26), both from operating points that converged; at ss_1v08_0c the operating point needs the transient fallback |
 | `wake` | unmet | 1500 at tt (not settled): WAKE falls about 650 us after EN, and ERRA ends 3.6 mV from its operating point against a band of 2.0 mV (make check on b5696ee, 2026-12-26); at ss_1v08_0c the settled point needs the transient fallback; ff_1v32_70c reads 1500 (not settled, 31.6 mV off at the end, on the fast corner's own operating point where the multiplier does not multiply) |
 | `startup` | unmet | 1600 at tt (not settled, 3.6 mV off at the end) and 1600 at ff_1v32_70c (make check on b5696ee, 2026-12-26); at ss_1v08_0c the settled point needs the transient fallback; the output at zero input after power-on with EN high (a 50 us supply ramp, wake_offset with EN tied high, nominal at tt, on the circuits of b2f9a65) stayed within 0.06 mV of its value after EN rising, but the start-up row judges the bias gates and the common mode and is not met |
-| `selftest` | unmet | on b5696ee (make check, 2026-12-26) the tt run reached the bench's 60-minute limit, ff_1v32_70c stopped with timestep too small at 146 us, and ss_1v08_0c has no operating point, where the multiplier's ac deck falls back; the figures before it, on 1a07658 (make check, 2026-12-25), are 0.288 % at tt (count 418, 209.0 pF against 208.4 pF from the ac fit), met there, and 4.63 % at ff_1v32_70c (count 69, 34.5 pF against 36.17 pF), where the multiplier does not multiply (tidmul:spec:ceq_10hz); the tt test-mode run of b5696ee, and of the same tree with Gm2's loads as before it, each alone with a longer limit, were both past 51 CPU-minutes without an end at the time of writing (selftest_runtime) |
+| `selftest` | unmet | on b5696ee (make check, 2026-12-26) the tt run reached the bench's 60-minute limit, ff_1v32_70c stopped with timestep too small at 146 us, and ss_1v08_0c has no operating point, where the multiplier's ac deck falls back; the figures before it, on 1a07658 (make check, 2026-12-25), are 0.288 % at tt (count 418, 209.0 pF against 208.4 pF from the ac fit), met there, and 4.63 % at ff_1v32_70c (count 69, 34.5 pF against 36.17 pF), where the multiplier does not multiply (tidmul:spec:ceq_10hz); run side by side on an otherwise quiet machine with the limit raised to 110 minutes in a scratch copy of the configuration (signoff sim signoff/tidmul.toml selftest --corner tt), the tt test-mode run read 0.768 % on b5696ee (count 420, 210.0 pF against 208.4 pF, 3577 CPU-seconds, 295010 iterations) and 0.288 % on the same tree with Gm2's loads as before it (count 418, 3538 CPU-seconds, 294530 iterations), two counts apart where one count is 0.24 %, so the run costs the same and the 60-minute limit is what it reaches on this machine (selftest_runtime) |
 | `model` | unmet | 0.0108 % at tt and 0.037 % at ff_1v32_70c (make check on b5696ee, 2026-12-26); no figure at ss_1v08_0c, where the multiplier's ac deck has no operating point |
 | `ramp_k` | unmet | -3.08 % at tt, +7.14 % at ss_1v08_0c and 0.45 % at ff_1v32_70c (make check on b5696ee, 2026-12-26); on mismatch samples at tt K at 2 nA stays near 200 pF of Ceq while the small-signal K spreads with the sample, so the error grows with the sample's K (doc/design_notes/selftest-mismatch.md) |
 | `cmult_dead_left` | unmet | the transient stops with timestep too small at 7.07 us at tt and 12.6 us at ss_1v08_0c, and ff_1v32_70c reads 0, the fast corner's own operating point where the multiplier does not multiply (make check on b5696ee, 2026-12-26) |

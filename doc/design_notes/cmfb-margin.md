@@ -67,6 +67,10 @@ dead_state runs at tt now run through and meet their rows; the filter bench at s
 at 31.7 us instead of 7.39 us; the self-test at ff_1v32_70c stops with timestep too small at
 146 us (4.63 % before) and at tt reached its 60-minute limit (0.288 % in 48 CPU-minutes on
 1a07658). The tt test-mode run was then repeated on this circuit and on the same tree with Gm2's
-loads as before, side by side and with a longer limit: both were past 51 CPU-minutes without an
-end, so the longer test-mode run is not shown to come from this change. make check took 287
-CPU-minutes in all.
+loads as before, side by side on a quiet machine with the limit raised to 110 minutes in a
+scratch copy of the configuration: 0.768 % (count 420, 3577 CPU-seconds, 295010 iterations)
+against 0.288 % (count 418, 3538 CPU-seconds, 294530 iterations). The run costs the same with
+either circuit, and one count is 0.24 %, so the figure moved by two counts. The ff_1v32_70c stop
+at 146 us is of the kind listed as power_up_transients; the multiplier does not multiply at
+that corner (36 pF), and the 4.63 % it read before compared two figures of that state. The
+change was kept with both. make check took 287 CPU-minutes in all.
