@@ -54,7 +54,7 @@ csdo2 sdo2 0 10p
 
 * The values are held only for the operating point and released at the start of the transient.
 * Where the operating point needs ngspice's transient fallback the values are not held exactly,
-* so the bench prints where each case starts.
+* so the bench prints where each case starts and stops when a start is off.
 .ic v(outp)=0.0576 v(outn)=0.0576
 + v(xdut.xcmult.vg1a)=0.0003 v(xdut.xcmult.vg1b)=0.0003
 + v(xdut.xcmult.erra)=0.0339 v(xdut.xcmult.errb)=0.0339
@@ -77,6 +77,13 @@ echo "low_start_v = $&low_start_v"
 echo "low_end_v = $&low_end_v"
 echo "high_start_v = $&high_start_v"
 echo "high_end_v = $&high_end_v"
+
+* A case that does not start in its dead state tests nothing, so the bench stops without a figure
+* when the fallback has moved either start more than 50 mV from its .ic value.
+if abs(low_start_v - 0.0576) > 0.05 or abs(high_start_v - 1.258) > 0.05
+  echo "dead_state: a case did not start in its dead state"
+  quit 1
+end
 
 * a case has left its dead state once the node common mode is back within 50 mV of 0.45 V
 let low_left = 0

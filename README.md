@@ -28,7 +28,8 @@ signoff/cmult.toml` and `signoff run signoff/tidmul.toml`), 2026-12-26, 75 minut
 and 287 CPU-minutes, shared from its 47th minute with two test-mode runs of `make
 selftest-mismatch`, unless a row names another run. Its verdict is SIGNOFF OPEN for both configurations, every failing item being
 in signoff/pending. Every bench simulates the extracted core. doc/datasheet/datasheet.md is
-built from the same run (`make datasheet`), and signoff/pending lists every row that is not met
+built (`make datasheet`) from the CI run of 7079ae7, a fresh clone with the same circuits, whose
+figures equal these but for the self-test at tt, which finished there (0.768 %), and signoff/pending lists every row that is not met
 yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |

@@ -47,7 +47,7 @@ The Source column says whether a figure was simulated on the schematic, on the e
 
 | Run | What | Verdict |
 |---|---|---|
-| R1 | make check on b5696ee, 2026-12-26 | SIGNOFF OPEN, spec check open |
+| R1 | the CI run of 7079ae7 (.ci/run, make check on a fresh clone, the circuits of b5696ee), 2026-12-26 | SIGNOFF OPEN, spec check open |
 | R2 | benches/model_filter.sp run by `make datasheet` on 2026-12-26 | no verdict, the model deck has no limits |
 | R3 | `signoff sim signoff/cmult.toml cmult_area` at the commit of R1 | no verdict, this run is not a sign-off |
 
@@ -61,7 +61,7 @@ Rows marked * are open in the sign-off and are described under Open rows. A rang
 | stretch goal for the same THD (`thd_stretch`, stretch) | at most 3 | % | no figure | no figure | no figure | no figure |  |
 | EN rising until every multiplier bias current is within 5% and the node common mode within 5 mV of settled (`wake`) * | at most 1000 | us | 1500, missed | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
 | stretch goal for the same wake-up (`wake_stretch`, stretch) | at most 300 | us | 1500, missed | no figure | 1500, missed | schematic, from the run logs of a row that is not complete | R1 |
-| Ceq from the test-mode count against the ac-fit Ceq at 10 Hz, whole circuit on transistors (`selftest`) * | at most 3 | % | no figure | no figure | no figure | no figure |  |
+| Ceq from the test-mode count against the ac-fit Ceq at 10 Hz, whole circuit on transistors (`selftest`) * | at most 3 | % | 0.768 | no figure | no figure | schematic, from the run logs of a row that is not complete | R1 |
 | active power with test mode off (`active_power`) | at most 4 | uW | 2.208 | not specified | not specified | schematic | R1 |
 | supply current in power-down (`pd_current`) | at most 100 | nA | not specified | not specified | 91.56 | schematic | R1 |
 | DC gain of the whole filter, differential output over differential input (`gain_tt`) | 4.75 to 5.25 |  | 5.056 | not specified | not specified | schematic | R1 |
@@ -138,6 +138,8 @@ These rows of the specification are not met yet, as the sign-off's pending list 
 | `ramp_k` | unmet | -3.08 % at tt, +7.14 % at ss_1v08_0c and 0.45 % at ff_1v32_70c (make check on b5696ee, 2026-12-26); on mismatch samples at tt K at 2 nA stays near 200 pF of Ceq while the small-signal K spreads with the sample, so the error grows with the sample's K (doc/design_notes/selftest-mismatch.md) |
 | `cmult_dead_left` | unmet | the transient stops with timestep too small at 7.07 us at tt and 12.6 us at ss_1v08_0c, and ff_1v32_70c reads 0, the fast corner's own operating point where the multiplier does not multiply (make check on b5696ee, 2026-12-26) |
 | `rampup_op` | unmet | 1.83 mV at tt and 35.9 mV at ff_1v32_70c, and the ss_1v08_0c ramp stops with timestep too small at 48.4 us (make check on b5696ee, 2026-12-26) |
+| `dead_state_low` | unmet | no value at tt: the bench's operating point comes only through ngspice's transient fallback, which does not hold the .ic values, and the case starts at 0.877 V instead of 0.058 V, so the bench stops without a figure (signoff sim signoff/tidmul.toml dead_state --corner tt on bb3dc7f with that stop, 2026-12-26); without the stop the rows read 1 from that start (make check on b5696ee and the CI run of 7079ae7); on the circuits before b5696ee the transient stopped with timestep too small at 16.6 us (make check on 1a07658, 2026-12-25) |
+| `dead_state_high` | unmet | no value at tt, the same run as dead_state_low; the case starts at 0.878 V instead of 1.258 V |
 | `qfg_mismatch` | unmet | 0.196 mV at tt and 0.0067 mV at ff_1v32_70c; 164.4 mV at ss_1v08_0c from an operating point that needs the transient fallback, so not a defined figure (make check on b5696ee, 2026-12-26); at ss the inputs' shifts are set by leakage rather than by the pseudo-resistors (doc/design_notes/cmult-qfg.md) |
 | `comparator_span` | unmet | -0.138 % at tt and ss_1v08_0c; -0.233 % at ff_1v32_70c, where LVLB decides 0.24 mV lower than LVLA (signoff sim at 0d742e0 with the deck at reltol 1e-5 and the self-test's tester clock); cause of the level dependence not traced |
 | `latch_ratio` | unmet | no value under signoff run, because the bench reads gm of the M4 and diode devices by name, which holds only with signoff sim --schematic (0.333 at every corner there); in the run the core is extracted and the devices renumbered, so the ratio needs an ac measurement at DAA and DAB (CI run of 8a9685d) |

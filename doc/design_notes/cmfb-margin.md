@@ -63,7 +63,7 @@ cmfb_pm_whole 51.39 deg at tt and 49.19 deg at ff_1v32_70c, cmfb_pm 59.07 / 63.1
 the other figures as in the copy above, except these runs, whose course changed with the
 circuit: the thd transient at tt no longer stops at 129.3 us but had not finished after the
 bench's 30 minutes (run alone it had reached 1.83 ms of its 60 ms after 7.8 CPU-minutes); the
-dead_state runs at tt now run through and meet their rows; the filter bench at ss_1v08_0c stops
+dead_state runs at tt now run through, but both cases start at 0.877 V from the fallback's operating point instead of their dead states, so the bench now stops without a figure when a start is off; the filter bench at ss_1v08_0c stops
 at 31.7 us instead of 7.39 us; the self-test at ff_1v32_70c stops with timestep too small at
 146 us (4.63 % before) and at tt reached its 60-minute limit (0.288 % in 48 CPU-minutes on
 1a07658). The tt test-mode run was then repeated on this circuit and on the same tree with Gm2's
