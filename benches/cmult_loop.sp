@@ -34,7 +34,7 @@ xfeed vdd 0 caa cab daa dab vg1a vg1b vbp vbn vfn cmult_feed
 xktune vdd 0 vk vpr prb vtr vcn vcp vbp vbn wake eni enb cmult_ktune
 xoutput vdd 0 outp outn erra errb soa sob vcn wake eni enb cmult_output
 xerramp vdd 0 sna snb soa sob erra errb vk vpr prb wake vbp enb cmult_erramp
-xadapt vdd 0 erra errb sc caa cab vfn vtr vbp vbn eni enb cmult_adapt
+xadapt vdd 0 vg1a vg1b sc caa cab vfn vtr vbp vbn eni enb cmult_adapt
 
 * differential Tian probes, one a side, injected in antiphase
 vprobep gp outp dc 0 ac 1

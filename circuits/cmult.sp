@@ -11,6 +11,6 @@ xfeed VDD VSS CAA CAB DAA DAB VG1A VG1B VBP VBN VFN cmult_feed
 xktune VDD VSS VK VPR PRB VTR VCN VCP VBP VBN WAKE ENI ENB cmult_ktune
 xoutput VDD VSS OUTP OUTN ERRA ERRB SOA SOB VCN WAKE ENI ENB cmult_output
 xerramp VDD VSS SNA SNB SOA SOB ERRA ERRB VK VPR PRB WAKE VBP ENB cmult_erramp
-xadapt VDD VSS ERRA ERRB SC CAA CAB VFN VTR VBP VBN ENI ENB cmult_adapt
+xadapt VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB cmult_adapt
 
 .ends cmult

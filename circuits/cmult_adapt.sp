@@ -1,24 +1,20 @@
 * Adaptive bias and M1 idle loop of the capacitance multiplier
 
-.subckt cmult_adapt VDD VSS ERRA ERRB SC CAA CAB VFN VTR VBP VBN ENI ENB
+.subckt cmult_adapt VDD VSS VG1A VG1B SC CAA CAB VFN VTR VBP VBN ENI ENB
 
-* The rectifier reads the output devices' gates, not the shunt gates. ERRA - ERRB is nUT times
-* the log of the two output currents' ratio, so the lift grows as the retreating output falls and
-* holds it up. On the shunt gates the rectifier also read the M1 pair's split at rest, which is the
-* small difference of the feed and follower currents: over mismatch samples VG1A - VG1B stood at
-* -49 to +57 mV at rest, the lift fell on one ramp, and that output went to 0.3 nA. Without that
-* rest lift the weaker M1 of such a pair ran too low for the node loop's gain (K 64.6 on one
-* sample), so the idle reference below carries a quarter more.
+* The rectifier reads the M1 gates, VG1A - VG1B or about nUT*ln(I1A/I1B). On mismatch samples the
+* M1 split at rest already moves that difference by up to 57 mV, so on one of the two test ramps the
+* lift falls instead of rising (doc/design_notes/selftest-mismatch.md).
 
-* level shifters on the output gates
+* level shifters on the shunt gates
 xm14a fa VBP VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 10 nA
-xm13a VSS ERRA fa fa sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ own well, so the shift is the same on both sides
+xm13a VSS VG1A fa fa sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ own well, so the shift is the same on both sides
 xm14b fb VBP VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm13b VSS ERRB fb fb sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13b VSS VG1B fb fb sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rectifier: each gate against the other side's shifted gate, sum grows as cosh
-xm16a vx ERRA fb fb sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ a fifth of the shifter, 2 nA at rest
-xm16b vx ERRB fa fa sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xm16a vx VG1A fb fb sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ a fifth of the shifter, 2 nA at rest
+xm16b vx VG1B fa fa sg13_lv_pmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm17 vx vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm18 pa18 vx VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm18b pa ENB pa18 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ blocks M18 from the parked mirror in power-down
@@ -38,7 +34,6 @@ xmpaoff pa ENI VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd
 * The two hanging chains copy the input samplers' gate leakage, which also flows in the shared leg.
 xmrsa scr VBP VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ about 5 nA, the M1 idle
 xmrsb scr VBP VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrsc scr VBP VDD VDD sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ a quarter more idle, so the weaker M1 of a mismatched pair keeps its gain
 xmsrc0 scr VTR src_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ shared leg copy
 xmsrc1 src_1 VTR src_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsrc2 src_2 VTR src_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

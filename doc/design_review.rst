@@ -542,8 +542,13 @@ Self-test with mismatch
      - Covered by
    * - T1
      - Mismatch samples at tt counted up to 26% low; the retreating output fell to 0.3 nA.
-     - Rectifier on the output gates, a quarter more M1 idle.
+     - Not mended. The rectifier reads the M1 gates as specified (T2).
      - row selftest_mismatch, outside CI (make selftest-mismatch)
+   * - T2
+     - A rectifier on the output gates and a quarter more M1 idle left the specified technique
+       and read 141.5 pF at 10 Hz at typical and 70 °C.
+     - Rectifier back on the M1 gates, idle reference as before.
+     - rows adapt_on_m1 and ceq_10hz_hot
 
 Common-mode loop with the multiplier
 ------------------------------------

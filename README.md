@@ -59,13 +59,14 @@ yet, with its reason.
 | drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean, 13273 um², XA 42.9 fF and XB 49.6 fF of wiring | | | met |
 
 The multiplier carries the whole technique (cross-coupled common-gate loads, the
-quasi-floating-gate error amplifier, the adaptive bias, the VK replica for the output idle and
-a common-mode loop for the M1 idle) and holds its rows at typical, 1.2 V and 27 °C, with
-mismatch. At typical process it misses at the ends of the temperature range. At 70 °C Ceq at
-10 Hz read 188.9 pF, but the K path's coupling corner moved to 6 Hz (65 pF at 1 Hz, K 117.8),
-and at 0 °C the ac run found no operating point (`signoff sim signoff/tidmul.toml cmult_ac
---corner tt --at temp=0,70` at b2f9a65, before the adaptive bias's rectifier moved to the
-output gates; not run since). It does not work at the slow and fast corners yet
+quasi-floating-gate error amplifier, the adaptive bias on the M1 pair's gate difference, the VK
+replica for the output idle and a common-mode loop for the M1 idle) and holds its rows at
+typical, 1.2 V and 27 °C, with mismatch. At typical process and 70 °C Ceq at 10 Hz reads
+188.9 pF at 1.2 V and 186.4 pF at 1.32 V (row ceq_10hz_hot), though the K path's coupling
+corner moves to 6 Hz (65 pF at 1 Hz, K 117.8). At 1.08 V and 70 °C the impedance fit misses the
+sweep by 64 %, and at 0 °C the ac run finds no operating point (`signoff sim
+signoff/tidmul.toml cmult_ac --corner tt` with `--at temp=0,70` and `--at vdd=1.08,1.2,1.32`
+on a copy of the present circuits, 2026-12-26). It does not work at the slow and fast corners yet
 (doc/design_notes/cmult-qfg.md has every attempt).
 
 Woken from power-down on the six mismatch samples of rows wake_zero and wake_gain, the
