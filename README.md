@@ -23,37 +23,38 @@ subthreshold from one 1.08 to 1.32 V supply, biased from a 100 nA reference.
 
 ## Results
 
-Figures come from `make check` on b5696ee in the working tree (`make core`, `signoff run
-signoff/cmult.toml` and `signoff run signoff/tidmul.toml`), 2026-12-26, 75 minutes on 8 cores
-and 287 CPU-minutes, shared from its 47th minute with two test-mode runs of `make
-selftest-mismatch`, unless a row names another run. Its verdict is SIGNOFF OPEN for both configurations, every failing item being
-in signoff/pending. Every bench simulates the extracted core. doc/datasheet/datasheet.md is
-built (`make datasheet`) from the CI run of 7079ae7, a fresh clone with the same circuits, whose
-figures equal these but for the self-test at tt, which finished there (0.768 %), and signoff/pending lists every row that is not met
-yet, with its reason.
+Figures come from the CI run of 56c7bcb (`.ci/run` on a fresh clone: pytest, `make core`,
+`signoff run signoff/cmult.toml` and `signoff run signoff/tidmul.toml`), 2026-12-26, 35 minutes
+on 8 cores and 146 CPU-minutes, shared with one test-mode run of `make selftest-mismatch`,
+unless a row names another run. Its verdict is SIGNOFF OPEN for both configurations, every
+failing item being in signoff/pending. Every bench simulates the extracted core.
+doc/datasheet/datasheet.md is built (`make datasheet`) from the same run, and signoff/pending
+lists every row that is not met yet, with its reason.
 
 | Row | Limit | tt | ss_1v08_0c | ff_1v32_70c | Status |
 |---|---|---|---|---|---|
-| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.056 | fails: the filter bench stops, and wake_offset read a step gain of 3.678 (on b2f9a65) | 5.115 | met at tt and ff only |
-| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 96.66 Hz | no figure | 673.3 Hz | met at tt only |
-| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 208.4 pF, samples 188.7 to 222.5 | every operating point falls back (44 pF, no defined figure) | 29.9 to 36.4 pF, four samples give no fit | met at tt only |
-| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.0 deg | fallen-back point | 73.61 deg | met at tt only |
-| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient had not finished after the bench's 30 minutes | no figure | no figure | open |
-| node loop phase margin (cmult_loop) | at least 45 deg | 65.25 deg | no operating point | no crossover | met at tt only |
-| error-amplifier phase margin | at least 45 deg | 50.36 deg | no operating point | 89.53 deg | open at ss |
-| CMFB phase margin with the multiplier in place (cmfb_whole, row cmfb_pm_whole, the project's own) | at least 45 deg | 51.39 deg | no operating point | 49.19 deg | met at tt and ff; not measured at ss |
+| DC gain (filter) | 4.75 to 5.25 at tt, 4.5 to 5.5 | 5.06 | fails: the filter bench stops, and wake_offset read a step gain of 3.678 (on b2f9a65) | 5.117 | met at tt and ff only |
+| corner frequency (filter) | 90 to 110 Hz at tt, 60 to 160 Hz | 101.2 Hz | no figure | 677.9 Hz | met at tt only |
+| Ceq at 10 Hz (cmult_ac) | 160 to 240 pF, 10 samples a corner | 199.1 pF, samples 174.6 to 219.1 | every operating point falls back (44 pF, no defined figure) | 28.6 to 36.4 pF, four samples give no fit | met at tt only |
+| smallest phase lag, 10 Hz to 1 kHz | at least 80 deg | 83.09 deg | fallen-back point | 74.23 deg | met at tt only |
+| THD at 100 mV peak, 100 Hz | at most 5 % | no figure, the transient stops at 139.3 us | no figure | no figure | open |
+| node loop phase margin (cmult_loop) | at least 45 deg | 67.89 deg | no operating point | no crossover | met at tt only |
+| error-amplifier phase margin | at least 45 deg | 52.08 deg | no operating point | 89.53 deg | open at ss |
+| CMFB phase margin with the multiplier in place (cmfb_whole, row cmfb_pm_whole, the project's own) | at least 45 deg | 51.33 deg | no operating point | 49.15 deg | met at tt and ff; not measured at ss |
 | CMFB phase margin on the stand-in (cmfb_loop, row cmfb_pm: 200 pF and 1.5 pF a side in place of the multiplier) | at least 45 deg | 59.07 deg | 63.19 deg | 53.42 deg | met on the stand-in |
-| active power | at most 4 uW at tt | 2.208 uW | | | met at tt |
+| active power | at most 4 uW at tt | 2.202 uW | | | met at tt |
 | power-down current | at most 100 nA at ff | | | 91.56 nA | met |
-| wake-up | at most 1 ms | 1500, not settled (3.6 mV off at the end) | settled point falls back | 1500, not settled | open |
+| wake-up | at most 1 ms | 1500, not settled (2.60 mV off at the end) | settled point falls back | 1500, not settled | open |
 | start-up | at most 1 ms | 1600, not settled | settled point falls back | 1600, not settled | open |
-| self-test Ceq against the ac fit | within 3 % | 0.768 % without mismatch on b5696ee (count 420, 210.0 pF against 208.4 pF; `signoff sim` alone with the limit raised to 110 minutes, 3577 CPU-seconds), and no figure in the run above, which reached its 60-minute limit; fails on mismatch samples: 6.56 % on one (count 380, 190.0 pF against 203.3 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | 4.63 % on 1a07658 (count 69, 34.5 pF against 36.17 pF); the run above stopped with timestep too small at 146 us | fails at tt with mismatch |
-| model Ceq against the transistors | within 5 % | 0.0108 % | no figure | 0.037 % | met where the multiplier runs |
-| step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.40 | | | met |
-| output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −56.3 to 148.3 mV, two samples outside (148.3 and 100.03 mV) | | | open |
+| self-test Ceq against the ac fit | within 3 % | 1.44 % without mismatch (count 404, 202.0 pF against 199.1 pF); fails on mismatch samples: 5.78 % on one (count 375, 187.5 pF against 199.0 pF), the other stops with timestep too small (doc/records/selftest_mismatch.md) | no operating point | stops with timestep too small at 146 us | fails at tt with mismatch |
+| model Ceq against the transistors | within 5 % | 0.0121 % | no figure | 0.0748 % | met where the multiplier runs |
+| step gain after wake-up, six mismatch samples (wake_gain, the project's own) | 4.5 to 5.5 | 4.98 to 5.44 | | | met |
+| output at zero input after wake-up, six mismatch samples (wake_zero, the project's own) | within ±100 mV | −56.5 to 148.0 mV, two samples outside (148.0 and 102.4 mV) | | | open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | test logic through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 149.4 ns, 0.118 ns | | | met |
-| fitted K at typical (k_tt, the project's own) | 89 to 109 | 104.6 | | | met |
+| fitted K at typical (k_tt, the project's own) | 89 to 109 | 99.97 | | | met |
+| Ceq at 10 Hz at typical, 70 °C, 1.2 and 1.32 V (ceq_10hz_hot, the project's own) | 160 to 240 pF | 188.9 and 186.4 pF | | | met |
+| adaptive bias inputs on the M1 gates (adapt_on_m1, the project's own) | 4 of 4 | 4 | | | met |
 | comparator decisions a sweep (the project's own) | exactly 4 | 4 | 4 | 4 | met |
 | planted faults caught (signoff/tidmul.toml, signoff/cmult.toml) | each fault | swapped_cmp_edge, vbp_park_gate, degeneration_node, push_mirror_units, soa_segment_strap (lvs) | | | met |
 | drawn core (signoff/cmult.toml) | DRC, LVS, LU.b and wide-line spacing | clean, 13273 um², XA 42.9 fF and XB 49.6 fF of wiring | | | met |
@@ -70,9 +71,9 @@ on a copy of the present circuits, 2026-12-26). It does not work at the slow and
 (doc/design_notes/cmult-qfg.md has every attempt).
 
 Woken from power-down on the six mismatch samples of rows wake_zero and wake_gain, the
-filter's full-scale step gain stays within 4.98 to 5.40, but its output at zero input reads
-−56 to +148 mV, so it leaves the ±100 mV full scale on one sample and passes its edge by 0.03 mV
-(100.03 mV) on another. The offset left is the
+filter's full-scale step gain stays within 4.98 to 5.44, but its output at zero input reads
+−57 to +148 mV, so it leaves the ±100 mV full scale on two samples (148.0 and 102.4 mV). The
+offset left is the
 matching of the multiplier's two output idles, which reach the node at 8 mV per nA
 (doc/design_notes/wake-mismatch.md). Followed for 3 s, the sample at 148 mV stayed between 135
 and 161 mV (`signoff sim signoff/tidmul.toml wake_offset --samples 2 --at tstop=3.03 --at
@@ -85,7 +86,7 @@ starting guess from the filter's working point, and 2 fF wire loads on the compa
 nodes carried the test-mode transient through its clock edges at tt on 1a07658, where it took 48
 CPU-minutes on a machine shared with other runs (22.6 on a quieter one at 5d06095), against the
 20 of the budget; on b5696ee it took 3577 CPU-seconds alone on a quiet machine, and in the run
-above it reached the bench's 60-minute limit (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
+above it took 1529 CPU-seconds (doc/design_notes/selftest-runtime.md). The multiplier's cap_cmim area is 56779 µm², 42.6% of one plain 200 pF
 (`signoff sim signoff/cmult.toml cmult_area`).
 
 The drawn core, cmult_core, is placed and wired by one Magic script (layout/cmult_core.tcl,

@@ -105,6 +105,13 @@ outside its ±5 mV sweep), and an offset common to both levels cancels in the co
 
 ## Runs of the row
 
+On the present circuits, with the rectifier on the M1 gates, the CI run of 56c7bcb read the
+self-test at tt without mismatch at 1.44 % (count 404, 202.0 pF against 199.1 pF). `make
+selftest-mismatch` on 56c7bcb read 5.78 % on sample 2 (count 375, 187.5 pF against its ac fit
+of 199.0 pF). Its ramps read 171.8 pF rising and 185.8 pF falling, so K at the test current
+falls on one ramp more than on the other, as described under the cause. Sample 1 stopped with
+timestep too small at 67.5 µs (doc/records/selftest_mismatch.md).
+
 On the output-gate rectifier, make check on 1a07658 read the self-test at tt without mismatch at 0.288 % (count 418, 209.0 pF
 against 208.4 pF) and at ff_1v32_70c 4.63 % (count 69, 34.5 pF against 36.17 pF, where the
 multiplier does not multiply); before, ff stopped at 146.0 µs. The first `make
