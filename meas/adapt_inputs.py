@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from meas.cap_area import instance, logical_lines
+from meas.cap_area import instance, logical_lines, subcircuits
 from meas.table import MeasError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,25 +13,15 @@ SAMPLER_NODES = {"a": "sna", "b": "snb"}
 
 def cells(lines):
     """{name: (ports, [(where, tokens)])} of every .subckt, X cards only."""
-    found, current = {}, None
+    ports = {}
     for where, line in lines:
         tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise MeasError(f"{where}: .subckt inside .subckt {current}")
+        if tokens[0].lower() == ".subckt":
             if len(tokens) < 2:
                 raise MeasError(f"{where}: .subckt without a name")
-            current = tokens[1].lower()
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            found.setdefault(current, (ports, []))
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[0] == "x":
-            found[current][1].append((where, tokens))
-    if current is not None:
-        raise MeasError(f".subckt {current} has no .ends")
-    return found
+            names = [token.lower() for token in tokens[2:] if "=" not in token]
+            ports.setdefault(tokens[1].lower(), names)
+    return {name: (ports[name], body) for name, body in subcircuits(lines).items()}
 
 
 def nodes(tokens, where):
