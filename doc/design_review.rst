@@ -545,9 +545,9 @@ Self-test with mismatch
      - Not mended. The rectifier reads the M1 gates as specified (T2).
      - row selftest_mismatch, outside CI (make selftest-mismatch)
    * - T2
-     - A rectifier on the output gates and a quarter more M1 idle left the specified technique
-       and read 141.5 pF at 10 Hz at typical and 70 °C.
-     - Rectifier back on the M1 gates, idle reference as before.
+     - An output-gate rectifier and a quarter more M1 idle, not the specified technique, read
+       141.5 pF at 70 °C (signoff sim on a233a30).
+     - Rectifier on the M1 gates, idle reference as before.
      - rows adapt_on_m1 and ceq_10hz_hot
 
 Common-mode loop with the multiplier

@@ -67,7 +67,7 @@ typical, 1.2 V and 27 °C, with mismatch. At typical process and 70 °C Ceq at 1
 corner moves to 6 Hz (65 pF at 1 Hz, K 117.8). At 1.08 V and 70 °C the impedance fit misses the
 sweep by 64 %, and at 0 °C the ac run finds no operating point (`signoff sim
 signoff/tidmul.toml cmult_ac --corner tt` with `--at temp=0,70` and `--at vdd=1.08,1.2,1.32`
-on a copy of the present circuits, 2026-12-26). It does not work at the slow and fast corners yet
+on a copy of d5424a8, 2026-12-26). It does not work at the slow and fast corners yet
 (doc/design_notes/cmult-qfg.md has every attempt).
 
 Woken from power-down on the six mismatch samples of rows wake_zero and wake_gain, the

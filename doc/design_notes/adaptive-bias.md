@@ -7,8 +7,8 @@ tests/cases/adaptive_bias_off.patch. It ties each rectifier device's gate to its
 rectifier sees only the common mode and delivers its 2 nA a side at every signal level.
 Nothing else changes, and at rest the two circuits are the same.
 
-The ramp figures were run on 2026-12-26 on the circuits of the rectifier's return to the M1
-gates, the patched one in a copy of the project with the patch applied. The THD figures are
+The ramp figures were run on 2026-12-26 on copies of the circuits committed as d5424a8, the
+patched one with the patch applied. The THD figures are
 from 2026-12-24, on the circuits of that day, which also had the rectifier on the M1 gates, and
 were not run again:
 

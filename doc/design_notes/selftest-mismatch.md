@@ -57,14 +57,14 @@ leaves a slow tail after the preset opens. After a 1 ms supply ramp and a releas
 error amplifier's outputs still sat 3.35 mV above their operating point 20 ms later with the
 output-gate rectifier and a quarter more idle, 3.36 mV with the quarter on the M1-gate
 rectifier, 2.33 mV with an eighth, and 0.05 mV with the idle as before (a scratch copy
-of cmult_rampup run to 20 ms). That is about 13 % and 9 % of the output idle, decaying with a
+of cmult_rampup run to 20 ms, not committed, on the same copies as the attempts below). That is about 13 % and 9 % of the output idle, decaying with a
 time constant of about half a second. With the rectifier on the M1 gates the weaker M1 keeps its rest
 lift, so the plain idle holds Ceq on every sample (174.6 to 219.1 pF), and it was kept.
 
 ## Attempts with the rectifier on the M1 gates
 
 All at tt with `signoff sim signoff/tidmul.toml BENCH --corner tt` in scratch copies of the
-project, 2026-12-26: Ceq is cmult_ac at 10 Hz over its 10 samples, the ramp figures are
+project, 2026-12-26, a233a30 with each change and d5424a8 for the kept row: Ceq is cmult_ac at 10 Hz over its 10 samples, the ramp figures are
 cmult_ramp over 8 samples, and the 70 °C figure is at 1.32 V. The same sample number is the
 same draw in each copy.
 
